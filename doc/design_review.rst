@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan of nenbias was reviewed before any circuit was drawn, by reading and by hand arithmetic on the
+kit's model cards. A second reading of the plan and the specification added the cases at the end of the
+table. Each finding is kept here with the case that breaks the plan, its severity, what we changed and the
+bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The supply-current figure counted the VGA mirror copies. At k = 1 with both 2x copies on the bench
+       supply it read 54.2 uA against 40 uA.
+     - serious
+     - Each load's 2x copy has its own source and drain supply. idd_ua is the vdd pin current plus the two
+       delivered currents, each read through a 0 V source.
+     - states bench (idd_ua, and idd_spread_ua across the 16 words)
+   * - 2
+     - The drawn array did not match its schematic. The vcas generator and drivers sat in sink_array, which the
+       layout did not draw, and the layout had dummies that the schematic lacked.
+     - serious
+     - Two leaf cells: sink_array (drawn, dummies in the schematic too) and array_bias (schematic).
+     - waiting for the layout: LVS of the analog configuration and the layout fault
+   * - 3
+     - The OTA's output stage was biased from vbp, which cancels the Miller conductance and moves a pole into
+       the right half plane when the input pair's gm/ID drops.
+     - serious
+     - The OTA has its own bias branch (rppd into an NMOS diode). Tian's probe sits at the OTA output, ahead of
+       every vbp load.
+     - loop bench at every corner
+   * - 4
+     - A cascode on the array's vbp copies alone keeps the core PMOS's supply error, which needs an Early
+       voltage near 12 V for 2%.
+     - serious
+     - Every PMOS on vbp has the core PMOS's W and L and no cascode of its own, so their drains move alike.
+     - supply bench at every corner
+   * - 5
+     - The startup bench began where npn13G2 self-heating stalls ngspice, and the CI budget left out fault
+       reruns and the model's block runs.
+     - serious
+     - selft=0 on the core's npn instances, faults aimed at short benches, and the CI time recorded.
+     - startup bench at -40 and 85 C at every corner, CI time in the README
+   * - 6
+     - Core values were off: NF = 1.018 needs 68.4 kOhm, not 67 kOhm, and tracking was over-estimated.
+     - correction
+     - R of 68.4 kOhm. Nothing is added to compensate the resistor. The 8x devices run below the card's stated
+       VBE range, which the datasheet must state.
+     - tempco bench
+   * - 7
+     - The output stack is tightest at fast_hot, not slow_cold.
+     - correction
+     - vcas tracks the corners so the sink, cascode and switch keep their margins down to 0.4 V.
+     - compliance bench at every corner
+   * - 8
+     - Unit mismatch was under-estimated at gm/ID 10 instead of 13.5.
+     - correction
+     - sigma(I)/I near 1.9% a unit, still within the 3-sigma row by hand.
+     - mismatch bench (30 fixed-seed samples)
+   * - 9
+     - Segments of 5, 9 and 7 units cannot be symmetric on an even grid.
+     - correction
+     - Each segment's centroid within 0.5/N pitch of the centre.
+     - waiting for the layout script
+   * - 10
+     - The 3-sigma figure was said to read low.
+     - not taken
+     - The row reads mean plus 3 sigma of each sample's worst state, which is the specification's figure.
+     - mismatch bench, which also prints the signed error of the (21, 14) pair
+   * - 11
+     - No figure held the absolute full scale. With one vbp copy instead of two on the array reference every
+       relative row still passes while full scale is 5 uA.
+     - serious
+     - tempco prints both full scales at 27 C, and a project row holds them to 9.5 to 10.5 uA at typical.
+     - tempco bench, rows fullscale_i_typical and fullscale_q_typical
+   * - 12
+     - A start-up figure taken against the end of its own transient passes when the core never starts, because
+       the dead state is its own final value.
+     - serious
+     - The startup bench checks the final full scale against 10 uA times T/300 with the resistor's spread, and
+       gives no figure outside that window.
+     - startup bench
+   * - 13
+     - Settling was stepped only from k = 0 to 3, where the segment edges couple onto vbn in opposite
+       directions and cancel. A step such as 0 to 1 does not cancel.
+     - serious
+     - The settle bench also steps 0 to 1, 0 to 2, 1 to 3 and 2 to 3 in both directions and reports the
+       slowest output. The layout must keep net coupling onto vbn under 10 fF for any code change.
+     - settle bench
+   * - 14
+     - The register's hold row cannot fail if the 30% input budget also sets the minimum delay on phase, and
+       a word launched with the strobe can split neg_q from the segments.
+     - serious
+     - The flow must set a minimum input delay of 0 ns on phase and repair hold. The resulting setup and hold
+       times go into the port table.
+     - not built yet: the register's flow, listed as pending

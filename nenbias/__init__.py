@@ -1,0 +1,1 @@
+"""nenbias measurement and sizing helpers."""
