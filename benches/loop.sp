@@ -1,0 +1,96 @@
+* nenbias loop gain: Tian's probe between the OTA output and vbp
+
+.include benches/vga_load.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+vcopy vcopy 0 {vdd}
+vcopy_drain vcopy_drain 0 {vdd/2}
+
+* static code of word 0: I at 25 units, Q at 5
+vseg_high seg_high 0 {vdd}
+vseg_low seg_low 0 0
+rsi0 seg_high seg_i0 1k
+rsi1 seg_high seg_i1 1k
+rsi2 seg_high seg_i2 1k
+rsi3 seg_high seg_i3 1k
+rsq0 seg_high seg_q0 1k
+rsq1 seg_low seg_q1 1k
+rsq2 seg_low seg_q2 1k
+rsq3 seg_low seg_q3 1k
+
+* The top is wired here as in cells/nenbias.spice, because the OTA output is inside it.
+* Keep the two in step.
+xcore vdd 0 vbp va vb ptat_core
+xota vdd 0 vb va ota_out ota
+xstart vdd 0 vbp startup
+xbias vdd 0 vbp vbn vcas
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
++ on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
++ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 array_bias
+xarray vdd 0 vbn vcas iout_i iout_q
++ on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
++ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 sink_array
+
+* estimated wire loads of the top
+cw_vbp vbp 0 40f
+cw_va va 0 10f
+cw_vb vb 0 10f
+cw_vbn vbn 0 150f
+cw_vcas vcas 0 150f
+
+* probe, ahead of every load on vbp
+* vprobe carries the injected voltage (v(vbp) - v(ota_out)), iprobe the injected current into ota_out.
+vprobe vbp ota_out dc 0 ac 0
+iprobe 0 ota_out dc 0 ac 0
+
+* delivered currents
+vmeas_i load_i iout_i 0
+vmeas_q load_q iout_q 0
+xload_i load_i vload vcopy vcopy_drain vga_load
+xload_q load_q vload vcopy vcopy_drain vga_load
+
+.control
+save ota_out vbp va vb vprobe#branch
+op
+let vbp_v = v(vbp)
+let offset_uv = (v(vb) - v(va)) * 1e6
+echo "vbp_v = $&vbp_v"
+echo "offset_uv = $&offset_uv"
+
+* run 1 injects voltage, run 2 current
+alter @vprobe[acmag] = 1
+ac dec 40 1 1g
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1 1g
+
+* Middlebrook's two ratios, combined as Tian et al. show to give the exact return ratio.
+* tv is the voltage ratio across the probe, ti the ratio of the currents into the OTA and into the loads.
+let tv = -ac1.v(ota_out) / ac1.v(vbp)
+let ti = (1 + ac2.i(vprobe)) / (-ac2.i(vprobe))
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_mag = abs(loop)
+let loop_phase = 180 / pi * cph(loop)
+let loop_re = real(loop)
+let loop_db = db(loop)
+
+* The DC loop gain must be positive: vbp must rise when vb rises above va.
+meas ac dc_re find loop_re at=1
+meas ac dc_db find loop_db at=1
+* With positive feedback no margin is printed, so the row fails.
+if dc_re <= 0
+  echo "ERROR: loop gain is negative at DC, so the feedback is positive"
+else
+  * Both measures fail, and void the run, when there is no crossover.
+  meas ac ugf_hz when loop_mag=1 fall=last
+  meas ac phase_at_ugf find loop_phase when loop_mag=1 fall=last
+  let phase_margin = 180 + phase_at_ugf
+  let ugf_mhz = ugf_hz / 1e6
+  echo "phase_margin_deg = $&phase_margin"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "dc_loop_gain_db = $&dc_db"
+end
+.endc
+.end

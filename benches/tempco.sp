@@ -1,0 +1,67 @@
+* nenbias full-scale tracking: both outputs at 1111 from -40 to 85 C
+
+.include cells/nenbias.spice
+.include benches/vga_load.spice
+
+* supplies
+vsupply supply 0 {vdd}
+rsupply supply vdd 2
+vload vload 0 {vdd}
+vcopy vcopy 0 {vdd}
+vcopy_drain vcopy_drain 0 {vdd/2}
+
+* code 1111 on both channels
+rsi0 supply seg_i0 1k
+rsi1 supply seg_i1 1k
+rsi2 supply seg_i2 1k
+rsi3 supply seg_i3 1k
+rsq0 supply seg_q0 1k
+rsq1 supply seg_q1 1k
+rsq2 supply seg_q2 1k
+rsq3 supply seg_q3 1k
+
+xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 nenbias
+
+* delivered currents
+vmeas_i load_i iout_i 0
+vmeas_q load_q iout_q 0
+xload_i load_i vload vcopy vcopy_drain vga_load
+xload_q load_q vload vcopy vcopy_drain vga_load
+
+* absolute temperature
+btemp tkelvin 0 v = temper + 273.15
+rtemp tkelvin 0 1meg
+
+.control
+save i(vmeas_i) i(vmeas_q) v(tkelvin)
+dc temp -40 85 1
+
+meas dc fs_i find i(vmeas_i) when v(tkelvin) = 300.15
+meas dc fs_q find i(vmeas_q) when v(tkelvin) = 300.15
+
+* A loop that has not started, or a wrong mirror ratio, gives a full scale far from 10 uA at 27 C.
+* The 7 to 13 uA window holds every corner (9.2 to 11.2 uA).
+if (fs_i < 7u) | (fs_i > 13u) | (fs_q < 7u) | (fs_q > 13u)
+  echo "error: full scale at 27 C is $&fs_i A (I) and $&fs_q A (Q)"
+  quit 1
+end
+
+* deviation from the 27 C value scaled by absolute temperature
+let scale = v(tkelvin) / 300.15
+let error_i = abs(i(vmeas_i) / (fs_i * scale) - 1) * 100
+let error_q = abs(i(vmeas_q) / (fs_q * scale) - 1) * 100
+meas dc tracking_i max error_i
+meas dc tracking_q max error_q
+let tracking_pct = tracking_i
+if tracking_q > tracking_i
+  let tracking_pct = tracking_q
+end
+let fullscale_i_ua = fs_i * 1e6
+let fullscale_q_ua = fs_q * 1e6
+echo "tracking_i_pct = $&tracking_i"
+echo "tracking_q_pct = $&tracking_q"
+echo "tracking_pct = $&tracking_pct"
+echo "fullscale_i_ua = $&fullscale_i_ua"
+echo "fullscale_q_ua = $&fullscale_q_ua"
+.endc
+.end

@@ -1,0 +1,45 @@
+* two-stage Miller OTA that forces va = vb in the PTAT core
+.subckt ota vdd vss inp inn out
+
+* bias branch
+* About 0.36 uA at typical. The branch is fed from vdd through rppd and never from vbp, because a
+* vbp-copied sink on out cancels the Miller conductance and can move a pole into the right half plane.
+xrbias vdd nbias vss rppd w=0.5u l=100u b=49
+* L 8 um for output resistance of the copies below, gm/ID near 16
+xmbias nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+
+* tail
+* 1:1 copy of the bias diode, 0.38 uA
+xmtail tail nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+
+* input pair
+* 0.025 uA/um puts the pair in weak inversion (gm/ID near 27) at the 0.575 to 0.75 V common mode.
+* Each 1 mV of offset moves full scale by 1.8%, so the pair is 64 um2 (sigma near 0.7 mV).
+xminp x inp tail vss sg13_lv_nmos w=8u l=8u ng=1
+xminn mir inn tail vss sg13_lv_nmos w=8u l=8u ng=1
+
+* mirror load
+* L 4 um and gm/ID near 17 refer under 0.7 mV sigma to the input and keep the mirror pole
+* well above crossover.
+xmmir mir mir vdd vdd sg13_lv_pmos w=2u l=4u ng=2
+xmload x mir vdd vdd sg13_lv_pmos w=2u l=4u ng=2
+
+* output stage
+* 21 fingers against the mirror's 2, all 1 um by 4 um. The sinks below sit at vbp and carry about
+* 10.5 times the mirror current through channel-length modulation, so at equal density x sits
+* at mir and the systematic offset stays near 50 uV or less at every corner.
+xmout out x vdd vdd sg13_lv_pmos w=21u l=4u ng=21
+* five copies of the bias diode, 2.0 uA, so gm6 is near 34 uS against about 1.6 pF on vbp
+xmsink1 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+xmsink2 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+xmsink3 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+xmsink4 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+xmsink5 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+
+* compensation
+* About 120 kOhm, four times 1/gm6, puts the zero in the left half plane near the vbp pole.
+xrzero x nz vss rppd w=0.5u l=120u b=1
+* About 0.94 pF, crossover near 0.43 MHz at typical. With the large input pair and mirror,
+* 15 um by 15 um left only 31 degrees at fast_hot.
+xcc nz out cap_cmim w=25u l=25u
+.ends ota
