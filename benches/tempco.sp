@@ -35,6 +35,8 @@ rtemp tkelvin 0 1meg
 .control
 save i(vmeas_i) i(vmeas_q) v(tkelvin)
 dc temp -40 85 1
+set wr_vecnames
+wrdata tempco.dat i(vmeas_i) i(vmeas_q)
 
 meas dc fs_i find i(vmeas_i) when v(tkelvin) = 300.15
 meas dc fs_q find i(vmeas_q) when v(tkelvin) = 300.15

@@ -46,8 +46,12 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
    * - ngspice warned of a singular matrix in the vcas resistor made of four rppd in series.
      - The series nodes between the instances.
      - One rppd instance with b = 3.
-   * - The DC operating point of the whole generator at slow_cold fails gmin and source stepping, and
-       ngspice falls back to a transient operating point.
-     - Not found yet. Ideal resistors in place of rppd, nodesets at the running point, and more
-       iterations or steps did not help. Taking the start-up cell out did not help either.
-     - Open. The fallback reaches the running point, and signoff prints it as a note on each bench.
+   * - The DC operating point of the whole generator at slow_cold failed gmin and source stepping, and
+       ngspice fell back to a transient operating point. The slow_cold tempco sweep showed a 0.05% step
+       at its first point.
+     - Nodes in the arrays and the segment drivers whose only DC paths are PSP channels and junctions,
+       which add no gmin of their own, are nearly open at ss and -40 C. Ideal resistors in place of
+       rppd, nodesets and more iterations did not help. 1 pS shunts on the array nodes together with the
+       drivers' nodes did.
+     - rshunt = 1e12 in the simulator options, 1 pS from every node to ground, as SPICE's gmin does for
+       its own junctions. It draws at most 1.3 pA a node, a few ppm of the smallest unit current.

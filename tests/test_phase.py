@@ -111,6 +111,19 @@ def test_states_table_round_trip(tmp_path, monkeypatch, capsys):
     assert float(printed["idd_spread_ua"]) == pytest.approx(0.15, abs=1e-6)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_current_is_worst_state_in_either_order(order, tmp_path, monkeypatch, capsys):
+    lines = (CASES / "states_ideal.dat").read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    currents = [row[-1] for row in rows][::order]
+    text = "\n".join([lines[0]] + [" ".join(row[:-1] + [idd]) for row, idd in zip(rows, currents)])
+    (tmp_path / "states.dat").write_text(text + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert phase.main(["states"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["idd_ua"]) == pytest.approx(26.75, abs=1e-6)
+
+
 def test_mismatch_table_uses_first_quadrant(tmp_path, monkeypatch, capsys):
     (tmp_path / "mismatch.dat").write_text((CASES / "mismatch_ideal.dat").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -1,0 +1,73 @@
+"""Plots for the README from the folder of a whole signoff run.
+
+    python3 -m nenbias.plots [build/signoff/nenbias/spec] [doc/plots]
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from nenbias import phase  # noqa: E402
+
+CORNERS = ("typical", "slow_cold", "fast_hot")
+
+
+def states_plot(run, out):
+    figure, (constellation, errors) = plt.subplots(1, 2, figsize=(8, 3.6))
+    for corner in CORNERS:
+        rows = phase.read_table(run / "states" / corner / "states.dat", extra=("idd_ua",))
+        vdd = {"typical": 1.2, "slow_cold": 1.08, "fast_hot": 1.32}[corner]
+        states = phase.states_from(rows, vdd)
+        figures = phase.summary(states)
+        points = [phase.vector(*states[k]) for k in range(16)]
+        constellation.plot([x for x, _ in points], [y for _, y in points], "o", ms=4, label=corner)
+        errors.plot(range(16), [figures["errors"][k] for k in range(16)], "o-", ms=3, label=corner)
+    for k in range(16):
+        angle = math.radians(phase.ideal_phase(k))
+        constellation.plot([0, 11 * math.cos(angle)], [0, 11 * math.sin(angle)], color="0.85", lw=0.6, zorder=0)
+    constellation.set_aspect("equal")
+    constellation.set_xlabel("I (uA, signed)")
+    constellation.set_ylabel("Q (uA, signed)")
+    constellation.legend(fontsize=7, loc="center")
+    errors.axhline(0, color="0.6", lw=0.6)
+    errors.set_xlabel("phase word k")
+    errors.set_ylabel("phase error (deg)")
+    errors.set_xticks(range(0, 16, 3))
+    figure.tight_layout()
+    figure.savefig(out / "states.png", dpi=90)
+
+
+def tempco_plot(run, out):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        data = np.loadtxt(run / "tempco" / corner / "tempco.dat", skiprows=1)
+        temp, current = data[:, 0], data[:, 1]
+        reference = np.interp(27.0, temp, current)
+        error = (current / (reference * (temp + 273.15) / 300.15) - 1) * 100
+        axis.plot(temp, error, label=corner)
+    axis.axhline(0, color="0.6", lw=0.6)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("I full scale against T/300 (%)")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "tempco.png", dpi=90)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    run = Path(argv[0] if argv else "build/signoff/nenbias/spec")
+    out = Path(argv[1] if len(argv) > 1 else "doc/plots")
+    out.mkdir(parents=True, exist_ok=True)
+    states_plot(run, out)
+    tempco_plot(run, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

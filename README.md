@@ -58,6 +58,13 @@ Supply current does not depend on the state (the spread over the 16 words is und
 because the sinks steer to a dump at vdd and never turn off. The quantisation of the unit counts
 alone gives 0.060 deg and 0.088 dB, so the transistor figures above sit at that floor.
 
+![16 states](doc/plots/states.png)
+
+![tracking](doc/plots/tempco.png)
+
+The two plots are made by `python3 -m nenbias.plots` from the same run: the 16 delivered I/Q
+vectors with their phase errors at the three corners, and the I full scale against T/300.
+
 ## Running it
 
 The whole generator at typical, with the 16-state table:
@@ -71,7 +78,7 @@ The test command, which CI runs after building everything from source:
     make check
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/, then prints
-signoff/pending. The whole of .ci/run took 2 minutes on an 8-core machine.
+signoff/pending. The whole of .ci/run took 73 s on an 8-core machine, in a fresh clone on 2026-12-21.
 
 ## Tools
 
@@ -126,9 +133,6 @@ Each device's reason is given beside it in cells/. The gm/ID tables behind the s
 `make gmid` (nenbias/gmid.py, from ngspice sweeps of sg13_lv NMOS and PMOS) into build/gmid/.
 
 Known open points of this first cut:
-- The DC operating point at slow_cold converges only through ngspice's transient fallback, which
-  signoff reports as a note. In the tempco deck at slow_cold the fallback reaches the running point
-  (vbp 0.52 V, va = vb = 0.751 V), but the cause of the Newton failure is not found yet.
 - With the present OTA the loop starts from zero current even without the start-up cell, so the
   startup bench shows the generator starting but does not prove that the start-up cell is needed.
 - Full scale spreads widely with mismatch. Over the 30 samples of the mismatch bench in the run
