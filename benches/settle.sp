@@ -2,6 +2,7 @@
 
 .include cells/nenbias.spice
 .include benches/vga_load.spice
+.include benches/register_pins.spice
 
 * supplies
 vsupply supply 0 {vdd}
@@ -30,39 +31,22 @@ vp1 p1_src 0 pwl 0 0
 + 14300n 0 14300.2n {vdd}
 + 17300n {vdd} 17300.2n 0
 
-* controller output impedance and register pin load
+* controller output impedance
 rrst rst_src rst_n 1k
 rstrobe strobe_src strobe 1k
 rp0 p0_src phase0 1k
 rp1 p1_src phase1 1k
 rp2 0 phase2 1k
 rp3 0 phase3 1k
-crst rst_n 0 5f
-cstrobe strobe 0 5f
-cp0 phase0 0 5f
-cp1 phase1 0 5f
-cp2 phase2 0 5f
-cp3 phase3 0 5f
 
-* phase register on Icarus
+* phase register
 .model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
 .model phase_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_register.vvp"]
-ain [strobe rst_n phase3 phase2 phase1 phase0] [d_strobe d_rst_n d_p3 d_p2 d_p1 d_p0] to_logic
-areg [d_strobe d_rst_n d_p3 d_p2 d_p1 d_p0]
-+ [d_si3 d_si2 d_si1 d_si0 d_sq3 d_sq2 d_sq1 d_sq0 d_neg_i d_neg_q] phase_register
-aout [d_si3 d_si2 d_si1 d_si0 d_sq3 d_sq2 d_sq1 d_sq0 d_neg_i d_neg_q]
-+ [reg_si3 reg_si2 reg_si1 reg_si0 reg_sq3 reg_sq2 reg_sq1 reg_sq0 neg_i neg_q] to_analog
+xregister strobe rst_n phase3 phase2 phase1 phase0
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 neg_i neg_q register_pins
 
-* register output drivers
-rsi0 reg_si0 seg_i0 200
-rsi1 reg_si1 seg_i1 200
-rsi2 reg_si2 seg_i2 200
-rsi3 reg_si3 seg_i3 200
-rsq0 reg_sq0 seg_q0 200
-rsq1 reg_sq1 seg_q1 200
-rsq2 reg_sq2 seg_q2 200
-rsq3 reg_sq3 seg_q3 200
+* quadrant switch inputs
 cneg_i neg_i 0 10f
 cneg_q neg_q 0 10f
 

@@ -133,14 +133,18 @@ Each device's reason is given beside it in cells/. The gm/ID tables behind the s
 `make gmid` (nenbias/gmid.py, from ngspice sweeps of sg13_lv NMOS and PMOS) into build/gmid/.
 
 Known open points of this first cut:
-- With the present OTA the loop starts from zero current even without the start-up cell, so the
-  startup bench shows the generator starting but does not prove that the start-up cell is needed.
+- The loop starts without the start-up cell. The OTA has its own bias, so with the core dead its
+  input pair is off and its output stage pulls vbp down, which turns the core on. A DC operating
+  point of the core and OTA alone at typical, with vbp nodeset at vdd and va and vb at 0 V,
+  converged to the running point.
+  The startup bench therefore shows the generator starting, but it does not prove the start-up cell,
+  which stays as a second path.
 - Full scale spreads widely with mismatch. Over the 30 samples of the mismatch bench in the run
   above, the I full scale at word 0 has a mean of 10.23 uA and a sigma of 4.7%. One part is the
   OTA's offset, which a separate 30-sample run of the loop put near 1 mV sigma (1.8% of full scale
-  a millivolt). The other parts have not been separated yet. No
-  row judges absolute full scale under mismatch, and the phase rows are unaffected because I and Q
-  share the reference, but the spread will set the range of the per-channel gain trim.
+  a millivolt). The other parts have not been separated yet.
+  No row judges absolute full scale under mismatch, and the phase rows are unaffected because I and
+  Q share the reference, but the spread will set the range of the per-channel gain trim.
 
 ## Documents
 
