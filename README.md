@@ -87,7 +87,7 @@ signoff/pending. The whole of .ci/run took 73 s on an 8-core machine, in a fresh
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE d_cosim | every bench, with the register on Icarus |
 | Icarus Verilog 13 | compiles rtl/phase_register.sv for d_cosim |
-| Python 3 with NumPy and pytest | the phase measurement, the gm/ID tables and the tests |
+| Python 3 with NumPy, pytest and Matplotlib | the phase measurement, the gm/ID tables, the tests and the plots |
 | IHP SG13G2 PDK under $PDK_ROOT | sg13_lv MOS, npn13G2, rppd and cap_cmim models |
 
 While SIGNOFF OPEN is printed, the rows on signoff/pending are still open, and the release is not
