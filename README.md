@@ -78,7 +78,7 @@ The test command, which CI runs after building everything from source:
     make check
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/, then prints
-signoff/pending. The whole of .ci/run took 73 s on an 8-core machine, in a fresh clone on 2026-12-21.
+signoff/pending. The whole of .ci/run took 76 s on an 8-core machine, in a fresh clone on 2026-12-21.
 
 ## Tools
 
