@@ -1,5 +1,4 @@
 * nenbias analog top
-* seg_* come from the phase register at logic levels on vdd; iout_* sink the VGA tails.
 .subckt nenbias vdd vss iout_i iout_q
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 
