@@ -5,6 +5,7 @@
 
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -15,14 +16,19 @@ import numpy as np  # noqa: E402
 
 from nenbias import phase  # noqa: E402
 
-CORNERS = ("typical", "slow_cold", "fast_hot")
+LIMITS = Path("signoff/nenbias.limits.toml")
+
+
+def corner_supplies():
+    """Corner name -> supply, in the order of the limits file."""
+    with LIMITS.open("rb") as handle:
+        return {corner["name"]: corner["vdd"] for corner in tomllib.load(handle)["corner"]}
 
 
 def states_plot(run, out):
     figure, (constellation, errors) = plt.subplots(1, 2, figsize=(8, 3.6))
-    for corner in CORNERS:
+    for corner, vdd in corner_supplies().items():
         rows = phase.read_table(run / "states" / corner / "states.dat", extra=("idd_ua",))
-        vdd = {"typical": 1.2, "slow_cold": 1.08, "fast_hot": 1.32}[corner]
         states = phase.states_from(rows, vdd)
         figures = phase.summary(states)
         points = [phase.vector(*states[k]) for k in range(16)]
@@ -45,7 +51,7 @@ def states_plot(run, out):
 
 def tempco_plot(run, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
+    for corner in corner_supplies():
         data = np.loadtxt(run / "tempco" / corner / "tempco.dat", skiprows=1)
         temp, current = data[:, 0], data[:, 1]
         reference = np.interp(27.0, temp, current)

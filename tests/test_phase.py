@@ -100,15 +100,20 @@ def test_amplitude_ripple_in_either_order(small, large):
 
 # bench tables
 
+def printed_figures(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+
+
 def test_states_table_round_trip(tmp_path, monkeypatch, capsys):
     (tmp_path / "states.dat").write_text((CASES / "states_ideal.dat").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert phase.main(["states"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["worst_phase_deg"]) == pytest.approx(0.05993, abs=1e-4)
-    assert float(printed["idd_ua"]) == pytest.approx(26.75, abs=1e-6)
-    assert float(printed["idd_spread_ua"]) == pytest.approx(0.15, abs=1e-6)
+    printed = printed_figures(capsys)
+    assert printed["worst_phase_deg"] == pytest.approx(0.05993, abs=1e-4)
+    assert printed["idd_ua"] == pytest.approx(26.75, abs=1e-6)
+    assert printed["idd_spread_ua"] == pytest.approx(0.15, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -120,17 +125,16 @@ def test_supply_current_is_worst_state_in_either_order(order, tmp_path, monkeypa
     (tmp_path / "states.dat").write_text(text + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert phase.main(["states"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["idd_ua"]) == pytest.approx(26.75, abs=1e-6)
+    assert printed_figures(capsys)["idd_ua"] == pytest.approx(26.75, abs=1e-6)
 
 
 def test_mismatch_table_uses_first_quadrant(tmp_path, monkeypatch, capsys):
     (tmp_path / "mismatch.dat").write_text((CASES / "mismatch_ideal.dat").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert phase.main(["mismatch"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["worst_phase_deg"]) == pytest.approx(0.05993, abs=1e-4)
-    assert float(printed["pair_21_14_error_deg"]) == pytest.approx(-0.05993, abs=1e-4)
+    printed = printed_figures(capsys)
+    assert printed["worst_phase_deg"] == pytest.approx(0.05993, abs=1e-4)
+    assert printed["pair_21_14_error_deg"] == pytest.approx(-0.05993, abs=1e-4)
 
 
 # bad input must fail
