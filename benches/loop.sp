@@ -24,7 +24,7 @@ rsq3 seg_low seg_q3 1k
 * Keep the two in step.
 xcore vdd 0 vbp va vb ptat_core
 xota vdd 0 vb va ota_out ota
-xstart vdd 0 vbp startup
+xstart vdd 0 vbp va startup
 xbias vdd 0 vbp vbn vcas
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
@@ -79,18 +79,21 @@ let loop_db = db(loop)
 * The DC loop gain must be positive: vbp must rise when vb rises above va.
 meas ac dc_re find loop_re at=1
 meas ac dc_db find loop_db at=1
-* With positive feedback no margin is printed, so the row fails.
-if dc_re <= 0
-  echo "ERROR: loop gain is negative at DC, so the feedback is positive"
-else
-  * Both measures fail, and void the run, when there is no crossover.
+meas ac loop_min min loop_mag
+
+* A loop with positive feedback at DC, or whose gain never falls through 1, has no margin to
+* measure. It prints 0 deg, which fails the row. Otherwise the crossover exists, and both measures
+* below must succeed.
+let phase_margin = 0
+let ugf_mhz = 0
+if (dc_re > 1) & (loop_min < 1)
   meas ac ugf_hz when loop_mag=1 fall=last
   meas ac phase_at_ugf find loop_phase when loop_mag=1 fall=last
   let phase_margin = 180 + phase_at_ugf
   let ugf_mhz = ugf_hz / 1e6
-  echo "phase_margin_deg = $&phase_margin"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "dc_loop_gain_db = $&dc_db"
 end
+echo "phase_margin_deg = $&phase_margin"
+echo "ugf_mhz = $&ugf_mhz"
+echo "dc_loop_gain_db = $&dc_db"
 .endc
 .end

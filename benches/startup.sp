@@ -45,20 +45,26 @@ meas tran final_i avg i(vmeas_i) from=55u to=60u
 meas tran final_dev pp i(vmeas_i) from=55u to=60u
 meas tran tk find v(tkelvin) at=60u
 
-* A core that never started would also sit at a steady end value, so the end value must first
-* land within 0.8 to 1.2 of 10 uA x T/300. The window is wider than the rppd corner spread (about 10%).
-let expected = 10u * tk / 300
-let ratio = final_i / expected
-if (ratio < 0.8) | (ratio > 1.2) | (final_dev > 0.01 * final_i)
-  echo "error: I full scale $&final_i A at $&tk K is not a started, settled generator"
-  quit 1
+* started: the end value within 0.8 to 1.2 of 10 uA x T/300 and flat within 1% over the last 5 us
+* A core that never started would also sit at a steady end value. The window is wider than the
+* rppd corner spread (about 10%).
+let ratio = final_i / (10u * tk / 300)
+let started = 0
+if (ratio >= 0.8) & (ratio <= 1.2) & (final_dev <= 0.01 * final_i)
+  let started = 1
 end
 
-* last exit from the 1% band
-let deviation = abs(i(vmeas_i) / final_i - 1)
-meas tran entered when deviation = 0.01 cross=last
-let start_us = entered * 1e6
-echo "final I full scale $&final_i A, $&ratio of 10 uA x T/300"
+* last entry into the 1% band, or the run length for a generator that never started
+* A started output begins at zero and ends inside the band, so the crossing exists.
+let start_us = 60
+if started
+  let deviation = abs(i(vmeas_i) / final_i - 1)
+  meas tran entered when deviation = 0.01 fall=last
+  let start_us = entered * 1e6
+end
+
+echo "final_ratio = $&ratio"
+echo "started = $&started"
 echo "start_us = $&start_us"
 .endc
 .end

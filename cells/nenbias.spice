@@ -5,7 +5,7 @@
 * reference loop
 xcore vdd vss vbp va vb ptat_core
 xota vdd vss vb va vbp ota
-xstart vdd vss vbp startup
+xstart vdd vss vbp va startup
 
 * bias and drivers
 xbias vdd vss vbp vbn vcas
