@@ -26,12 +26,35 @@ rwire_q hold wire_q 500
 vmeas_i wire_i iout_i 0
 vmeas_q wire_q iout_q 0
 
+* stack replica for the saturation margins
+* A copy of I segment 1, 9 units on one switch, hangs on the generator's own vbn and vcas with its
+* output at 0.4 V. The drawn array's devices lose their names in extraction, and the replica's
+* keep theirs, so the margins read the same from either netlist. Its gates add no DC load.
+vrep_out rep_out 0 0.4
+xrep_switch rep_out vdd rep_tail 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xrep_cascode rep_tail xdut.vcas rep_mid 0 sg13_lv_nmos w=2u l=4u ng=1 m=9
+xrep_sink rep_mid xdut.vbn 0 0 sg13_lv_nmos w=1u l=8u ng=1 m=9
+
 .control
-save i(vmeas_i) i(vmeas_q)
+save i(vmeas_i) i(vmeas_q) rep_out rep_tail rep_mid
++ @n.xrep_sink.nsg13_lv_nmos[vdss] @n.xrep_cascode.nsg13_lv_nmos[vdss]
+
+* saturation margins, VDS - VDSAT of the replica's sink and cascode at 0.4 V
+* The switch is meant to work in triode, so its drop is printed instead.
+op
+let margin_sink_mv = (v(rep_mid) - @n.xrep_sink.nsg13_lv_nmos[vdss]) * 1e3
+let margin_cascode_mv = (v(rep_tail) - v(rep_mid) - @n.xrep_cascode.nsg13_lv_nmos[vdss]) * 1e3
+let margin_mv = min(margin_sink_mv, margin_cascode_mv)
+let switch_drop_mv = (v(rep_out) - v(rep_tail)) * 1e3
+echo "margin_sink_mv = $&margin_sink_mv"
+echo "margin_cascode_mv = $&margin_cascode_mv"
+echo "margin_mv = $&margin_mv"
+echo "switch_drop_mv = $&switch_drop_mv"
+
 dc vhold 0.4 0.9 0.005
 
-* compliance_shift_pct is max |I(V) - I(0.65 V)| / I(0.65 V) * 100 over 0.4 to 0.9 V,
-* the worse of the two outputs, which the extremes of each sweep give exactly.
+* compliance_shift_pct is (max - min) of each output over 0.4 to 0.9 V, divided by its value at
+* 0.65 V, in percent, the worse of the two outputs. supply_shift_pct is taken the same way.
 meas dc i_mid find i(vmeas_i) at=0.65
 meas dc i_top max i(vmeas_i) from=0.4 to=0.9
 meas dc i_bottom min i(vmeas_i) from=0.4 to=0.9
@@ -39,8 +62,8 @@ meas dc q_mid find i(vmeas_q) at=0.65
 meas dc q_top max i(vmeas_q) from=0.4 to=0.9
 meas dc q_bottom min i(vmeas_q) from=0.4 to=0.9
 
-let shift_i = 100 * max(i_top - i_mid, i_mid - i_bottom) / i_mid
-let shift_q = 100 * max(q_top - q_mid, q_mid - q_bottom) / q_mid
+let shift_i = 100 * (i_top - i_bottom) / i_mid
+let shift_q = 100 * (q_top - q_bottom) / q_mid
 let compliance_shift_pct = max(shift_i, shift_q)
 let fullscale_i_ua = i_mid * 1e6
 let fullscale_q_ua = q_mid * 1e6

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+KIT = "ihp-sg13g2"
 LENGTHS_UM = [0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0]
 WIDTH_UM = 1.0
 VDS = [0.1, 0.2, 0.3, 0.6]
@@ -42,12 +42,23 @@ wrdata {out} {sign}i(Vd)
 SPICEINIT = "set ng_nomodcheck\nosdi {models}/osdi/psp103.osdi\n"
 
 
-def sweep(kind, length, vds, corner, temp, work):
+def models():
+    """The kit's ngspice folder, from PDK_ROOT alone."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("nenbias.gmid: PDK_ROOT is not set; point it at the folder that holds " + KIT)
+    folder = Path(root) / KIT / "libs.tech/ngspice"
+    if not folder.is_dir():
+        raise SystemExit(f"nenbias.gmid: {folder} is missing")
+    return folder
+
+
+def sweep(kit_models, kind, length, vds, corner, temp, work):
     """Drain current against |VGS| at one |VDS|."""
     sign = "-" if kind == "pmos" else ""
     out = work / f"{kind}_{length}_{vds}.dat"
     deck = work / "sweep.sp"
-    deck.write_text(DECK.format(models=MODELS, corner=corner, temp=temp, kind=kind,
+    deck.write_text(DECK.format(models=kit_models, corner=corner, temp=temp, kind=kind,
                                 w=WIDTH_UM, l=length, vd=f"{sign}{vds}", sign=sign,
                                 step=STEP, out=out))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work,
@@ -62,16 +73,17 @@ def sweep(kind, length, vds, corner, temp, work):
 
 
 def build(corner, temp):
+    kit_models = models()
     OUT.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as tmp:
         work = Path(tmp)
-        (work / ".spiceinit").write_text(SPICEINIT.format(models=MODELS))
+        (work / ".spiceinit").write_text(SPICEINIT.format(models=kit_models))
         for kind in ("nmos", "pmos"):
             rows = []
             for length in LENGTHS_UM:
                 for vds in VDS:
-                    vgs, current = sweep(kind, length, vds, corner, temp, work)
-                    _, current_up = sweep(kind, length, vds + DVDS, corner, temp, work)
+                    vgs, current = sweep(kit_models, kind, length, vds, corner, temp, work)
+                    _, current_up = sweep(kit_models, kind, length, vds + DVDS, corner, temp, work)
                     gm = np.gradient(current, vgs)
                     gds = (current_up - current) / DVDS
                     for i in range(1, len(vgs)):
