@@ -37,8 +37,8 @@ xarray vdd 0 vbn vcas iout_i iout_q
 cw_vbp vbp 0 40f
 cw_va va 0 10f
 cw_vb vb 0 10f
-cw_vbn vbn 0 150f
-cw_vcas vcas 0 150f
+cw_vbn vbn 0 20f
+cw_vcas vcas 0 20f
 
 * probe, ahead of every load on vbp
 * vprobe carries the injected voltage (v(vbp) - v(ota_out)), iprobe the injected current into ota_out.

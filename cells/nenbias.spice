@@ -18,10 +18,12 @@ xarray vdd vss vbn vcas iout_i iout_q
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 sink_array
 
-* estimated wire loads
+* estimated wire loads of the top
+* The drawn array carries its own vbn and vcas wiring (about 0.2 pF each). What stays here is the
+* run from array_bias to the array's edge, about 100 um of Metal2.
 cw_vbp vbp vss 40f
 cw_va va vss 10f
 cw_vb vb vss 10f
-cw_vbn vbn vss 150f
-cw_vcas vcas vss 150f
+cw_vbn vbn vss 20f
+cw_vcas vcas vss 20f
 .ends nenbias

@@ -105,8 +105,10 @@ xuq3_2 tail_q3 vbn vcas vss sink_unit
 xuq3_3 tail_q3 vbn vcas vss sink_unit
 xuq3_4 tail_q3 vbn vcas vss sink_unit
 
-* dummies, all terminals at vss
-* Ten off units fill the 8 x 8 layout grid, and the schematic carries them so that LVS matches.
+* dummies, every port at vss
+* Ten off units fill the edge of the 8 x 8 layout grid, and the schematic carries them so that LVS
+* matches. Each keeps its own floating mid node, because LVS drops a device whose terminals all sit
+* on one net.
 xdummy1 vss vss vss vss sink_unit
 xdummy2 vss vss vss vss sink_unit
 xdummy3 vss vss vss vss sink_unit

@@ -129,8 +129,8 @@ def report(figures, names):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("states", "mismatch"):
-        print("usage: python3 -m nenbias.phase states|mismatch", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("states", "mismatch", "array"):
+        print("usage: python3 -m nenbias.phase states|mismatch|array", file=sys.stderr)
         return 2
     bench = argv[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -146,6 +146,11 @@ def main(argv=None):
             print_table(states, figures["errors"])
             report(figures, ("worst_phase_deg", "rms_phase_deg", "amplitude_pp_db",
                              "idd_ua", "idd_spread_ua"))
+        elif bench == "array":
+            states = states_from(read_table(folder / "array.dat"), vdd)
+            figures = summary(states)
+            print_table(states, figures["errors"])
+            report(figures, ("rms_phase_deg", "worst_phase_deg", "amplitude_pp_db"))
         else:
             rows = read_table(folder / "mismatch.dat")
             figures = summary(states_from(rows, vdd), words=range(4))

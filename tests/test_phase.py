@@ -189,3 +189,75 @@ def test_dead_output_fails(i_ua):
 
 def test_unknown_bench_is_refused(capsys):
     assert phase.main(["settle"]) == 2
+
+
+# the array alone
+
+def write_array(tmp_path, monkeypatch, lines):
+    (tmp_path / "array.dat").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+def array_lines():
+    return (CASES / "array_ideal.dat").read_text().splitlines()
+
+
+def test_array_table_known_answer(tmp_path, monkeypatch, capsys):
+    write_array(tmp_path, monkeypatch, array_lines())
+    assert phase.main(["array"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["rms_phase_deg"] == pytest.approx(0.05993, abs=1e-4)
+    assert printed["worst_phase_deg"] == pytest.approx(0.05993, abs=1e-4)
+    assert printed["amplitude_pp_db"] == pytest.approx(0.08774, abs=1e-4)
+
+
+def test_array_i_doubled(tmp_path, monkeypatch, capsys):
+    lines = array_lines()
+    rows = [line.split() for line in lines[1:]]
+    doubled = [" ".join([k, f"{2 * float(i_ua):.4f}", q_ua, neg_i, neg_q]) for k, i_ua, q_ua, neg_i, neg_q in rows]
+    write_array(tmp_path, monkeypatch, [lines[0]] + doubled)
+    assert phase.main(["array"]) == 0
+    # word 2 reads 28 units of I against 21 of Q, 36.87 degrees against 56.25
+    assert printed_figures(capsys)["worst_phase_deg"] == pytest.approx(19.3801, abs=1e-3)
+
+
+def test_array_swapped_columns(tmp_path, monkeypatch, capsys):
+    lines = array_lines()
+    write_array(tmp_path, monkeypatch, ["k q_ua i_ua neg_i neg_q"] + lines[1:])
+    assert phase.main(["array"]) == 0
+    assert printed_figures(capsys)["worst_phase_deg"] == pytest.approx(67.4399, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, last", [(0.5, 2.0), (2.0, 0.5)])
+def test_array_worst_in_either_order(first, last, tmp_path, monkeypatch, capsys):
+    lines = array_lines()
+    for k, error in ((1, first), (14, last)):
+        angle = math.radians(phase.ideal_phase(k) + error)
+        neg_i, neg_q = lines[k + 1].split()[3:]
+        lines[k + 1] = f"{k} {abs(math.cos(angle)) * 10:.9f} {abs(math.sin(angle)) * 10:.9f} {neg_i} {neg_q}"
+    write_array(tmp_path, monkeypatch, lines)
+    assert phase.main(["array"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["worst_phase_deg"] == pytest.approx(2.0, abs=1e-6)
+    assert printed["rms_phase_deg"] > 0.5
+
+
+@pytest.mark.parametrize("damage", ["drop", "garble", "header"])
+def test_bad_array_tables_fail(damage, tmp_path, monkeypatch, capsys):
+    lines = array_lines()
+    if damage == "drop":
+        del lines[9]
+    elif damage == "garble":
+        lines[3] = lines[3].replace("8.4000", "8.4x00")
+    else:
+        lines[0] = "k i_ua q_ua neg_i"
+    write_array(tmp_path, monkeypatch, lines)
+    assert phase.main(["array"]) == 1
+    assert "phase:" in capsys.readouterr().err
+
+
+def test_missing_array_table_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert phase.main(["array"]) == 1
+    assert "missing" in capsys.readouterr().err

@@ -1,0 +1,188 @@
+"""Net coupling from the steering gates onto vbn over every change of phase word.
+
+A gate net that rises by vdd puts +C(net, vbn) of charge-equivalent capacitance onto vbn, one that
+falls puts -C. The figure is the largest magnitude of that sum over the 240 ordered changes
+between two of the 16 words, read from the capacitors of the cell's netlist.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+CELL = "sink_array"
+REFERENCE = "vbn"
+CHANNELS = ("i", "q")
+SEGMENTS = 4
+GATES = tuple(f"{side}_{channel}{segment}" for channel in CHANNELS
+              for segment in range(SEGMENTS) for side in ("on", "off"))
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+
+
+class NetlistError(ValueError):
+    """Raised on a missing or unreadable netlist."""
+
+
+def spice_value(text):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def net(name):
+    """Net of a node name, with the pieces that an RC extraction splits off (NET__n) folded back."""
+    return name.lower().split("__")[0]
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("the netlist begins with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Subcircuit name -> (ports, body lines)."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"subcircuit {fields[1]} opens inside {current}")
+            current = fields[1].lower()
+            ports = [net(field) for field in fields[2:] if "=" not in field]
+            found[current] = (ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(".ends with no open subcircuit")
+            current = None
+        elif current is not None:
+            found[current][1].append(fields)
+    if current is not None:
+        raise NetlistError(f"subcircuit {current} is never closed")
+    return found
+
+
+def capacitors(body):
+    """(net, net, farads) of every capacitor in a subcircuit body."""
+    found = []
+    for fields in body:
+        if fields[0][0].lower() != "c":
+            continue
+        if len(fields) != 4:
+            raise NetlistError(f"capacitor line {' '.join(fields)!r} is not 'Cname node node value'")
+        found.append((net(fields[1]), net(fields[2]), spice_value(fields[3])))
+    return found
+
+
+def instance_model(fields):
+    names = [field for field in fields[1:] if "=" not in field]
+    return names[-1].lower() if names else ""
+
+
+def check_flat(cell, found, seen=()):
+    """Fail on capacitors hidden inside a subcircuit that the cell instantiates."""
+    for fields in found[cell][1]:
+        if fields[0][0].lower() != "x":
+            continue
+        model = instance_model(fields)
+        if model not in found or model in seen:
+            continue
+        if capacitors(found[model][1]):
+            raise NetlistError(f"{cell} holds capacitors inside subcircuit {model}, which are not read")
+        check_flat(model, found, seen + (cell,))
+
+
+def couplings(text, cell=CELL):
+    """Gate net -> capacitance to vbn in farads, from the cell's own capacitors."""
+    found = subcircuits(text)
+    if cell not in found:
+        raise NetlistError(f"no subcircuit {cell}")
+    ports, body = found[cell]
+    check_flat(cell, found)
+
+    nodes = set(ports)
+    for fields in body:
+        nodes.update(net(field) for field in fields[1:] if "=" not in field)
+    absent = [name for name in (REFERENCE,) + GATES if name not in nodes]
+    if absent:
+        raise NetlistError(f"{cell} has no net {', '.join(absent)}")
+
+    result = dict.fromkeys(GATES, 0.0)
+    for first, second, farads in capacitors(body):
+        if first == REFERENCE and second in result:
+            result[second] += farads
+        elif second == REFERENCE and first in result:
+            result[first] += farads
+    return result
+
+
+def levels(k):
+    """Gate net -> 1 (high) or 0 (low) for phase word k."""
+    quadrant, step = k >> 2, k & 3
+    level_i = step if quadrant % 2 == 0 else 3 - step
+    level = {"i": level_i, "q": 3 - level_i}
+    gates = {}
+    for channel in CHANNELS:
+        for segment in range(SEGMENTS):
+            on = segment <= 3 - level[channel]
+            gates[f"on_{channel}{segment}"] = int(on)
+            gates[f"off_{channel}{segment}"] = int(not on)
+    return gates
+
+
+def change_coupling(coupling, start, end):
+    """Signed charge-equivalent capacitance onto vbn for a change from word start to word end."""
+    before, after = levels(start), levels(end)
+    return sum((after[gate] - before[gate]) * coupling[gate] for gate in GATES)
+
+
+def worst_change(coupling):
+    """(start, end, signed value) of the change with the largest magnitude."""
+    changes = [(start, end, change_coupling(coupling, start, end))
+               for start in range(16) for end in range(16) if start != end]
+    return max(changes, key=lambda change: abs(change[2]))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python3 -m nenbias.coupling (reads $SIGNOFF_NETLIST)", file=sys.stderr)
+        return 2
+    try:
+        name = os.environ.get("SIGNOFF_NETLIST")
+        if not name:
+            raise NetlistError("SIGNOFF_NETLIST is not set")
+        path = Path(name)
+        if not path.is_file():
+            raise NetlistError(f"{path} is missing")
+        coupling = couplings(path.read_text())
+    except NetlistError as error:
+        print(f"coupling: {error}", file=sys.stderr)
+        return 1
+
+    start, end, worst = worst_change(coupling)
+    print(f"worst change: word {start} to word {end}")
+    for gate in GATES:
+        print(f"  {gate:7s} {coupling[gate] * 1e15:8.4f} fF")
+    print(f"vbn_coupling_ff = {abs(worst) * 1e15:.6g}")
+    print(f"vbn_gate_total_ff = {sum(coupling.values()) * 1e15:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
