@@ -38,7 +38,10 @@ rtemp tkelvin 0 1meg
 
 .control
 save i(vmeas_i) i(vmeas_q) v(tkelvin)
-dc temp -40 85 1
+
+* The sweep runs down from 85 C, because at 1e-6 the slow_cold operating point at -40 C fails
+* source stepping and would fall back to a transient one.
+dc temp 85 -40 -1
 set wr_vecnames
 wrdata tempco.dat i(vmeas_i) i(vmeas_q)
 

@@ -55,3 +55,42 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
        drivers' nodes did.
      - rshunt = 1e12 in the simulator options, 1 pS from every node to ground, as SPICE's gmin does for
        its own junctions. It draws at most 1.3 pA a node, a few ppm of the smallest unit current.
+   * - Released from the zero-current state at full supply, the generator never started at -40 C at any
+       corner or crossing, and took 54 us at slow_cold 85 C and 81 us at typical 27 C.
+     - The start-up's 1 um by 1 um PMOS pulled on vbp against the OTA's output PMOS, which holds vbp at
+       vdd while va and vb sit at 0 V, and lost.
+     - The start-up feeds current into the 1x diode (va) instead. The OTA's input pair then wakes up
+       unbalanced and pulls vbp down itself. Every corner and crossing starts within 8.5 us.
+   * - After that change the slow_cold tempco sweep read 0.78% tracking and 9.091 uA at 27 C, against
+       0.33% and 9.140 uA before.
+     - Each point of the temperature sweep starts from the last one, and at reltol 1e-4 it stopped up to
+       0.5% off the loop's solution with every node inside its tolerance.
+     - reltol 1e-6 in the tempco deck alone, which gives 9.140 uA again.
+   * - A DC operating point from a nodeset at the zero-current state gave no figure.
+     - With source stepping and the transient operating point turned off, which ramp the supplies and
+       never meet that state, Newton and gmin stepping find no solution, from that nodeset or from none.
+       More iterations, more nodesets, the loop without the arrays and a continuation sweep did not help.
+     - None yet. The release bench prints only its transient figures, and the point is listed as pending.
+   * - No placement of the 8 x 8 map met the centroid limits with the dummies at the corners, the row ends
+       and the row middles.
+     - On a checkerboard every odd I segment needs equal x and y offset sums and every odd Q segment
+       opposite ones, and that dummy set left totals that could not be split that way.
+     - Dummies at the corners, at both ends of the second and third rows from the top and in the middle
+       of the bottom row.
+   * - DRC V2.c1 on the Metal2 stub from the tail_i0 bus to its steering pair.
+     - The stub started at the bus centre, so in a row with no i0 unit it had no end cap over its Via2.
+     - The stub starts 0.15 um beyond the bus.
+   * - The first track order put 34 fF between tail_i0 and vbn.
+     - That tail's Metal2 track ran beside the vbn line at minimum spacing.
+     - The two tracks nearest vbn carry the tails that never move on a code change (the reference's and
+       I segment 0's). A switching tail now puts at most 5.2 fF on vbn.
+   * - The saturation margins of the output stack could not be read from the drawn array.
+     - Extraction renumbers the devices, and the unit's middle nodes get no names, so neither the
+       devices' VDSAT nor their VDS can be probed in the extracted netlist.
+     - The compliance bench hangs a replica of I segment 1 (9 units on one switch) on the generator's own
+       vbn and vcas with its output at 0.4 V, and prints the replica's margins.
+   * - With reltol 1e-6 the slow_cold tempco sweep found its first point, -40 C, only through ngspice's
+       transient operating point.
+     - Gmin and source stepping both failed at ss and -40 C at that tolerance.
+     - The sweep runs down from 85 C, where source stepping converges, and the slow_cold full scale is
+       9.140 uA as before.
