@@ -3,8 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/nenbias.toml
 CORNER ?= typical
+JOBS ?= 8
 
-.PHONY: all rtl gmid states bench test signoff check clean
+.PHONY: all rtl gmid layout plots states bench mismatch-long crossings test signoff check clean
 
 all: rtl
 
@@ -26,10 +27,31 @@ states: rtl
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# outside CI: the mismatch bench and the full-scale split over 300 fixed-seed samples at typical
+mismatch-long: rtl layout
+	signoff sim extra/mismatch_long.toml mismatch split --samples 300 --corner typical -j $(JOBS) --out build/mismatch-long
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges, and at
+# the three sign-off corners, so that every row runs only where it belongs
+crossings: rtl layout
+	signoff sim extra/crossings.toml release loop compliance tempco states -j $(JOBS) --out build/crossings
+
+# the drawn sink array: kit devices through KLayout, then the grid
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kit_devices.py \
+	  -rd out=build/gds/sink_array_devices.gds
+	$(PYTHON) layout/sink_array.py build/gds/sink_array_devices.gds build/gds/sink_array.gds
+
+# the README's plots, from the last whole run of signoff/nenbias.toml and the drawn array
+plots: layout
+	$(PYTHON) -m nenbias.plots build/signoff/nenbias/spec doc/plots
+	$(PYTHON) layout/plot.py build/gds/sink_array.gds doc/plots/sink_array.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

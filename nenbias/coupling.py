@@ -1,9 +1,4 @@
-"""Net coupling from the steering gates onto vbn over every change of phase word.
-
-A gate net that rises by vdd puts +C(net, vbn) of charge-equivalent capacitance onto vbn, one that
-falls puts -C. The figure is the largest magnitude of that sum over the 240 ordered changes
-between two of the 16 words, read from the capacitors of the cell's netlist.
-"""
+"""Net coupling from the steering gates onto vbn, worst over every change of phase word."""
 
 import os
 import re
@@ -146,7 +141,10 @@ def levels(k):
 
 
 def change_coupling(coupling, start, end):
-    """Signed charge-equivalent capacitance onto vbn for a change from word start to word end."""
+    """Signed charge-equivalent capacitance onto vbn for a change from word start to word end.
+
+    A gate net that rises by vdd counts +C(net, vbn), one that falls -C.
+    """
     before, after = levels(start), levels(end)
     return sum((after[gate] - before[gate]) * coupling[gate] for gate in GATES)
 

@@ -147,9 +147,10 @@ def test_bad_tables_fail(name, tmp_path, monkeypatch, capsys):
     assert "phase:" in capsys.readouterr().err
 
 
-def test_missing_table_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("bench", ["states", "mismatch", "array"])
+def test_missing_table_fails(bench, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert phase.main(["states"]) == 1
+    assert phase.main([bench]) == 1
     assert "missing" in capsys.readouterr().err
 
 
@@ -255,9 +256,3 @@ def test_bad_array_tables_fail(damage, tmp_path, monkeypatch, capsys):
     write_array(tmp_path, monkeypatch, lines)
     assert phase.main(["array"]) == 1
     assert "phase:" in capsys.readouterr().err
-
-
-def test_missing_array_table_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert phase.main(["array"]) == 1
-    assert "missing" in capsys.readouterr().err
