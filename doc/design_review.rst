@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of nenbias was reviewed before any circuit was drawn, by reading and by hand arithmetic on the
-kit's model cards. A second reading of the plan and the specification added the cases at the end of the
-table. Each finding is kept here with the case that breaks the plan, its severity, what we changed and the
+kit's model cards. A second reading of the plan and the specification added findings 11 to 14, and a
+review of the first cut and of the remaining plan added findings 15 to 21. Each finding is kept here with the case that breaks the plan, its severity, what we changed and the
 bench or run that now covers it.
 
 .. list-table::
@@ -27,7 +27,7 @@ bench or run that now covers it.
        layout did not draw, and the layout had dummies that the schematic lacked.
      - serious
      - Two leaf cells: sink_array (drawn, dummies in the schematic too) and array_bias (schematic).
-     - waiting for the layout: LVS of the analog configuration and the layout fault
+     - LVS of sink_array in its analog configuration, and the layout fault
    * - 3
      - The OTA's output stage was biased from vbp, which cancels the Miller conductance and moves a pole into
        the right half plane when the input pair's gm/ID drops.
@@ -66,8 +66,9 @@ bench or run that now covers it.
    * - 9
      - Segments of 5, 9 and 7 units cannot be symmetric on an even grid.
      - correction
-     - Each segment's centroid within 0.5/N pitch of the centre.
-     - waiting for the layout script
+     - Each segment's centroid within 0.5/N pitch of the centre on each axis, which is the floor for an
+       odd count on an even grid.
+     - the layout script, which prints every offset and stops on one outside
    * - 10
      - The 3-sigma figure was said to read low.
      - not taken
@@ -83,16 +84,16 @@ bench or run that now covers it.
      - A start-up figure taken against the end of its own transient passes when the core never starts, because
        the dead state is its own final value.
      - serious
-     - The startup bench checks the final full scale against 10 uA times T/300 with the resistor's spread, and
-       gives no figure outside that window.
-     - startup bench
+     - The startup bench checks the final full scale against 10 uA times T/300 with the resistor's spread.
+       Outside that window it prints started = 0 and the run length as its start time (finding 17).
+     - startup bench, row startup_started
    * - 13
      - Settling was stepped only from k = 0 to 3, where the segment edges couple onto vbn in opposite
        directions and cancel. A step such as 0 to 1 does not cancel.
      - serious
      - The settle bench also steps 0 to 1, 0 to 2, 1 to 3 and 2 to 3 in both directions and reports the
        slowest output. The layout must keep net coupling onto vbn under 10 fF for any code change.
-     - settle bench
+     - settle bench on the extracted array, and the coupling bench with row vbn_coupling
    * - 14
      - The register's hold row cannot fail if the 30% input budget also sets the minimum delay on phase, and
        a word launched with the strobe can split neg_q from the segments.
@@ -100,3 +101,49 @@ bench or run that now covers it.
      - The flow must set a minimum input delay of 0 ns on phase and repair hold. The resulting setup and hold
        times go into the port table.
      - not built yet: the register's flow, listed as pending
+   * - 15
+     - The zero-current state survives at full supply. Held there (vbp at vdd, va, vb and the OTA's node x
+       at 0 V) and released, the first cut had not started after 1 ms at slow_cold and took 81 us at
+       typical, while the 10 us ramp never met that state.
+     - serious
+     - The start-up cell feeds current into the 1x diode (va) while its sense node is low, so the OTA's input
+       pair wakes up unbalanced and its own output stage pulls vbp down. It no longer pulls on vbp against the
+       OTA's output PMOS.
+     - release bench at -40 and 85 C at every corner (rows release_start and release_started), the crossings
+       run, and the start-up fault. A DC operating point from that state is not covered (see signoff/pending).
+   * - 16
+     - The compliance figure was the largest deviation from the 0.65 V value, which halves a monotonic
+       shift (0.27% printed against 0.43% max minus min at fast_hot).
+     - correction
+     - Max minus min over 0.4 to 0.9 V, divided by the value at 0.65 V, as the supply figure is taken.
+     - compliance bench at every corner
+   * - 17
+     - A bench that quits on a dead circuit voids the run, so a planted fault that kills the circuit is never
+       counted as caught, and one voided corner hides the others.
+     - serious
+     - startup, release, tempco and loop print what the circuit did: the run length as start time with
+       started = 0, a phase margin of 0 deg, and full scale under rows that hold it at every corner.
+     - rows startup_started, release_started, fullscale_i_window and fullscale_q_window, and the start-up
+       fault
+   * - 18
+     - Once the drawn array is put back, a patch to its schematic moves no figure.
+     - serious
+     - The layout fault patches the layout script. The fault that must move a model figure goes into a block
+       simulated from its schematic.
+     - layout fault (LVS). The model's fault is not built yet.
+   * - 19
+     - Model agreement passes whatever the parameters are, because both figures sit at the quantisation floor.
+     - serious
+     - Parameters and reference from one deck, rows on the per-state difference and the model's full scale,
+       and a known-answer test.
+     - not built yet: the model
+   * - 20
+     - A yield driver that draws the unit current per channel overstates the worst state's 3 sigma fourfold.
+     - serious
+     - The unit current is drawn once for both channels.
+     - not built yet: the yield driver
+   * - 21
+     - Dummies tied wholly to vss drop out of LVS and leave the schematic's dummies unmatched.
+     - serious
+     - Each dummy is drawn as the schematic has it, a unit copy whose middle node floats.
+     - LVS of sink_array, which matches all 145 devices with the 20 dummy devices among them
