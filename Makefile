@@ -37,7 +37,9 @@ crossings: rtl layout
 	signoff sim extra/crossings.toml release loop compliance tempco states -j $(JOBS) --out build/crossings
 
 # the drawn sink array: kit devices through KLayout, then the grid
-layout:
+layout: build/gds/sink_array.gds
+
+build/gds/sink_array.gds: layout/sink_array.py layout/kit_devices.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kit_devices.py \
 	  -rd out=build/gds/sink_array_devices.gds
