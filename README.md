@@ -101,7 +101,7 @@ The test command, which CI runs after building everything from source:
     make check
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/ (nenbias and
-sink_array), then prints signoff/pending. The whole of .ci/run took 245 s on an 8-core machine,
+sink_array), then prints signoff/pending. The whole of .ci/run took 273 s on an 8-core machine,
 in a fresh clone on 2026-12-21.
 
 Two longer runs are kept out of CI, and their results are recorded in doc/:
