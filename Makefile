@@ -5,15 +5,22 @@ CONFIG := signoff/nenbias.toml
 CORNER ?= typical
 JOBS ?= 8
 
-.PHONY: all rtl gmid layout plots states bench mismatch-long crossings test signoff check clean
+.PHONY: all rtl model gmid layout plots states bench mismatch-long crossings test signoff check clean
 
-all: rtl
+all: rtl model
 
 rtl: build/rtl/phase_register.vvp
 
 build/rtl/phase_register.vvp: rtl/phase_register.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# the Verilog-A model, compiled for ngspice
+model: build/model/nenbias.osdi
+
+build/model/nenbias.osdi: model/nenbias.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 gmid:
 	$(PYTHON) -m nenbias.gmid build --corner tt --temp 27
@@ -50,10 +57,10 @@ plots: layout
 	$(PYTHON) -m nenbias.plots build/signoff/nenbias/spec doc/plots
 	$(PYTHON) layout/plot.py build/gds/sink_array.gds doc/plots/sink_array.png
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl model layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -1,0 +1,255 @@
+"""Model bench: Verilog-A parameters from one transistor run, then the model's 16 phase words."""
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from nenbias import phase
+
+ROOT = Path(__file__).resolve().parent.parent
+TRANSISTOR_DECK = ROOT / "benches" / "model_transistors.sp"
+MODEL_DECK = ROOT / "benches" / "model_behaviour.sp"
+OSDI = ROOT / "build" / "model" / "nenbias.osdi"
+
+SEGMENT_UNITS = (5, 9, 7, 4)
+LEVEL_UNITS = (25, 21, 14, 5)
+CHANNEL_UNITS = sum(SEGMENT_UNITS)
+TREF_K = 300.15
+
+# window of the transistor run that holds each level, by channel
+LEVEL_WINDOW = {"i": (1, 2, 3, 4), "q": (4, 3, 2, 1)}
+FULL_WINDOW = 0
+TEMPERATURES_K = (358.15, 300.15, 233.15)
+
+
+class ModelError(ValueError):
+    """Raised on missing or garbled run data, or on a run that cannot be fitted."""
+
+
+def read_rows(path, columns):
+    """Rows of a whitespace table whose header holds `columns`; every value finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != list(columns):
+        raise ModelError(f"{path} does not begin with the header {' '.join(columns)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(columns):
+            raise ModelError(f"{path} line {number} has {len(fields)} fields, not {len(columns)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise ModelError(f"{path} line {number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path} line {number} holds a value that is not finite")
+        rows.append(dict(zip(columns, values)))
+    return rows
+
+
+def windows_from(rows):
+    """Window number -> (I uA, Q uA, V at iout_i, V at iout_q), windows 0 to 4."""
+    windows = {}
+    for row in rows:
+        windows[int(row["window"])] = (row["i_ua"], row["q_ua"], row["v_i"], row["v_q"])
+    missing = [window for window in range(5) if window not in windows]
+    if missing:
+        raise ModelError(f"no data for windows {missing}")
+    for window, values in windows.items():
+        measured(f"window {window}", values)
+    return windows
+
+
+def measured(name, values):
+    """A point whose currents or voltages kept the bench's starting values was never measured."""
+    i_ua, q_ua, v_i, v_q = values
+    if i_ua <= 0 or q_ua <= 0 or v_i < 0 or v_q < 0:
+        raise ModelError(f"{name} was never measured (I {i_ua}, Q {q_ua}, V {v_i} {v_q})")
+
+
+def temperatures_from(rows):
+    """Kelvin -> (I uA, Q uA, V at iout_i, V at iout_q) at 85, 27 and -40 C."""
+    points = {}
+    for row in rows:
+        points[round(row["temp_k"], 2)] = (row["i_ua"], row["q_ua"], row["v_i"], row["v_q"])
+    for kelvin in TEMPERATURES_K:
+        if kelvin not in points:
+            raise ModelError(f"no full-scale point at {kelvin} K")
+        measured(f"the full-scale point at {kelvin} K", points[kelvin])
+    return points
+
+
+def shift_from(rows, kelvin):
+    """(unstepped, stepped) full-scale points of the output step, at the corner's temperature."""
+    if len(rows) != 2 or rows[0]["shift_v"] != 0 or rows[1]["shift_v"] <= 0:
+        raise ModelError("the output step needs one unstepped and one stepped point")
+    for row in rows:
+        if abs(row["temp_k"] - kelvin) > 0.01:
+            raise ModelError(f"the output step ran at {row['temp_k']} K, not {kelvin} K")
+    points = [(row["i_ua"], row["q_ua"], row["v_i"], row["v_q"]) for row in rows]
+    for name, values in zip(("unstepped", "stepped"), points):
+        measured(f"the {name} output point", values)
+    return points
+
+
+def fit(windows, points, shift):
+    """Model parameters from the level windows, full scale over temperature and the output step.
+
+    Currents are in uA. A segment of n units carries n * unit * (1 + err) + n * (V - vref) / rout.
+    """
+    (high_i, high_q, high_vi, high_vq), (low_i, low_q, low_vi, low_vq) = shift
+    moved = (high_vi - low_vi) + (high_vq - low_vq)
+    if moved < 1e-3:
+        raise ModelError(f"the output step moved the outputs by only {moved * 1e3:.3g} mV")
+    # conductance of one unit, uA per V
+    conductance = ((high_i + high_q) - (low_i + low_q)) / (CHANNEL_UNITS * moved)
+    if conductance <= 0:
+        raise ModelError(f"the output step gave a unit conductance of {conductance * 1e3:.3g} nS")
+
+    # both channels at full scale and at one voltage in window 0
+    full_i, full_q, full_vi, full_vq = windows[FULL_WINDOW]
+    vref = 0.5 * (full_vi + full_vq)
+    unit = (full_i + full_q) / (2 * CHANNEL_UNITS) - conductance * (0.5 * (full_vi + full_vq) - vref)
+
+    def corrected(channel, level):
+        i_ua, q_ua, v_i, v_q = windows[LEVEL_WINDOW[channel][level]]
+        current, volts = (i_ua, v_i) if channel == "i" else (q_ua, v_q)
+        return current - LEVEL_UNITS[level] * conductance * (volts - vref)
+
+    errors = {}
+    for channel in "iq":
+        level = [corrected(channel, index) for index in range(4)]
+        # thermometer: level 3 is segment 0 alone, and each level below adds one segment
+        segments = (level[3], level[2] - level[3], level[1] - level[2], level[0] - level[1])
+        for index, (current, units) in enumerate(zip(segments, SEGMENT_UNITS)):
+            errors[f"err_{channel}{index}"] = current / (units * unit) - 1.0
+
+    def unit_at(kelvin):
+        i_ua, q_ua, v_i, v_q = points[kelvin]
+        return (i_ua + q_ua) / (2 * CHANNEL_UNITS) - conductance * (0.5 * (v_i + v_q) - vref)
+
+    hot, typical, cold = (unit_at(kelvin) for kelvin in TEMPERATURES_K)
+    slope = (hot - cold) / ((TEMPERATURES_K[0] - TEMPERATURES_K[2]) * typical)
+
+    parameters = {"iunit": typical * 1e-6, "slope": slope, "rout": 1e6 / conductance, "vref": vref}
+    parameters.update(errors)
+    parameters["unit_at_corner_ua"] = unit
+    return parameters
+
+
+def transistor_states(windows):
+    """The 16 phase words from the four level-pair windows, with the sign bits of each word."""
+    states = {}
+    for k in range(16):
+        quadrant, step = k >> 2, k & 3
+        level_i = step if quadrant % 2 == 0 else 3 - step
+        i_ua, q_ua, _, _ = windows[LEVEL_WINDOW["i"][level_i]]
+        states[k] = (i_ua, q_ua, (k >> 3) ^ ((k >> 2) & 1), k >> 3)
+    return states
+
+
+def compare(transistors, model):
+    """Figures of the model against the transistors, each a dict of word -> (I, Q, neg_i, neg_q)."""
+    reference = phase.summary(transistors)
+    behaviour = phase.summary(model)
+    differences = {k: behaviour["errors"][k] - reference["errors"][k] for k in range(16)}
+    worst_word = max(differences, key=lambda k: abs(differences[k]))
+    full_i = model[0][0] / transistors[0][0] - 1.0
+    full_q = model[3][1] / transistors[3][1] - 1.0
+    return {
+        "model_rms_phase_deg": behaviour["rms_phase_deg"],
+        "transistor_rms_phase_deg": reference["rms_phase_deg"],
+        "agreement_deg": abs(behaviour["rms_phase_deg"] - reference["rms_phase_deg"]),
+        "state_difference_deg": abs(differences[worst_word]),
+        "state_difference_signed_deg": differences[worst_word],
+        "state_difference_word": worst_word,
+        "fullscale_error_pct": 100.0 * max(abs(full_i), abs(full_q)),
+        "model_fullscale_i_ua": model[0][0],
+        "transistor_fullscale_i_ua": transistors[0][0],
+    }
+
+
+def run_deck(template, folder, name, includes):
+    """Write a bench deck into the run folder and run ngspice on it.
+
+    Paths that exist under the project root are made absolute, as signoff does for its own decks,
+    and the corner's header and netlist go in after the title line.
+    """
+    lines = template.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        line = line.replace("$ROOT", str(ROOT))
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and (ROOT / match.group(1)).is_file():
+            line = f".include {ROOT / match.group(1)}"
+        body.append(line)
+    header = [lines[0]] + [f".include {path}" for path in includes]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(header + body) + "\n")
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                            env=environment, capture_output=True, text=True)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+
+
+def prepare(folder):
+    """The kit's ngspice start-up file, with the compiled model added, in the run folder."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not OSDI.is_file():
+        raise RuntimeError(f"{OSDI} is missing: run make model")
+    init = kit.read_text() + f"\nset num_threads=1\nosdi '{OSDI}'\n"
+    (folder / ".spiceinit").write_text(init)
+
+
+def write_parameters(folder, parameters):
+    names = ("iunit", "slope", "rout", "vref") + tuple(f"err_{c}{s}" for c in "iq" for s in range(4))
+    text = "* model parameters from the transistor run in this folder\n"
+    text += "".join(f".param {name}={parameters[name]:.9g}\n" for name in names)
+    (folder / "model_parameters.spice").write_text(text)
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        prepare(folder)
+        run_deck(TRANSISTOR_DECK, folder, "transistors", (header, netlist))
+        windows = windows_from(read_rows(folder / "windows.dat", ("window", "i_ua", "q_ua", "v_i", "v_q")))
+        points = temperatures_from(read_rows(folder / "temperature.dat", ("temp_k", "i_ua", "q_ua", "v_i", "v_q")))
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        shift = shift_from(read_rows(folder / "shift.dat", ("shift_v", "temp_k", "i_ua", "q_ua", "v_i", "v_q")), kelvin)
+        parameters = fit(windows, points, shift)
+        write_parameters(folder, parameters)
+
+        run_deck(MODEL_DECK, folder, "model", (header,))
+        model = phase.states_from(phase.read_table(folder / "model.dat"), vdd)
+        figures = compare(transistor_states(windows), model)
+    except (ModelError, phase.MeasurementError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"unit_ua = {parameters['iunit'] * 1e6:.6g}")
+    print(f"slope_ppm_per_k = {parameters['slope'] * 1e6:.6g}")
+    print(f"rout_unit_gohm = {parameters['rout'] * 1e-9:.6g}")
+    print(f"vref_v = {parameters['vref']:.6g}")
+    for name in (f"err_{c}{s}" for c in "iq" for s in range(4)):
+        print(f"{name}_pct = {parameters[name] * 100:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+// testbench that never finishes
+module phase_register_tb;
+    initial forever #1;
+endmodule
