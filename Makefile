@@ -5,7 +5,7 @@ CONFIG := signoff/nenbias.toml
 CORNER ?= typical
 JOBS ?= 8
 
-.PHONY: all rtl model gmid layout plots states bench mismatch-long crossings test signoff check clean
+.PHONY: all rtl model flow gmid layout plots states bench mismatch-long crossings test signoff check clean
 
 all: rtl model
 
@@ -21,6 +21,10 @@ model: build/model/nenbias.osdi
 build/model/nenbias.osdi: model/nenbias.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# the register through the kit's OpenROAD flow, with its slacks and the pin timing of phase
+flow:
+	signoff sim $(CONFIG) flow
 
 gmid:
 	$(PYTHON) -m nenbias.gmid build --corner tt --temp 27

@@ -61,6 +61,8 @@ xload_q load_q vload vcopy vcopy_drain vga_load
 .control
 save i(vmeas_i) i(vmeas_q)
 tran 1n 19.001u 0 2n
+set wr_vecnames
+wrdata settle.dat i(vmeas_i) i(vmeas_q)
 
 * t0 and the hold again, as the control language cannot read .param
 let t0 = 4u

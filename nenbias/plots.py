@@ -65,6 +65,30 @@ def tempco_plot(run, out):
     figure.savefig(out / "tempco.png", dpi=90)
 
 
+def settle_plot(run, out, corner="typical"):
+    """The first strobe of the settle bench, word 0 to word 3, with the 1% bands of the final values."""
+    data = np.loadtxt(run / "settle" / corner / "settle.dat", skiprows=1)
+    time_ns, current_i, current_q = (data[:, 0] - 4e-6) * 1e9, data[:, 1] * 1e6, data[:, 3] * 1e6
+    window = (time_ns > -50) & (time_ns < 400)
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    finals = []
+    for current, name in ((current_i, "iout_i"), (current_q, "iout_q")):
+        final = np.interp(1400.0, time_ns, current)
+        finals.append(final)
+        line, = axis.plot(time_ns[window], current[window], label=name)
+        axis.axhspan(0.99 * final, 1.01 * final, color=line.get_color(), alpha=0.15, lw=0)
+    axis.axvline(0, color="0.6", lw=0.6)
+    # The switch gates' edge feedthrough reaches tens of uA for under a nanosecond, so the axis is
+    # clipped to the currents themselves.
+    axis.set_ylim(0, 1.25 * max(finals))
+    axis.set_xlabel("time from the strobe edge (ns)")
+    axis.set_ylabel("delivered current (uA)")
+    axis.set_title(f"word 0 to word 3, {corner} (edge feedthrough clipped)", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "settle.png", dpi=90)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run = Path(argv[0] if argv else "build/signoff/nenbias/spec")
@@ -72,6 +96,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     states_plot(run, out)
     tempco_plot(run, out)
+    settle_plot(run, out)
     return 0
 
 
