@@ -5,7 +5,7 @@ CONFIG := signoff/nenbias.toml
 CORNER ?= typical
 JOBS ?= 8
 
-.PHONY: all rtl model flow gmid layout plots states bench mismatch-long crossings test signoff check clean
+.PHONY: all rtl model flow gmid layout plots states bench mismatch-long crossings yield test signoff check clean
 
 all: rtl model
 
@@ -46,6 +46,16 @@ mismatch-long: rtl layout
 # the three sign-off corners, so that every row runs only where it belongs
 crossings: rtl layout
 	signoff sim extra/crossings.toml release loop compliance tempco states -j $(JOBS) --out build/crossings
+
+# outside CI: the model's phase-error yield over 1000 fixed-seed mismatch draws, its split by
+# effect and its full-scale tracking in 1 C steps, at typical
+yield: rtl model layout
+	signoff sim $(CONFIG) model --corner typical --samples 0 --out build/yield/model
+	signoff sim $(CONFIG) mismatch --samples 30 --corner typical -j $(JOBS) --out build/yield/mismatch
+	$(PYTHON) -m nenbias.yield build/yield/model/spec/model/typical build/yield/mismatch/spec/mismatch \
+	  build/yield/run --draws 1000 --seed 2026 --plot doc/plots/yield.png
+	$(PYTHON) -m nenbias.yield split build/yield/model/spec/model/typical build/yield/mismatch/spec/mismatch \
+	  build/yield/split --draws 1000 --seed 2026
 
 # the drawn sink array: kit devices through KLayout, then the grid
 layout: build/gds/sink_array.gds
