@@ -37,7 +37,7 @@ rtemp tkelvin 0 1meg
 .option reltol=1e-6
 
 .control
-save i(vmeas_i) i(vmeas_q) v(tkelvin)
+save i(vmeas_i) i(vmeas_q) v(tkelvin) v(xdut.va) v(xdut.xcore.ve)
 
 * The sweep runs down from 85 C, because at 1e-6 the slow_cold operating point at -40 C fails
 * source stepping and would fall back to a transient one.
@@ -68,5 +68,19 @@ echo "tracking_q_pct = $&tracking_q"
 echo "tracking_pct = $&tracking_pct"
 echo "fullscale_i_ua = $&fullscale_i_ua"
 echo "fullscale_q_ua = $&fullscale_q_ua"
+
+* VBE of the 1x and 8x sides, against the card's stated VBE range
+let vbe_1x_cold_v = -1
+let vbe_1x_room_v = -1
+let vbe_1x_hot_v = -1
+let vbe_8x_cold_v = -1
+let vbe_8x_room_v = -1
+let vbe_8x_hot_v = -1
+meas dc vbe_1x_cold_v find v(xdut.va) at=-40
+meas dc vbe_1x_room_v find v(xdut.va) at=27
+meas dc vbe_1x_hot_v find v(xdut.va) at=85
+meas dc vbe_8x_cold_v find v(xdut.xcore.ve) at=-40
+meas dc vbe_8x_room_v find v(xdut.xcore.ve) at=27
+meas dc vbe_8x_hot_v find v(xdut.xcore.ve) at=85
 .endc
 .end

@@ -52,7 +52,8 @@ bench or run that now covers it.
      - correction
      - R of 68.4 kOhm. Nothing is added to compensate the resistor. The 8x devices run below the card's stated
        VBE range, which the datasheet must state.
-     - tempco bench
+     - tempco bench, which also prints VBE of both sides at -40, 27 and 85 C, and the datasheet's Limits of
+       the design
    * - 7
      - The output stack is tightest at fast_hot, not slow_cold.
      - correction
@@ -100,7 +101,8 @@ bench or run that now covers it.
      - serious
      - The flow must set a minimum input delay of 0 ns on phase and repair hold. The resulting setup and hold
        times go into the port table.
-     - not built yet: the register's flow, listed as pending
+     - flow bench (rows register_setup_slack and register_hold_slack, 0.30 ns of hold slack at the fast
+       corner); setup 1.12 ns and hold -0.18 ns in the port table
    * - 15
      - The zero-current state survives at full supply. Held there (vbp at vdd, va, vb and the OTA's node x
        at 0 V) and released, the first cut had not started after 1 ms at slow_cold and took 81 us at
@@ -130,18 +132,22 @@ bench or run that now covers it.
      - serious
      - The layout fault patches the layout script. The fault that must move a model figure goes into a block
        simulated from its schematic.
-     - layout fault (LVS). The model's fault is not built yet.
+     - layout fault (LVS), and the fault in array_bias that feeds I segment 1's driver from seg_i2, caught
+       by the row on the model's own RMS phase error (10.2 deg at every corner)
    * - 19
      - Model agreement passes whatever the parameters are, because both figures sit at the quantisation floor.
      - serious
      - Parameters and reference from one deck, rows on the per-state difference and the model's full scale,
        and a known-answer test.
-     - not built yet: the model
+     - model bench with rows model_state_difference, model_fullscale and model_rms_phase at every corner,
+       model_agreement_mismatch over 30 samples, and the known-answer test of the compiled model
+       (1.20 deg)
    * - 20
      - A yield driver that draws the unit current per channel overstates the worst state's 3 sigma fourfold.
      - serious
      - The unit current is drawn once for both channels.
-     - not built yet: the yield driver
+     - make yield, which prints 0.435 deg against the transistors' 0.501 deg (ratio 0.87, inside the
+       15% of 30 samples), recorded in the datasheet, and the tests of nenbias/yield.py
    * - 21
      - Dummies tied wholly to vss drop out of LVS and leave the schematic's dummies unmatched.
      - serious

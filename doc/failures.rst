@@ -94,3 +94,27 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
      - Gmin and source stepping both failed at ss and -40 C at that tolerance.
      - The sweep runs down from 85 C, where source stepping converges, and the slow_cold full scale is
        9.140 uA as before.
+   * - In the model bench, the full-scale sweep over temperature found 3.29 uA at 27 C at typical, a
+       third of full scale, when it ran after the level pairs' transient.
+     - The sweep's first point started from the transient's last solution and settled on a wrong state
+       of the loop.
+     - The two DC sweeps run first and the transient last, which gives 10.07 uA as the tempco bench does.
+   * - The first output step of the model bench gave a negative unit conductance.
+     - The load supply was stepped inside the transient, and 0.6 us after the step vbn and vcas had not
+       recovered from the charge coupled through the stack (time constant near 0.25 us).
+     - The step is a DC sweep of a source in series with the load supply, which gives 290 MOhm a unit
+       at typical, in line with the compliance bench.
+   * - The model bench's runs took twice their CPU time.
+     - The bench writes its own ngspice start-up file, and the first one left out set num_threads=1.
+     - The start-up file adds that line ahead of the model's osdi line.
+   * - The register testbench saw every output unknown until the first strobe.
+     - rst_n was declared at 0, so the asynchronous reset never saw a falling edge.
+     - rst_n starts unknown and falls at time 0, as a power-on reset does.
+   * - The routed register's core shrank below the 100 um that the kit's power ring needs.
+     - The floorplan snapped a core of 20 to 120 um onto the site grid, which gave 99.8 um by 94.5 um.
+     - The core is given on the site grid (100.32 um by 102.06 um) inside a 140.64 um by 147.42 um die.
+   * - With a hold margin of 0.1 ns, phase kept only 5 ps of hold slack at the pins at the fast corner.
+     - The port budgets count from the clock's arrival at the flip-flops, which trails the strobe pin by
+       the tree's latency (0.12 ns fast, 0.29 ns slow).
+     - HOLD_SLACK_MARGIN of 0.25 ns, which adds one delay cell on each port and gives 0.30 ns of hold
+       slack.

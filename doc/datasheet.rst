@@ -1,0 +1,340 @@
+nenbias datasheet
+=================
+
+nenbias biases the I and Q Gilbert-cell VGAs of one vector-sum phase shifter channel on SG13G2.
+It sinks two tail currents, iout_i and iout_q, whose ratio sets one of 16 phase states
+(11.25 + 22.5 k degrees), and it gives the two sign bits that the VGA quadrant switches need. Full
+scale is 10 uA at 27 C and follows absolute temperature, so a bipolar VGA's transconductance
+(I/2VT) holds from -40 to 85 C.
+
+How it works
+------------
+
+One PTAT master current sets everything. The core puts delta-VBE of a 1x and an 8x npn13G2 pair
+(55 mV) across 68.9 kOhm of rppd, and a two-stage Miller OTA forces the two branch nodes equal by
+driving the PMOS gate line vbp. The OTA has its own rppd bias branch, so its output stage never
+depends on the node it drives. PMOS copies of the core device (W 4 um, L 8 um, no cascode) carry
+1.6 uA into a reference of 4 unit sinks at vbn, and 0.8 uA into the cascode bias vcas.
+
+vbn and vcas bias 50 identical cascoded NMOS units of 0.4 uA, 25 for I and 25 for Q. Each channel
+is split into segments of 5, 9, 7 and 4 units (seg[0] to seg[3]), switched as a thermometer, so a
+channel carries 25, 21, 14 or 5 units. The ratio AQ/AI of a state is then a ratio of integers (for
+k = 1, 14/21 = 0.667 against the ideal tan 33.75 deg = 0.668), and the phase error comes from unit
+matching alone. The counts themselves leave 0.060 deg RMS and 0.088 dB of amplitude ripple.
+
+A segment never turns off. Its steering pair sends the current either to the channel output or to
+a dump at vdd, so vbn does not move when a code changes, and the output settles with the VGA's own
+load (about 14 ns of time constant). The price is a constant 20 uA in the arrays. The drivers pull up
+fast and down slowly, so the switch that turns on conducts before the other lets go.
+
+A start-up cell feeds the 1x diode (va) while a sense copy on vbp carries nothing. With va up and vb
+still at 0 V, the OTA wakes up unbalanced and pulls vbp down by itself. Once the core runs, the
+injector leaks under 12 pA.
+
+The phase word is latched by phase_register on the rising strobe. Ten outputs (both segment codes
+and both sign bits) change on that one edge, so no decode glitch reaches the switches. In the
+routed block seg_i[0] and seg_q[0] are tied high, because they are 1 in every word.
+
+The arrays, with their cascodes, switches, reference and 10 dummies, are drawn as one 8 x 8
+interleaved common-centroid grid (5740 um2). The core, OTA, start-up and array_bias stay schematic.
+
+Ports
+-----
+
+========================  =========  ========================================================
+Port                      Direction  Description
+========================  =========  ========================================================
+vdd, vss                  supply     1.08 to 1.32 V
+iout_i, iout_q            sink       tail currents, 5 to 25 units of 0.4 uA at 27 C, into a
+                                     diode-connected PMOS mirror behind 0.5 pF of wire
+phase[3:0]                input      phase word k, latched on the rising strobe
+strobe                    input      clock of the register, timed at a 20 ns period
+rst_n                     input      asynchronous reset, active low, loads word 0
+neg_i, neg_q              output     sign bits to the VGA quadrant switches, 1 for a negative
+                                     weight
+========================  =========  ========================================================
+
+Timing of phase against strobe at the pins of the routed register, worst over the slow and fast
+corners with a 5% derate (flow bench, whole run of 2026-12-21):
+
+======================  ========  ==========================================================
+Parameter               Value     Note
+======================  ========  ==========================================================
+setup time              1.12 ns   phase[2], slow corner
+hold time               -0.18 ns  phase[3], fast corner, so a word may change with the strobe
+strobe to outputs       6 ns      output budget within which the flow closes (30% of 20 ns)
+======================  ========  ==========================================================
+
+Codes
+-----
+
+With quadrant q = k[3:2] and step j = k[1:0], the I level is j in quadrants 0 and 2 and 3 - j in
+quadrants 1 and 3, and Q takes the opposite level. neg_i = k[3] xor k[2] and neg_q = k[3].
+
+====  =========  =======  =======  ========  ========  =====  =====
+k     phase      I units  Q units  seg_i     seg_q     neg_i  neg_q
+====  =========  =======  =======  ========  ========  =====  =====
+0     11.25      25       5        1111      0001      0      0
+1     33.75      21       14       0111      0011      0      0
+2     56.25      14       21       0011      0111      0      0
+3     78.75      5        25       0001      1111      0      0
+4     101.25     5        25       0001      1111      1      0
+5     123.75     14       21       0011      0111      1      0
+6     146.25     21       14       0111      0011      1      0
+7     168.75     25       5        1111      0001      1      0
+8     191.25     25       5        1111      0001      1      1
+9     213.75     21       14       0111      0011      1      1
+10    236.25     14       21       0011      0111      1      1
+11    258.75     5        25       0001      1111      1      1
+12    281.25     5        25       0001      1111      0      1
+13    303.75     14       21       0011      0111      0      1
+14    326.25     21       14       0111      0011      0      1
+15    348.75     25       5        1111      0001      0      1
+====  =========  =======  =======  ========  ========  =====  =====
+
+Segment codes are written seg[3] first. Reset loads word 0.
+
+Results
+-------
+
+Every figure below comes from one whole ``signoff run`` of signoff/nenbias.toml (with
+signoff/sink_array.toml for the array alone), of 2026-12-21 on this tree. In that run every bench
+of the whole generator simulates sink_array as extracted from its layout (capacitance only), and
+the core, OTA, start-up and array_bias from their schematics. signoff labels such rows "met on
+the schematic", because not every block is drawn. The corners are typical (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs).
+
+=========================================  ==========  =========  =========  =========  ==========
+Figure                                     Limit       typical    slow_cold  fast_hot   Source
+=========================================  ==========  =========  =========  =========  ==========
+RMS phase error, 16 states                 1.0 deg     0.061      0.061      0.061      array
+                                                                                        extracted
+worst-state phase error, register          5.625 deg   0.064      0.063      0.065      array
+                                                                                        extracted
+peak-to-peak amplitude                     0.5 dB      0.088      0.088      0.089      array
+                                                                                        extracted
+full scale at 27 C (uA)                    7 to 13     10.07      9.14       11.20      array
+                                                                                        extracted
+full scale against T/300, -40 to 85 C      3% (1.5%)   0.22%      0.33%      0.09%      array
+                                                                                        extracted
+full-scale shift, 1.08 to 1.32 V           2%          0.12%      0.04%      0.17%      array
+                                                                                        extracted
+full-scale shift, outputs 0.4 to 0.9 V     1%          0.29%      0.14%      0.42%      array
+                                                                                        extracted
+settling to 1% after a strobe              500 ns      146 ns     146 ns     145 ns     array
+                                                                                        extracted
+supply current, delivered included         40 uA       27.2 uA                          array
+                                                                                        extracted
+OTA loop phase margin                      45 deg      79 deg     82 deg     75 deg     array
+                                                                                        extracted
+start-up, 10 us ramp, worst of -40, 85 C   50 us       10.9 us    11.2 us    10.6 us    array
+                                                                                        extracted
+release from zero current, -40, 85 C       50 us       6.9 us     8.0 us     5.9 us     array
+                                                                                        extracted
+model against transistors, RMS             0.3 deg     0.000      0.000      0.000      model
+model minus transistors, worst state       0.05 deg    0.000      0.000      0.000      model
+model full scale against transistors       1%          0.00%      0.16%      0.02%      model
+model's own RMS phase error                1.0 deg     0.061      0.061      0.061      model
+=========================================  ==========  =========  =========  =========  ==========
+
+The settling figure contains a 100 ns budget for the register's gate delay, which the RTL does
+not model. From the strobe edge, the delivered currents settle in 46 ns. Supply current does not
+depend on the state (under 0.02 uA over the 16 words), because the sinks steer and never turn off.
+
+Figures that one corner carries:
+
+============================================  =============  ==========  ======================
+Figure                                        Limit          Value       Source
+============================================  =============  ==========  ======================
+worst-state phase error, mean + 3 sigma,      2.0 deg        0.50 deg    array extracted,
+30 fixed-seed samples at typical              (stretch 1.0)              30 samples
+model against transistors, every sample       0.3 deg        0.0009 deg  model, 30 samples
+drawn array alone, RMS phase error            1.0 deg        0.061 deg   extracted
+coupling of the steering gates onto vbn       10 fF          0 fF        extracted
+register testbench and reset test             0 failures     0 of 2193   Icarus
+register setup slack, slow and fast           0 ns           12.57 ns    routed
+register hold slack, slow and fast            0 ns           0.30 ns     routed
+register route violations                     0              0           routed
+============================================  =============  ==========  ======================
+
+The coupling figure is the net capacitance that Magic extracts between the steering gates and
+vbn. Magic finds none, because the gate stubs leave at the far edge of the grid. The switching
+tails, which do couple 1.2 to 5.2 fF onto vbn, are not in that figure, and the settle bench
+simulates them with the rest of the extracted array.
+
+Start-up and stability
+----------------------
+
+The loop has a second stable state at zero current. The startup bench ramps the supply in 10 us
+from zero at -40 and 85 C, and the release bench holds the generator in the zero-current state
+with the supply up (vbp at vdd, va, vb and the OTA's first-stage output at 0 V) and lets go. Both
+must reach full scale within 1% in 50 us, and both print started = 1 only when full scale ends
+within 0.8 to 1.2 of 10 uA x T/300 and flat. At every corner the ramp takes at most 11.2 us and
+the release at most 8.0 us (slow_cold, 85 C). A DC operating point from the zero-current state
+gives no figure in ngspice (see signoff/pending), so start-up rests on these transient runs.
+
+The OTA loop is broken by Tian's probe at the OTA output, ahead of every load on vbp. The phase
+margin is at least 75 deg (fast_hot). The Miller cap is a 25 um by 25 um cap_cmim with an rppd
+nulling resistor.
+
+Supply current
+--------------
+
+At typical the generator draws 27.2 uA, delivered currents included, against 26.6 uA in the
+budget: 20 uA in the arrays, 2 uA for the array reference and vcas, 1.6 uA in the core, 2.8 uA in
+the OTA and 0.2 uA in the start-up. The VGA's own mirror copies are fed from a separate bench
+supply and are not counted.
+
+The model
+---------
+
+model/nenbias.va describes the two outputs as a unit current with a PTAT slope, a ratio error for
+each of the eight segments, the output resistance of a unit and the two sign bits:
+
+.. code-block:: text
+
+   unit(T)  = iunit (1 + slope (T - 300.15 K))
+   I(seg)   = n unit (1 + err_seg) + n (V(out) - vref) / rout      while the segment is on
+   vec      = (-1)^neg  I(out)
+
+The segment inputs are voltages and the model has no event functions, so it is static in its codes.
+``make model`` compiles it with OpenVAF.
+
+The model bench (nenbias/model.py) takes the parameters and the transistors' own phase errors from
+one instance of the generator in one deck, because separate decks do not share a mismatch draw. It
+sweeps full scale from 85 to -40 C, steps both outputs down 0.2 V, and steps the codes through the
+four level pairs in a transient. The unit current is the mean over both channels at full scale, the
+slope comes from the -40 and 85 C ends against 27 C, and the segments come from the differences of
+the thermometer levels, each brought back to vref through the unit's output resistance. The model
+is then run through the register for all 16 words into the same VGA loads.
+
+The parameters of the whole run of 2026-12-21:
+
+=================  ==========  ==========  ==========
+Parameter          typical     slow_cold   fast_hot
+=================  ==========  ==========  ==========
+iunit at 27 C      0.4027 uA   0.3656 uA   0.4481 uA
+slope              3302 ppm/K  3285 ppm/K  3325 ppm/K
+rout of a unit     290 MOhm    335 MOhm    260 MOhm
+vref               0.665 V     0.513 V     0.825 V
+err_i0             -0.06%      -0.07%      -0.05%
+err_i1             0.00%       -0.01%      0.01%
+err_i2             0.08%       0.08%       0.08%
+err_i3             -0.39%      -0.28%      -0.59%
+err_q0             -0.11%      -0.10%      -0.13%
+err_q1             0.05%       0.03%       0.08%
+err_q2             0.02%       0.01%       0.02%
+err_q3             0.04%       0.05%       0.02%
+=================  ==========  ==========  ==========
+
+An ideal PTAT slope is 3332 ppm/K. I segment 3 runs 0.3% to 0.6% low at every corner, a systematic
+error of the extracted array whose cause has not been traced. It is inside the 0.2 deg RMS budget
+for segment ratios.
+
+Because the parameters are fitted to the same level currents that give the transistors' figures,
+the model agrees with them to 0.0001 deg at each corner. That agreement shows that the equations,
+the fit and the register path are consistent, not that the model predicts anything new. What the
+rows guard is the transfer of the block runs into the model. A known-answer test checks the
+equations (one unit left out of I segment 1 gives 1.20 deg RMS), and the planted fault in
+array_bias (I segment 1's driver fed from seg_i2) reaches the model's parameters and fails the row
+on the model's own RMS phase error at 10.2 deg at every corner (fault check of the whole run).
+
+Yield and temperature
+---------------------
+
+nenbias/yield.py passes 1000 mismatch draws to the model as parameters. The spreads come from the
+30 fixed-seed samples of the transistor mismatch run at typical, where each sample's four level
+pairs give its unit current and segment errors. The unit current is drawn once for both channels,
+because one vbn feeds both arrays, and the eight segment errors are drawn independently around
+their nominal values. ``make yield`` of 2026-12-22 (seed 2026) printed:
+
+============================================  ==============  ================
+Figure                                        Model           Transistors
+============================================  ==============  ================
+worst-state phase error, mean + 3 sigma       0.435 deg       0.501 deg
+largest worst state of a draw or sample       0.488 deg       0.483 deg
+yield against 2.0 deg (stretch 1.0 deg)       100% (100%)
+mean RMS phase error                          0.125 deg
+I full scale, sigma                           4.92%           4.69%
+I/Q full-scale ratio, sigma                   0.44%           0.53%
+unit current, sigma                                           4.76%
+segment errors, sigma                                         0.44% to 0.82%
+============================================  ==============  ================
+
+The model figures come from 1000 draws, the transistor figures from the 30 samples.
+
+.. image:: plots/yield.png
+
+The model's worst-state 3 sigma reads 13% under the transistors'. That is within the 30-sample
+uncertainty of about 15%, but near its edge. One possible cause, which has not been checked, is that
+each sample's segment errors are taken against that sample's own unit, which ties them together,
+while the draws treat them as independent.
+
+The fine temperature sweep runs the model at the typical parameters from -40 to 85 C in 1 C steps
+with both channels at full scale. Against T/300 it tracks within 0.27%, worst at -40 C, where the
+tempco bench gives 0.22% at typical. The model's law is linear in T, so the sweep shows the slope's
+error only, and the tempco bench at each corner remains the figure for tracking.
+
+Phase error by effect
+---------------------
+
+``make yield`` also runs the model with one effect at a time, from the typical parameters:
+
+=======================================================  ================  ==========================
+Model run, one effect alone                              RMS phase error   worst state
+=======================================================  ================  ==========================
+quantisation (every error 0, no output conductance)      0.0599 deg        0.0599 deg
+systematic segment errors of the typical fit             0.0595 deg        0.0656 deg
+output resistance of the typical fit                     0.0624 deg        0.0713 deg
+temperature, -40 and 85 C against 27 C                   under 0.0001 deg
+mismatch, 1000 draws (errors 0, no output conductance)   0.125 deg (mean)  0.438 deg (mean + 3 sigma)
+=======================================================  ================  ==========================
+
+The first four leave the RMS figure at the quantisation floor. Mismatch is the only effect that
+moves the phase error by more than a hundredth of a degree.
+
+Quantisation and the systematic segment errors are checked against the drawn array alone (0.061 deg
+RMS in the analog configuration) and the states bench (0.061 deg at every corner). Mismatch is checked
+against the transistor mismatch run (0.50 deg mean + 3 sigma over the same 30 samples). The output
+resistance is checked against the compliance bench, which moves full scale by 0.29% over 0.4 to
+0.9 V at typical. In the model, temperature moves only full scale and, through the load voltages, the
+output-resistance term, because the segment errors are fitted at one temperature. The states bench
+at slow_cold and fast_hot, which moves process and supply too, gives 0.061 deg RMS at both.
+
+Plots
+-----
+
+.. image:: plots/states.png
+
+The 16 delivered vectors at the three corners and their phase errors (states bench).
+
+.. image:: plots/tempco.png
+
+I full scale against T/300 at the three corners (tempco bench).
+
+.. image:: plots/settle.png
+
+The delivered currents through the first code change of the settle bench (word 0 to word 3) at
+typical, with the 1% bands of their final values. The switch gates' edge feedthrough reaches tens
+of uA for under a nanosecond and is clipped.
+
+Limits of the design
+--------------------
+
+The npn13G2 card states a VBE range of 0.65 to 0.96 V. The 8x devices run below it from room
+temperature up, and the 1x device above about 35 C, so the PTAT slope, and with it the full-scale
+tracking, rests on the card's extrapolation there. The tempco bench prints both (``signoff sim`` of
+the tempco bench at the three corners, 2026-12-22):
+
+==========  ==============  ==============  ==============
+VBE (V)     -40 C, 1x / 8x  27 C, 1x / 8x   85 C, 1x / 8x
+==========  ==============  ==============  ==============
+typical     0.747 / 0.705   0.659 / 0.604   0.580 / 0.514
+slow_cold   0.751 / 0.709   0.665 / 0.610   0.587 / 0.520
+fast_hot    0.745 / 0.702   0.656 / 0.601   0.576 / 0.510
+==========  ==============  ==============  ==============
+
+Full scale is not trimmed. Under mismatch it has a sigma of 5.7% (300 samples of ``make
+mismatch-long``, 2026-12-21), dominated by the
+npn pair's delta-VBE, while the I/Q ratio spreads by only 0.49%. A per-channel gain trim is later
+work and must cover about 17% at 3 sigma.

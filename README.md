@@ -55,14 +55,27 @@ fast_hot (ff, 1.32 V, 85 C, bcs) is given, with the corner where it occurred.
 | I and Q full scale at 27 C (project rows) | 9.5 to 10.5 uA at typical, 7 to 13 uA at every corner | 10.07 uA | typical | array extracted | met |
 | coupling from the steering gates onto vbn, worst code change (project row) | at most 10 fF | 0 fF | | extracted | met |
 | DRC and LVS of sink_array | zero errors, match | 0 errors, 145 devices match | | drawn | met |
-| model against transistors | within 0.3 deg | | | | not built |
-| register bench, setup and hold slack, route violations | | | | | not built |
+| Verilog-A model against transistors on RMS phase error | within 0.3 deg | 0.000005 deg | fast_hot | model | met |
+| the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0009 deg | typical | model | met |
+| model against transistors, worst state, signed (project row) | within 0.05 deg | 0.00004 deg | fast_hot | model | met |
+| model's full scale against the transistors' (project row) | within 1% | 0.16% | slow_cold | model | met |
+| model's own RMS phase error (project row) | at most 1.0 deg | 0.061 deg | fast_hot | model | met |
+| register testbench and reset test in Icarus | 0 failures | 0 of 2193 checks | | RTL | met |
+| register setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 12.57 ns, 0.30 ns | | routed | met |
+| register route violations, and segment bits against array_bias (project row) | 0 | 0, 0 | | routed | met |
 
 The settling figure contains a 100 ns budget for the register's own gate delay, which the RTL
 does not model. Measured from the strobe edge, the delivered currents settle in 46 ns.
 Supply current does not depend on the state (the spread over the 16 words is under 0.02 uA),
 because the sinks steer to a dump at vdd and never turn off. The quantisation of the unit counts
 alone gives 0.060 deg and 0.088 dB, so the transistor figures above sit at that floor.
+
+The model bench fits the Verilog-A model to one instance of the generator in one deck, and then
+runs it through the register into the same loads, so its agreement with that instance is close to
+exact by construction. What the model adds is the 1000-draw yield (0.435 deg mean + 3 sigma against
+the transistors' 0.501 deg) and the split of phase error by effect, both in doc/datasheet.rst. A
+slip in array_bias that feeds I segment 1's driver from seg_i2 moves the model's own RMS phase error
+to 10.2 deg at every corner (the fault check of the same whole run).
 
 The compliance bench also prints the saturation margins (VDS minus VDSAT) of the output stack with
 the outputs at 0.4 V, from a replica of I segment 1 on the generator's own vbn and vcas, because the
@@ -75,7 +88,8 @@ fast_hot, the tightest corner. The steering switch works in triode and drops at 
 ![tracking](doc/plots/tempco.png)
 
 The two plots are made by `make plots` (nenbias/plots.py) from the whole nenbias run: the 16
-delivered I/Q vectors with their phase errors at the three corners, and the I full scale against T/300.
+delivered I/Q vectors with their phase errors at the three corners, and the I full scale against
+T/300. It also draws the settling waveform of doc/datasheet.rst, and `make yield` its histogram.
 
 ![sink_array](doc/plots/sink_array.png)
 
@@ -109,6 +123,12 @@ Two longer runs are kept out of CI, and their results are recorded in doc/:
   (extra/crossings.toml), recorded in doc/crossings.rst.
 - `make mismatch-long` runs the mismatch bench and the full-scale split over 300 fixed-seed samples
   at typical (extra/mismatch_long.toml), recorded under Mismatch below.
+- `make yield` runs the model bench and the 30-sample mismatch run at typical, then passes 1000
+  draws to the model (nenbias/yield.py), splits the phase error by effect and sweeps full scale in
+  1 C steps. Its results are recorded in doc/datasheet.rst.
+
+`make model` compiles the Verilog-A model into build/model/, and `make flow` takes the register
+through the OpenROAD flow alone.
 
 ## Tools
 
@@ -116,10 +136,12 @@ Two longer runs are kept out of CI, and their results are recorded in doc/:
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE d_cosim | every bench, with the register on Icarus |
-| Icarus Verilog 13 | compiles rtl/phase_register.sv for d_cosim |
+| Icarus Verilog 13 | compiles rtl/phase_register.sv for d_cosim, and runs its testbench |
+| OpenVAF | compiles the Verilog-A model for ngspice |
+| OpenROAD flow scripts with Yosys and OpenROAD | synthesis, placement, clock tree, routing and timing of the register ($FLOW_HOME, platform ihp-sg13g2) |
 | KLayout 0.30 | makes the kit's nmos PCells for the array, and runs the kit's DRC deck inside signoff |
 | Magic and Netgen | extraction and LVS of the array, inside signoff |
-| Python 3 with NumPy, pytest, Matplotlib and gdstk | the phase and coupling measurements, the gm/ID tables, the layout script, the tests and the plots |
+| Python 3 with NumPy, pytest, Matplotlib and gdstk | the phase and coupling measurements, the model bench and yield driver, the gm/ID tables, the layout script, the tests and the plots |
 | IHP SG13G2 PDK under $PDK_ROOT | sg13_lv MOS, npn13G2, rppd and cap_cmim models, PCells and rule decks |
 
 While SIGNOFF OPEN is printed, the rows on signoff/pending are still open, and the release is not
@@ -136,10 +158,11 @@ signed off.
 | rst_n | input | asynchronous reset, active low, loads word 0 |
 | neg_i, neg_q | output | sign bits to the VGA quadrant switches, 1 for a negative weight |
 
-Setup and hold times of phase against strobe will be given here once the register has been through
-the flow. The flow must time phase with a minimum input delay of 0 ns, because a controller may
-launch the next word from the same edge as the strobe, and phase[3] reaches neg_q with no decode
-delay.
+Phase must be set up 1.12 ns before the rising strobe (phase[2], slow corner) and held until
+0.18 ns before it (phase[3], fast corner), at the pins of the routed register with a 5% derate. A
+negative hold time means that a controller may launch the next word from the same edge as the
+strobe. The flow times phase with a minimum input delay of 0 ns for that reason, because phase[3]
+reaches neg_q through no logic.
 
 ## Codes
 
@@ -230,6 +253,8 @@ resized for this, because no row judges absolute full scale under mismatch.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with the results at every corner, the model and its yield, and
+  the split of phase error by effect.
 - doc/design_review.rst: the review of the plan, with the case, fix and covering run of each finding.
 - doc/failures.rst: every design failure met, with its cause and fix.
 - doc/crossings.rst: the crossings run, with every figure it printed.
@@ -241,8 +266,10 @@ resized for this, because no row judges absolute full scale under mismatch.
 | cells/ | one SPICE subcircuit a block, and the top nenbias.spice |
 | benches/ | plain ngspice decks, one a bench, and the VGA load |
 | layout/ | the array's gdstk script, its kit devices and its picture |
-| rtl/ | phase_register.sv |
-| nenbias/ | phase.py (phase and amplitude from delivered currents), coupling.py (gate coupling onto vbn from the extracted array), gmid.py and plots.py |
+| rtl/ | phase_register.sv and its self-checking testbench |
+| model/ | the Verilog-A model of the two outputs |
+| flow/ | the register's configuration, constraints and hooks for the OpenROAD flow |
+| nenbias/ | phase.py (phase and amplitude from delivered currents), coupling.py (gate coupling onto vbn from the extracted array), model.py (the model bench), yield.py (the model's yield and temperature sweeps), logic.py and flow.py (the register's command benches), gmid.py and plots.py |
 | tests/ | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | extra/ | configurations for the long runs outside CI |
