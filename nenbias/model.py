@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -98,6 +97,14 @@ def shift_from(rows, kelvin):
     return points
 
 
+def segments(levels):
+    """Segment currents 0 to 3 of a thermometer channel from its levels 0 (full scale) to 3.
+
+    Level 3 is segment 0 alone, and each level below it adds one segment.
+    """
+    return (levels[3], levels[2] - levels[3], levels[1] - levels[2], levels[0] - levels[1])
+
+
 def fit(windows, points, shift):
     """Model parameters from the level windows, full scale over temperature and the output step.
 
@@ -125,9 +132,7 @@ def fit(windows, points, shift):
     errors = {}
     for channel in "iq":
         level = [corrected(channel, index) for index in range(4)]
-        # thermometer: level 3 is segment 0 alone, and each level below adds one segment
-        segments = (level[3], level[2] - level[3], level[1] - level[2], level[0] - level[1])
-        for index, (current, units) in enumerate(zip(segments, SEGMENT_UNITS)):
+        for index, (current, units) in enumerate(zip(segments(level), SEGMENT_UNITS)):
             errors[f"err_{channel}{index}"] = current / (units * unit) - 1.0
 
     def unit_at(kelvin):
@@ -190,14 +195,22 @@ def run_deck(template, folder, name, includes):
             line = f".include {ROOT / match.group(1)}"
         body.append(line)
     header = [lines[0]] + [f".include {path}" for path in includes]
+    (folder / f"{name}.sp").write_text("\n".join(header + body) + "\n")
+    ngspice(folder, name)
+
+
+def ngspice(folder, name):
+    """ngspice on NAME.sp in the run folder, failing on a non-zero exit or an error in NAME.log."""
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(header + body) + "\n")
     log = folder / f"{name}.log"
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
-                            env=environment, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                                env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RuntimeError("ngspice is not on the path") from None
     text = log.read_text(errors="replace") if log.is_file() else ""
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^\s*error|aborted", text, re.IGNORECASE | re.MULTILINE):
         raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
 
 

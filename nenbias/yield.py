@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -71,11 +70,6 @@ def read_parameters(path):
     return parameters
 
 
-def segments(levels):
-    """Segment currents 0 to 3 of a thermometer channel from its levels 0 (full scale) to 3."""
-    return (levels[3], levels[2] - levels[3], levels[1] - levels[2], levels[0] - levels[1])
-
-
 def sample_figures(pairs):
     """Unit current and segment ratio errors of one sample from its four level pairs.
 
@@ -86,7 +80,7 @@ def sample_figures(pairs):
     unit = (levels_i[0] + levels_q[0]) / (2 * model.CHANNEL_UNITS)
     errors = {}
     for channel, levels in (("i", levels_i), ("q", levels_q)):
-        for segment, (current, units) in enumerate(zip(segments(levels), SEGMENT_UNITS)):
+        for segment, (current, units) in enumerate(zip(model.segments(levels), SEGMENT_UNITS)):
             errors[f"err_{channel}{segment}"] = current / (units * unit) - 1.0
     return {"unit_ua": unit, "errors": errors, "fullscale_i_ua": levels_i[0], "fullscale_q_ua": levels_q[0]}
 
@@ -307,18 +301,11 @@ def sweep_deck(name, header, parameters):
 
 
 def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    (folder / f"{name}.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
-                                env=environment, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise YieldError("ngspice is not on the path") from None
-    output = log.read_text(errors="replace") if log.is_file() else ""
-    if result.returncode != 0 or re.search(r"^\s*error|aborted", output, re.IGNORECASE | re.MULTILINE):
-        raise YieldError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+        model.ngspice(folder, name)
+    except RuntimeError as error:
+        raise YieldError(str(error)) from None
 
 
 def read_vectors(path, names, rows):

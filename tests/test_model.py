@@ -47,6 +47,12 @@ def synthetic_run(unit=0.4, errors_i=(0, 0, 0, 0), errors_q=(0, 0, 0, 0), conduc
 
 # fit, known answers
 
+def test_segments_difference_the_thermometer():
+    assert model.segments((25, 21, 14, 5)) == (5, 9, 7, 4)
+    assert model.segments((10.0, 8.0, 5.0, 1.0)) == (1.0, 4.0, 3.0, 2.0)
+    assert model.segments((12.0, 7.0, 4.0, 1.0)) == (1.0, 3.0, 3.0, 5.0)
+
+
 def test_one_unit_out_of_i_segment_1_is_found():
     # Errors are taken against the unit of both channels, which is 49/50 of 0.4 uA here.
     windows, points, shift = synthetic_run(errors_i=(0, -1 / 9, 0, 0))

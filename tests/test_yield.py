@@ -53,12 +53,6 @@ def copy_samples(tmp_path):
 
 # segments and samples
 
-def test_segments_difference_the_thermometer():
-    assert driver.segments((25, 21, 14, 5)) == (5, 9, 7, 4)
-    assert driver.segments((10.0, 8.0, 5.0, 1.0)) == (1.0, 4.0, 3.0, 2.0)
-    assert driver.segments((12.0, 7.0, 4.0, 1.0)) == (1.0, 3.0, 3.0, 5.0)
-
-
 def test_sample_figures_known_answer():
     # I segment 1 of 9 units 2% high, Q segment 1 2% low, unit 0.38 uA
     unit, error = 0.38, 0.02
