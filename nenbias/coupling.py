@@ -59,7 +59,11 @@ def subcircuits(text):
             if current is not None:
                 raise NetlistError(f"subcircuit {fields[1]} opens inside {current}")
             current = fields[1].lower()
-            ports = [net(field) for field in fields[2:] if "=" not in field]
+            ports = []
+            for field in fields[2:]:
+                if "=" in field or field.lower() == "params:":
+                    break
+                ports.append(net(field))
             found[current] = (ports, [])
         elif keyword == ".ends":
             if current is None:

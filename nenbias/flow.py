@@ -10,12 +10,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from nenbias.coupling import NetlistError, subcircuits
+from nenbias.logic import segment_mismatches
+
 DESIGN = "phase_register"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 PHASE_BITS = tuple(f"phase[{bit}]" for bit in range(4))
-SEGMENT_BUSES = ("seg_i", "seg_q")
 ANALOG_TOP = "array_bias"
 FLOW_TIMEOUT_S = 1800
 STA_TIMEOUT_S = 300
@@ -124,18 +126,14 @@ def route_violations(text):
 # interface against the analog top
 
 def subckt_ports(text, name):
-    """Ports of one .subckt in a SPICE netlist, continuation lines joined."""
-    joined = re.sub(r"\n[ \t]*\+", " ", text)
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word.lower())
-            return ports
-    raise FlowError(f"no .subckt {name} in the netlist")
+    """Ports of one .subckt in a SPICE netlist."""
+    try:
+        found = subcircuits(text)
+    except NetlistError as error:
+        raise FlowError(str(error)) from None
+    if name.lower() not in found:
+        raise FlowError(f"no .subckt {name} in the netlist")
+    return found[name.lower()][0]
 
 
 def module_outputs(text, name):
@@ -161,10 +159,7 @@ def module_outputs(text, name):
 
 def interface_mismatches(register_outputs, top_ports):
     """Segment bits that the register drives and the analog top lacks, or the other way."""
-    pattern = re.compile(rf"^({'|'.join(SEGMENT_BUSES)})\d+$")
-    driven = {port for port in register_outputs if pattern.match(port)}
-    wanted = {port for port in top_ports if pattern.match(port)}
-    return len(driven ^ wanted)
+    return len(segment_mismatches(register_outputs, top_ports, ANALOG_TOP))
 
 
 # tools

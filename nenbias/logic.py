@@ -107,8 +107,13 @@ def interface_mismatches(rtl_text, netlist_text, cell=CELL):
     found = subcircuits(netlist_text)
     if cell not in found:
         raise NetlistError(f"no subcircuit {cell}")
-    driven = {bit.lower() for bit in register_outputs(rtl_text) if bit.lower().startswith(SEGMENT)}
-    inputs = {port for port in found[cell][0] if port.startswith(SEGMENT)}
+    return segment_mismatches(register_outputs(rtl_text), found[cell][0], cell)
+
+
+def segment_mismatches(outputs, ports, cell=CELL):
+    """One line for each segment bit that only the register's outputs or only the cell's ports hold."""
+    driven = {bit.lower() for bit in outputs if bit.lower().startswith(SEGMENT)}
+    inputs = {port.lower() for port in ports if port.lower().startswith(SEGMENT)}
     if not driven:
         raise LogicError(f"module {MODULE} has no segment outputs")
     lines = [f"interface: register output {bit} is no port of {cell}" for bit in sorted(driven - inputs)]
