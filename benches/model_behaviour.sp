@@ -1,10 +1,12 @@
-* nenbias Verilog-A model: all 16 phase words through the register into the VGA loads
+* nenbias Verilog-A model: all 16 phase words into the VGA loads
 
 .include benches/vga_load.spice
-.include benches/register_pins.spice
 .include model_parameters.spice
 
-.param tfirst=1u tstate=1u tsetup=200n tedge=0.2n
+* codes of words 0 to 15, one a microsecond from t = 0
+* The register is left out: its d_cosim coroutine deadlocked in 2 of 33 runs of this light deck.
+* The logic bench checks its decode, and the states bench runs it with the transistors.
+.include model_codes.spice
 
 * supplies
 vsupply supply 0 {vdd}
@@ -13,26 +15,17 @@ vload vload 0 {vdd}
 vcopy vcopy 0 {vdd}
 vcopy_drain vcopy_drain 0 {vdd/2}
 
-* controller, as in the states bench
-vrst rst_src 0 pwl 0 {vdd} 1n {vdd} {1n+tedge} 0 100n 0 {100n+tedge} {vdd}
-vstrobe strobe_src 0 pulse 0 {vdd} {tfirst} {tedge} {tedge} 100n {tstate}
-vp0 p0_src 0 pulse 0 {vdd} {tfirst-tsetup+tstate} {tedge} {tedge} {tstate-tedge} {2*tstate}
-vp1 p1_src 0 pulse 0 {vdd} {tfirst-tsetup+2*tstate} {tedge} {tedge} {2*tstate-tedge} {4*tstate}
-vp2 p2_src 0 pulse 0 {vdd} {tfirst-tsetup+4*tstate} {tedge} {tedge} {4*tstate-tedge} {8*tstate}
-vp3 p3_src 0 pulse 0 {vdd} {tfirst-tsetup+8*tstate} {tedge} {tedge} {8*tstate-tedge} {16*tstate}
-rrst rst_src rst_n 1k
-rstrobe strobe_src strobe 1k
-rp0 p0_src phase0 1k
-rp1 p1_src phase1 1k
-rp2 p2_src phase2 1k
-rp3 p3_src phase3 1k
-
-* phase register
-.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
-.model phase_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_register.vvp"]
-xregister strobe rst_n phase3 phase2 phase1 phase0
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 neg_i neg_q register_pins
+* register output drive and the quadrant switch inputs
+rsi0 seg_i0_src seg_i0 200
+rsi1 seg_i1_src seg_i1 200
+rsi2 seg_i2_src seg_i2 200
+rsi3 seg_i3_src seg_i3 200
+rsq0 seg_q0_src seg_q0 200
+rsq1 seg_q1_src seg_q1 200
+rsq2 seg_q2_src seg_q2 200
+rsq3 seg_q3_src seg_q3 200
+rneg_i neg_i_src neg_i 200
+rneg_q neg_q_src neg_q 200
 cneg_i neg_i 0 10f
 cneg_q neg_q 0 10f
 
@@ -51,10 +44,7 @@ xload_q load_q vload vcopy vcopy_drain vga_load
 
 .control
 save i(vmeas_i) i(vmeas_q) v(vec_i) v(vec_q) v(supply)
-tran 2n 17u
-* tfirst and tstate again, as the control language cannot read .param
-let tfirst = 1u
-let tstate = 1u
+tran 2n 16u
 let supply_v = 0
 meas tran supply_v find v(supply) at=0.5u
 
@@ -62,8 +52,8 @@ meas tran supply_v find v(supply) at=0.5u
 echo "k i_ua q_ua neg_i neg_q" > model.dat
 let k = 0
 while k < 16
-  let from = tfirst + k * tstate + 0.6 * tstate
-  let to = tfirst + k * tstate + 0.95 * tstate
+  let from = k * 1u + 0.6u
+  let to = k * 1u + 0.95u
   let i_avg = 0
   let q_avg = 0
   let vec_i_avg = 0

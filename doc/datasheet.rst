@@ -206,7 +206,8 @@ sweeps full scale from 85 to -40 C, steps both outputs down 0.2 V, and steps the
 four level pairs in a transient. The unit current is the mean over both channels at full scale, the
 slope comes from the -40 and 85 C ends against 27 C, and the segments come from the differences of
 the thermometer levels, each brought back to vref through the unit's output resistance. The model
-is then run through the register for all 16 words into the same VGA loads.
+is then run for all 16 words into the same VGA loads, with its segment and sign inputs driven from
+the code table (the register's decode has its own testbench).
 
 The parameters of the whole run of 2026-12-21:
 
@@ -233,7 +234,7 @@ for segment ratios.
 
 Because the parameters are fitted to the same level currents that give the transistors' figures,
 the model agrees with them to 0.0001 deg at each corner. That agreement shows that the equations,
-the fit and the register path are consistent, not that the model predicts anything new. What the
+the fit and the code table are consistent, not that the model predicts anything new. What the
 rows guard is the transfer of the block runs into the model. A known-answer test checks the
 equations (one unit left out of I segment 1 gives 1.20 deg RMS), and the planted fault in
 array_bias (I segment 1's driver fed from seg_i2) reaches the model's parameters and fails the row

@@ -118,3 +118,10 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
        the tree's latency (0.12 ns fast, 0.29 ns slow).
      - HOLD_SLACK_MARGIN of 0.25 ns, which adds one delay cell on each port and gives 0.30 ns of hold
        slack.
+   * - Two of the 33 model bench runs of the first CI run hung, with the ngspice thread and the vvp thread
+       of the register both waiting in ivlng's coroutine hand-over.
+     - A lost wake-up in the d_cosim link to Icarus, met only in the model's deck, whose analog part (the
+       model and two loads) runs so fast that the two threads hand over many times a second.
+     - The model deck drives the segment and sign inputs from the code table by PWL sources and has no
+       register. The register's decode is held by the logic bench, and the states and settle benches still
+       run it with the transistors.

@@ -24,6 +24,7 @@ TREF_K = 300.15
 LEVEL_WINDOW = {"i": (1, 2, 3, 4), "q": (4, 3, 2, 1)}
 FULL_WINDOW = 0
 TEMPERATURES_K = (358.15, 300.15, 233.15)
+WORD_US = 1
 
 
 class ModelError(ValueError):
@@ -148,14 +149,49 @@ def fit(windows, points, shift):
     return parameters
 
 
+def word_code(k):
+    """I level, Q level, neg_i and neg_q of phase word k."""
+    quadrant, step = k >> 2, k & 3
+    level_i = step if quadrant % 2 == 0 else 3 - step
+    return level_i, 3 - level_i, (k >> 3) ^ ((k >> 2) & 1), k >> 3
+
+
+def segment_on(level, segment):
+    """Thermometer: level 0 turns on all four segments, level 3 segment 0 alone."""
+    return segment <= 3 - level
+
+
+def code_sources(word_us=WORD_US, edge_ns=0.2):
+    """PWL sources of the segment codes and sign bits, one phase word a window from t = 0."""
+    signals = {f"seg_{channel}{segment}": [] for channel in "iq" for segment in range(4)}
+    signals.update(neg_i=[], neg_q=[])
+    for k in range(16):
+        level_i, level_q, neg_i, neg_q = word_code(k)
+        for segment in range(4):
+            signals[f"seg_i{segment}"].append(segment_on(level_i, segment))
+            signals[f"seg_q{segment}"].append(segment_on(level_q, segment))
+        signals["neg_i"].append(neg_i)
+        signals["neg_q"].append(neg_q)
+
+    lines = ["* phase words 0 to 15, written by nenbias.model from the code table"]
+    for name, bits in signals.items():
+        points = [f"0 {{vdd*{int(bits[0])}}}"]
+        for k in range(1, 16):
+            if bits[k] != bits[k - 1]:
+                start = k * word_us * 1e-6
+                points.append(f"{start:.9g} {{vdd*{int(bits[k - 1])}}} "
+                              f"{start + edge_ns * 1e-9:.9g} {{vdd*{int(bits[k])}}}")
+        lines.append(f"v{name} {name}_src 0 pwl " + " ".join(points))
+    return "\n".join(lines) + "\n"
+
+
 def transistor_states(windows):
     """The 16 phase words from the four level-pair windows, with the sign bits of each word."""
     states = {}
     for k in range(16):
-        quadrant, step = k >> 2, k & 3
-        level_i = step if quadrant % 2 == 0 else 3 - step
+        level_i, _, neg_i, neg_q = word_code(k)
         i_ua, q_ua, _, _ = windows[LEVEL_WINDOW["i"][level_i]]
-        states[k] = (i_ua, q_ua, (k >> 3) ^ ((k >> 2) & 1), k >> 3)
+        states[k] = (i_ua, q_ua, neg_i, neg_q)
     return states
 
 
@@ -246,6 +282,7 @@ def main():
         parameters = fit(windows, points, shift)
         write_parameters(folder, parameters)
 
+        (folder / "model_codes.spice").write_text(code_sources())
         run_deck(MODEL_DECK, folder, "model", (header,))
         model = phase.states_from(phase.read_table(folder / "model.dat"), vdd)
         figures = compare(transistor_states(windows), model)

@@ -258,3 +258,31 @@ def test_one_unit_out_of_i_segment_1_gives_1_20_deg(tmp_path):
         level = step if quadrant % 2 == 0 else 3 - step
         states[k] = pairs[level] + ((k >> 3) ^ ((k >> 2) & 1), k >> 3)
     assert phase.summary(states)["rms_phase_deg"] == pytest.approx(1.2018, abs=1e-3)
+
+
+# code table of the model deck
+
+def test_word_codes_follow_the_quadrants():
+    assert model.word_code(0) == (0, 3, 0, 0)
+    assert model.word_code(1) == (1, 2, 0, 0)
+    assert model.word_code(4) == (3, 0, 1, 0)
+    assert model.word_code(8) == (0, 3, 1, 1)
+    assert model.word_code(12) == (3, 0, 0, 1)
+    assert model.word_code(15) == (0, 3, 0, 1)
+
+
+def test_thermometer_levels():
+    units = [sum(n for segment, n in enumerate(SEGMENTS) if model.segment_on(level, segment))
+             for level in range(4)]
+    assert units == [25, 21, 14, 5]
+
+
+def test_code_sources_switch_at_the_word_edges():
+    lines = {line.split()[0]: line.split()[6:] for line in model.code_sources().splitlines()
+             if line.startswith("v")}
+    assert lines["vseg_i0"] == []
+    assert lines["vneg_q"] == ["8e-06", "{vdd*0}", "8.0002e-06", "{vdd*1}"]
+    # I segment 3 is off at levels 1 to 3: words 1 to 6 and 9 to 14
+    assert lines["vseg_i3"][0::2] == ["1e-06", "1.0002e-06", "7e-06", "7.0002e-06",
+                                       "9e-06", "9.0002e-06", "1.5e-05", "1.50002e-05"]
+    assert lines["vseg_q3"][1] == "{vdd*0}" and lines["vseg_q3"][3] == "{vdd*1}"

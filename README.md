@@ -71,7 +71,7 @@ because the sinks steer to a dump at vdd and never turn off. The quantisation of
 alone gives 0.060 deg and 0.088 dB, so the transistor figures above sit at that floor.
 
 The model bench fits the Verilog-A model to one instance of the generator in one deck, and then
-runs it through the register into the same loads, so its agreement with that instance is close to
+runs it for the 16 words into the same loads, so its agreement with that instance is close to
 exact by construction. What the model adds is the 1000-draw yield (0.435 deg mean + 3 sigma against
 the transistors' 0.501 deg) and the split of phase error by effect, both in doc/datasheet.rst. A
 slip in array_bias that feeds I segment 1's driver from seg_i2 moves the model's own RMS phase error
