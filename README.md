@@ -115,8 +115,9 @@ The test command, which CI runs after building everything from source:
     make check
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/ (nenbias and
-sink_array), then prints signoff/pending. The whole of .ci/run took 273 s on an 8-core machine,
-in a fresh clone on 2026-12-21.
+sink_array), then prints signoff/pending. The whole of .ci/run took 607 s on an 8-core machine,
+in a fresh clone on 2026-12-22, and gave the same figures as the whole run of 2026-12-21 quoted
+above.
 
 Two longer runs are kept out of CI, and their results are recorded in doc/:
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
