@@ -1,7 +1,6 @@
 """Model bench: Verilog-A parameters from one transistor run, then the model's 16 phase words."""
 
 import json
-import math
 import os
 import re
 import subprocess
@@ -32,24 +31,13 @@ class ModelError(ValueError):
 
 
 def read_rows(path, columns):
-    """Rows of a whitespace table whose header holds `columns`; every value finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != list(columns):
+    """Rows of a whitespace table whose header is exactly `columns`; every value finite."""
+    try:
+        header, rows = phase.read_rows(path, columns)
+    except phase.MeasurementError as error:
+        raise ModelError(str(error)) from None
+    if header != list(columns):
         raise ModelError(f"{path} does not begin with the header {' '.join(columns)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(columns):
-            raise ModelError(f"{path} line {number} has {len(fields)} fields, not {len(columns)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise ModelError(f"{path} line {number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ModelError(f"{path} line {number} holds a value that is not finite")
-        rows.append(dict(zip(columns, values)))
     return rows
 
 

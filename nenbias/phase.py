@@ -65,8 +65,11 @@ def summary(states, words=range(16)):
     }
 
 
-def read_table(path, extra=()):
-    """Rows of a bench table: a header line of names, then one line of numbers a phase word."""
+def read_rows(path, wanted):
+    """Header and rows of a whitespace table: a line of names, then lines of numbers.
+
+    Every name of `wanted` must be in the header, and its values must be finite.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -74,7 +77,6 @@ def read_table(path, extra=()):
     if not lines:
         raise MeasurementError(f"{path} is empty")
     header = lines[0]
-    wanted = COLUMNS + tuple(extra)
     absent = [name for name in wanted if name not in header]
     if absent:
         raise MeasurementError(f"{path} has no column {', '.join(absent)}")
@@ -89,7 +91,12 @@ def read_table(path, extra=()):
         if not all(math.isfinite(values[name]) for name in wanted):
             raise MeasurementError(f"{path} line {number} holds a value that is not finite")
         rows.append(values)
-    return rows
+    return header, rows
+
+
+def read_table(path, extra=()):
+    """Rows of a bench table: a header line of names, then one line of numbers a phase word."""
+    return read_rows(path, COLUMNS + tuple(extra))[1]
 
 
 def logic_level(name, volts, vdd):
