@@ -1,5 +1,6 @@
 * sink_array alone: the four level pairs into the VGA loads, written out for all 16 phase words
 
+.include cells/array_bias.spice
 .include benches/vga_load.spice
 
 * supplies
@@ -9,68 +10,47 @@ vload vload 0 {vdd}
 vcopy vcopy 0 {vdd}
 vcopy_drain vcopy_drain 0 {vdd/2}
 
-* reference feed, 0.8 uA a branch PTAT
-* The B source stands for the core. Its current reaches vbn and vcas only through long PMOS
-* copies, so the array sees the same source resistance as in the generator.
+* core stand-in, 0.8 uA a branch PTAT
+* The B source reaches the array only through array_bias's long PMOS copies, so the array sees the
+* same source resistance as in the generator.
 bptat vbp 0 i = 0.8u * (temper + 273.15) / 300
 * diode of the core PMOS size, W 4 um L 8 um
 xp_diode vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
-* two copies into the 4-unit reference, as in array_bias
-xp_ref1 vbn vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
-xp_ref2 vbn vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
-
-* cascode bias, a replica of the one in array_bias
-xp_cas vcas vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
-* two cascode replicas at the unit's current density
-xn_cas1 vcas vcas vr 0 sg13_lv_nmos w=2u l=4u ng=1
-xn_cas2 vcas vcas vr 0 sg13_lv_nmos w=2u l=4u ng=1
-* 230 kOhm of rppd, vr at the sinks' drain voltage over the corners
-xr_cas vr 0 0 rppd w=0.5u l=112u b=3
 
 * wire loads that the top keeps
 cw_vbp vbp 0 40f
 cw_vbn vbn 0 20f
 cw_vcas vcas 0 20f
 
-* static codes, level pairs (I, Q) = (0, 3) (1, 2) (2, 1) (3, 0), 1.5 us each
+* static codes, level pairs (I, Q) = (0, 3) (1, 2) (2, 1) (3, 0), 1.5 us each, through the
+* segment drivers of array_bias
 * Level 0 is 25 units (segments 1111) and level 3 is 5 units (0001), so segment 0 is always on.
 .param tedge=0.2n
-von_i0 on_i0_src 0 {vdd}
-voff_i0 off_i0_src 0 0
-von_i1 on_i1_src 0 pwl 0 {vdd} 4.5u {vdd} {4.5u+tedge} 0
-voff_i1 off_i1_src 0 pwl 0 0 4.5u 0 {4.5u+tedge} {vdd}
-von_i2 on_i2_src 0 pwl 0 {vdd} 3u {vdd} {3u+tedge} 0
-voff_i2 off_i2_src 0 pwl 0 0 3u 0 {3u+tedge} {vdd}
-von_i3 on_i3_src 0 pwl 0 {vdd} 1.5u {vdd} {1.5u+tedge} 0
-voff_i3 off_i3_src 0 pwl 0 0 1.5u 0 {1.5u+tedge} {vdd}
-von_q0 on_q0_src 0 {vdd}
-voff_q0 off_q0_src 0 0
-von_q1 on_q1_src 0 pwl 0 0 1.5u 0 {1.5u+tedge} {vdd}
-voff_q1 off_q1_src 0 pwl 0 {vdd} 1.5u {vdd} {1.5u+tedge} 0
-von_q2 on_q2_src 0 pwl 0 0 3u 0 {3u+tedge} {vdd}
-voff_q2 off_q2_src 0 pwl 0 {vdd} 3u {vdd} {3u+tedge} 0
-von_q3 on_q3_src 0 pwl 0 0 4.5u 0 {4.5u+tedge} {vdd}
-voff_q3 off_q3_src 0 pwl 0 {vdd} 4.5u {vdd} {4.5u+tedge} 0
+vsi0 si0_src 0 {vdd}
+vsi1 si1_src 0 pwl 0 {vdd} 4.5u {vdd} {4.5u+tedge} 0
+vsi2 si2_src 0 pwl 0 {vdd} 3u {vdd} {3u+tedge} 0
+vsi3 si3_src 0 pwl 0 {vdd} 1.5u {vdd} {1.5u+tedge} 0
+vsq0 sq0_src 0 {vdd}
+vsq1 sq1_src 0 pwl 0 0 1.5u 0 {1.5u+tedge} {vdd}
+vsq2 sq2_src 0 pwl 0 0 3u 0 {3u+tedge} {vdd}
+vsq3 sq3_src 0 pwl 0 0 4.5u 0 {4.5u+tedge} {vdd}
 
-* driver output resistance
-ron_i0 on_i0_src on_i0 1k
-roff_i0 off_i0_src off_i0 1k
-ron_i1 on_i1_src on_i1 1k
-roff_i1 off_i1_src off_i1 1k
-ron_i2 on_i2_src on_i2 1k
-roff_i2 off_i2_src off_i2 1k
-ron_i3 on_i3_src on_i3 1k
-roff_i3 off_i3_src off_i3 1k
-ron_q0 on_q0_src on_q0 1k
-roff_q0 off_q0_src off_q0 1k
-ron_q1 on_q1_src on_q1 1k
-roff_q1 off_q1_src off_q1 1k
-ron_q2 on_q2_src on_q2 1k
-roff_q2 off_q2_src off_q2 1k
-ron_q3 on_q3_src on_q3 1k
-roff_q3 off_q3_src off_q3 1k
+* register output resistance
+rsi0 si0_src seg_i0 200
+rsi1 si1_src seg_i1 200
+rsi2 si2_src seg_i2 200
+rsi3 si3_src seg_i3 200
+rsq0 sq0_src seg_q0 200
+rsq1 sq1_src seg_q1 200
+rsq2 sq2_src seg_q2 200
+rsq3 sq3_src seg_q3 200
 
-xdut vdd 0 vbn vcas iout_i iout_q
+xbias vdd 0 vbp vbn vcas iref
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
++ on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
++ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 array_bias
+
+xdut vdd 0 vbn vcas iref iout_i iout_q
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 sink_array
 

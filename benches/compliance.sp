@@ -32,11 +32,11 @@ vmeas_q wire_q iout_q 0
 * keep theirs, so the margins read the same from either netlist. Its gates add no DC load.
 vrep_out rep_out 0 0.4
 xrep_switch rep_out vdd rep_tail 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xrep_cascode rep_tail xdut.vcas rep_mid 0 sg13_lv_nmos w=2u l=4u ng=1 m=9
-xrep_sink rep_mid xdut.vbn 0 0 sg13_lv_nmos w=1u l=8u ng=1 m=9
+xrep_cascode rep_tail xdut.vcas rep_mid 0 sg13_lv_nmos w=4.5u l=3u ng=1 m=9
+xrep_sink rep_mid xdut.vbn 0 0 sg13_lv_nmos w=7u l=6u ng=1 m=9
 
 .control
-save i(vmeas_i) i(vmeas_q) rep_out rep_tail rep_mid
+save i(vmeas_i) i(vmeas_q) rep_out rep_tail rep_mid xdut.xbias.vr xdut.vbn xdut.vcas xdut.iref
 + @n.xrep_sink.nsg13_lv_nmos[vdss] @n.xrep_cascode.nsg13_lv_nmos[vdss]
 
 * saturation margins, VDS - VDSAT of the replica's sink and cascode at 0.4 V
@@ -46,10 +46,18 @@ let margin_sink_mv = (v(rep_mid) - @n.xrep_sink.nsg13_lv_nmos[vdss]) * 1e3
 let margin_cascode_mv = (v(rep_tail) - v(rep_mid) - @n.xrep_cascode.nsg13_lv_nmos[vdss]) * 1e3
 let margin_mv = min(margin_sink_mv, margin_cascode_mv)
 let switch_drop_mv = (v(rep_out) - v(rep_tail)) * 1e3
+let vr_mv = v(xdut.xbias.vr) * 1e3
+let vbn_mv = v(xdut.vbn) * 1e3
+let vcas_mv = v(xdut.vcas) * 1e3
+let iref_mv = v(xdut.iref) * 1e3
 echo "margin_sink_mv = $&margin_sink_mv"
 echo "margin_cascode_mv = $&margin_cascode_mv"
 echo "margin_mv = $&margin_mv"
 echo "switch_drop_mv = $&switch_drop_mv"
+echo "vr_mv = $&vr_mv"
+echo "vbn_mv = $&vbn_mv"
+echo "vcas_mv = $&vcas_mv"
+echo "iref_mv = $&iref_mv"
 
 dc vhold 0.4 0.9 0.005
 

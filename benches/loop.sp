@@ -25,11 +25,11 @@ rsq3 seg_low seg_q3 1k
 xcore vdd 0 vbp va vb ptat_core
 xota vdd 0 vb va ota_out ota
 xstart vdd 0 vbp va startup
-xbias vdd 0 vbp vbn vcas
+xbias vdd 0 vbp vbn vcas iref
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 array_bias
-xarray vdd 0 vbn vcas iout_i iout_q
+xarray vdd 0 vbn vcas iref iout_i iout_q
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 sink_array
 

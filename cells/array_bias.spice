@@ -19,27 +19,44 @@ xn_off off segbuf vss vss sg13_lv_nmos w=0.15u l=4u ng=1
 xp_off off segbuf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends seg_driver
 
-.subckt array_bias vdd vss vbp vbn vcas
+.subckt array_bias vdd vss vbp vbn vcas iref
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3
 
-* reference feed, 2 x 0.8 uA into vbn
+* reference feed, 2 x 0.8 uA into the reference stack at iref
 * Copies of the core PMOS, W 4 um L 8 um with no cascode, so they follow it on a supply step.
-xp_ref1 vbn vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
-xp_ref2 vbn vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+xp_ref1 iref vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+xp_ref2 iref vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+
+* gate line level shift
+* The sinks run near weak inversion, so vbn (0.10 V at fast_hot) sits below vr and the
+* reference stack cannot be diode-connected through its own cascode. A long NMOS diode
+* drops iref to vbn, and a small sink at vbn carries its current. The shift keeps the
+* reference cascode saturated at every corner.
+xn_shift iref iref vbn vss sg13_lv_nmos w=0.3u l=10u ng=1
+* A seventh of a unit sink. Its VDS is vbn, not vr, so its current is off the units' law by
+* a few percent, and that error reaches full scale only as 1/29 of it. It must also discharge
+* vbn after a code change kicks it up, faster than the units' gm moves it.
+xn_pull vbn vbn vss vss sg13_lv_nmos w=1u l=6u ng=1
 
 * cascode bias, 0.8 uA
 xp_cas vcas vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 
 * Two cascode replicas run at the unit's current density, so vcas sits one cascode VGS above vr.
-xn_cas1 vcas vcas vr vss sg13_lv_nmos w=2u l=4u ng=1
-xn_cas2 vcas vcas vr vss sg13_lv_nmos w=2u l=4u ng=1
+xn_cas1 vcas vcas vr vss sg13_lv_nmos w=4.5u l=3u ng=1
+xn_cas2 vcas vcas vr vss sg13_lv_nmos w=4.5u l=3u ng=1
 
-* The PTAT current in 230 kOhm of rppd puts vr, the sinks' drain voltage, at 3.36 times the
-* core's delta-VBE (0.22 V at 85 C, 0.14 V at -40 C). It follows the sink's saturation
-* voltage with temperature and is free of the sheet-resistance corner.
-xr_cas vr vss vss rppd w=0.5u l=112u b=3
+* vr, the sinks' drain voltage, flat over temperature
+* vr = Rp (Icas + VBE / R2), with Rp = R1 || R2. The PTAT part from xp_cas and the VBE part
+* through R2 cancel in slope, so vr stays near 0.20 V from -40 to 85 C. Both parts are ratios of
+* rppd, so vr is free of the sheet-resistance corner.
+xp_vbe1 vq vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+xp_vbe2 vq vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+* selft=0 as in the core
+xq_vbe vq vq vss vss npn13G2 Nx=1 selft=0
+xr_vr2 vq vr vss rppd w=0.5u l=99u b=13
+xr_vr1 vr vss vss rppd w=0.5u l=64u b=3
 
 * segment drivers
 xdrv_i0 vdd vss seg_i0 on_i0 off_i0 seg_driver

@@ -8,13 +8,13 @@ xota vdd vss vb va vbp ota
 xstart vdd vss vbp va startup
 
 * bias and drivers
-xbias vdd vss vbp vbn vcas
+xbias vdd vss vbp vbn vcas iref
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 array_bias
 
 * unit sinks
-xarray vdd vss vbn vcas iout_i iout_q
+xarray vdd vss vbn vcas iref iout_i iout_q
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 sink_array
 

@@ -2,19 +2,22 @@
 
 * one unit: sink and cascode
 .subckt sink_unit top vbn vcas vss
-* W 1 um L 8 um at 0.4 uA sits at gm/ID 12 (9.4 at fast_hot), long for matching and ro.
-xsink mid vbn vss vss sg13_lv_nmos w=1u l=8u ng=1
-* W 2 um L 4 um at gm/ID 19.5 saturates in 0.15 V at fast_hot and gives gm/gds near 40.
-xcas top vcas mid vss sg13_lv_nmos w=2u l=4u ng=1
+* W 7 um L 6 um near weak inversion (gm/ID 24 at 0.4 uA) saturates in 0.14 V at fast_hot.
+* Its 42 um2 keep sigma(I)/I under that of the first cut's W 1 um L 8 um at gm/ID 12.
+xsink mid vbn vss vss sg13_lv_nmos w=7u l=6u ng=1
+* W 4.5 um L 3 um saturates in 0.14 V at fast_hot. L 3 um holds the compliance shift near 0.6%,
+* because in weak inversion the sink's output conductance is 0.5 to 0.7 of I a volt.
+xcas top vcas mid vss sg13_lv_nmos w=4.5u l=3u ng=1
 .ends sink_unit
 
-.subckt sink_array vdd vss vbn vcas iout_i iout_q
+.subckt sink_array vdd vss vbn vcas iref iout_i iout_q
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3
 
-* reference, 4 units diode-connected at vbn
+* reference, 4 units fed at iref
 * The switch replica is always on, so the reference stack has the same drops as an output segment.
-xsw_ref vbn vdd tail_ref vss sg13_lv_nmos w=2u l=0.13u ng=1
+* array_bias closes the loop from iref to vbn.
+xsw_ref iref vdd tail_ref vss sg13_lv_nmos w=2u l=0.13u ng=1
 xref1 tail_ref vbn vcas vss sink_unit
 xref2 tail_ref vbn vcas vss sink_unit
 xref3 tail_ref vbn vcas vss sink_unit
