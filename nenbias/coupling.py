@@ -1,4 +1,4 @@
-"""Net coupling from the steering gates onto vbn, worst over every change of phase word."""
+"""Net coupling onto vbn and vcas from every net that moves on a change of phase word."""
 
 import os
 import re
@@ -6,11 +6,14 @@ import sys
 from pathlib import Path
 
 CELL = "sink_array"
-REFERENCE = "vbn"
+LINES = ("vbn", "vcas")
 CHANNELS = ("i", "q")
 SEGMENTS = 4
 GATES = tuple(f"{side}_{channel}{segment}" for channel in CHANNELS
               for segment in range(SEGMENTS) for side in ("on", "off"))
+TAILS = tuple(f"tail_{channel}{segment}" for channel in CHANNELS for segment in range(SEGMENTS))
+OUTPUTS = tuple(f"iout_{channel}" for channel in CHANNELS)
+MOVING = GATES + TAILS + OUTPUTS
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -107,7 +110,7 @@ def check_flat(cell, found, seen=()):
 
 
 def couplings(text, cell=CELL):
-    """Gate net -> capacitance to vbn in farads, from the cell's own capacitors."""
+    """Bias line -> {moving net -> capacitance in farads}, from the cell's own capacitors."""
     found = subcircuits(text)
     if cell not in found:
         raise NetlistError(f"no subcircuit {cell}")
@@ -117,16 +120,15 @@ def couplings(text, cell=CELL):
     nodes = set(ports)
     for fields in body:
         nodes.update(net(field) for field in fields[1:] if "=" not in field)
-    absent = [name for name in (REFERENCE,) + GATES if name not in nodes]
+    absent = [name for name in LINES + MOVING if name not in nodes]
     if absent:
         raise NetlistError(f"{cell} has no net {', '.join(absent)}")
 
-    result = dict.fromkeys(GATES, 0.0)
+    result = {line: dict.fromkeys(MOVING, 0.0) for line in LINES}
     for first, second, farads in capacitors(body):
-        if first == REFERENCE and second in result:
-            result[second] += farads
-        elif second == REFERENCE and first in result:
-            result[first] += farads
+        for line, other in ((first, second), (second, first)):
+            if line in result and other in result[line]:
+                result[line][other] += farads
     return result
 
 
@@ -145,12 +147,23 @@ def levels(k):
 
 
 def change_coupling(coupling, start, end):
-    """Signed charge-equivalent capacitance onto vbn for a change from word start to word end.
+    """Charge-equivalent capacitance onto one bias line for a change from word start to word end.
 
-    A gate net that rises by vdd counts +C(net, vbn), one that falls -C.
+    A gate that rises by vdd counts +C(gate, line) and one that falls -C, so a steering pair's
+    two edges cancel as far as they match. The tail of a segment that changes side, and the output
+    of a channel whose level changes, move by less than vdd in a direction that depends on the
+    load. Each counts at a full vdd swing with the sign that adds to the gates' sum.
     """
     before, after = levels(start), levels(end)
-    return sum((after[gate] - before[gate]) * coupling[gate] for gate in GATES)
+    gates = sum((after[gate] - before[gate]) * coupling[gate] for gate in GATES)
+    others = 0.0
+    for channel in CHANNELS:
+        moved = [segment for segment in range(SEGMENTS)
+                 if before[f"on_{channel}{segment}"] != after[f"on_{channel}{segment}"]]
+        others += sum(coupling[f"tail_{channel}{segment}"] for segment in moved)
+        if moved:
+            others += coupling[f"iout_{channel}"]
+    return gates + others if gates >= 0 else gates - others
 
 
 def worst_change(coupling):
@@ -177,12 +190,13 @@ def main(argv=None):
         print(f"coupling: {error}", file=sys.stderr)
         return 1
 
-    start, end, worst = worst_change(coupling)
-    print(f"worst change: word {start} to word {end}")
-    for gate in GATES:
-        print(f"  {gate:7s} {coupling[gate] * 1e15:8.4f} fF")
-    print(f"vbn_coupling_ff = {abs(worst) * 1e15:.6g}")
-    print(f"vbn_gate_total_ff = {sum(coupling.values()) * 1e15:.6g}")
+    for line in LINES:
+        start, end, worst = worst_change(coupling[line])
+        print(f"onto {line}, worst change: word {start} to word {end}")
+        for name in MOVING:
+            print(f"  {name:7s} {coupling[line][name] * 1e15:8.4f} fF")
+        print(f"{line}_coupling_ff = {abs(worst) * 1e15:.6g}")
+        print(f"{line}_moving_total_ff = {sum(coupling[line].values()) * 1e15:.6g}")
     return 0
 
 

@@ -9,9 +9,9 @@ FF = 1e-15
 
 
 def only(**values):
-    result = dict.fromkeys(coupling.GATES, 0.0)
-    for gate, femtofarads in values.items():
-        result[gate] = femtofarads * FF
+    result = dict.fromkeys(coupling.MOVING, 0.0)
+    for name, femtofarads in values.items():
+        result[name] = femtofarads * FF
     return result
 
 
@@ -38,17 +38,33 @@ def test_levels_follow_the_code_table():
 
 def test_small_netlist_known_answer():
     found = coupling.couplings((CASES / "coupling_small.spice").read_text())
-    assert found["on_i1"] == pytest.approx(3.0 * FF)
-    assert found["off_i1"] == pytest.approx(1.0 * FF)
-    assert found["on_q2"] == pytest.approx(0.5 * FF)
-    assert sum(found.values()) == pytest.approx(4.5 * FF)
-    # I from 5 to 14 units turns segment 1 on: +3 fF on on_i1, -1 fF off off_i1
-    start, end, worst = coupling.worst_change(found)
-    assert abs(worst) == pytest.approx(2.0 * FF)
+    vbn, vcas = found["vbn"], found["vcas"]
+    assert vbn["on_i1"] == pytest.approx(3.0 * FF)
+    assert vbn["off_i1"] == pytest.approx(1.0 * FF)
+    assert vbn["on_q2"] == pytest.approx(0.5 * FF)
+    assert vbn["tail_i2"] == pytest.approx(0.75 * FF)
+    assert sum(vbn.values()) == pytest.approx(5.25 * FF)
+    assert vcas["off_q2"] == pytest.approx(3.0 * FF)
+    assert vcas["tail_q1"] == pytest.approx(1.5 * FF)
+    assert vcas["iout_q"] == pytest.approx(0.25 * FF)
+    assert sum(vcas.values()) == pytest.approx(4.75 * FF)
+    # I from 5 to 25 units: on_i1 +3 fF, off_i1 -1 fF and on_q2 -0.5 fF, with tail_i2 adding 0.75 fF
+    assert coupling.change_coupling(vbn, 3, 0) == pytest.approx(2.25 * FF)
+    assert abs(coupling.worst_change(vbn)[2]) == pytest.approx(2.25 * FF)
+    # Q from 25 to 5 units: off_q2 rises, tail_q1 and iout_q move
+    assert coupling.change_coupling(vcas, 3, 0) == pytest.approx(4.75 * FF)
+    assert abs(coupling.worst_change(vcas)[2]) == pytest.approx(4.75 * FF)
+
+
+def test_static_nets_do_not_count():
+    # segment 0 is on in every state, and the reference's nets never move
+    found = coupling.couplings((CASES / "coupling_small.spice").read_text())
+    assert "tail_ref" not in found["vbn"] and "iref" not in found["vcas"]
+    assert coupling.worst_change(only(tail_i0=5.0, on_q0=5.0, off_i0=5.0))[2] == 0.0
 
 
 def test_equal_pairs_cancel():
-    found = dict.fromkeys(coupling.GATES, 1.0 * FF)
+    found = only(**{gate: 1.0 for gate in coupling.GATES})
     assert abs(coupling.worst_change(found)[2]) == pytest.approx(0.0, abs=1e-21)
 
 
@@ -58,6 +74,19 @@ def test_rise_and_fall_signs():
     assert coupling.change_coupling(found, 0, 1) == pytest.approx(-2.0 * FF)
     assert coupling.change_coupling(found, 1, 0) == pytest.approx(2.0 * FF)
     assert coupling.change_coupling(found, 0, 15) == 0.0
+
+
+@pytest.mark.parametrize("start, end, expected", [(0, 1, -3.0), (1, 0, 3.0)])
+def test_tails_add_to_the_gates_in_either_direction(start, end, expected):
+    found = only(on_i3=2.0, tail_i3=1.0)
+    assert coupling.change_coupling(found, start, end) == pytest.approx(expected * FF)
+
+
+def test_output_counts_only_when_its_level_changes():
+    found = only(iout_i=1.0)
+    # words 0 and 8 share the level pair and differ only in the sign bits
+    assert coupling.change_coupling(found, 0, 8) == 0.0
+    assert coupling.change_coupling(found, 0, 1) == pytest.approx(1.0 * FF)
 
 
 # the worst change, with unequal values in both orders
@@ -77,18 +106,22 @@ def test_worst_is_largest_magnitude_in_either_order(c_i, c_q):
 
 # the command
 
-def test_command_prints_both_figures(monkeypatch, capsys):
+def test_command_prints_every_figure(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "coupling_small.spice"))
     assert coupling.main([]) == 0
     printed = printed_figures(capsys)
-    assert printed["vbn_coupling_ff"] == pytest.approx(2.0, abs=1e-6)
-    assert printed["vbn_gate_total_ff"] == pytest.approx(4.5, abs=1e-6)
+    assert printed["vbn_coupling_ff"] == pytest.approx(2.25, abs=1e-6)
+    assert printed["vcas_coupling_ff"] == pytest.approx(4.75, abs=1e-6)
+    assert printed["vbn_moving_total_ff"] == pytest.approx(5.25, abs=1e-6)
+    assert printed["vcas_moving_total_ff"] == pytest.approx(4.75, abs=1e-6)
 
 
 def test_schematic_has_no_coupling(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(Path(__file__).parents[1] / "cells" / "sink_array.spice"))
     assert coupling.main([]) == 0
-    assert printed_figures(capsys)["vbn_coupling_ff"] == 0.0
+    printed = printed_figures(capsys)
+    assert printed["vbn_coupling_ff"] == 0.0
+    assert printed["vcas_coupling_ff"] == 0.0
 
 
 # bad input must fail
@@ -109,6 +142,13 @@ def test_netlist_without_vbn_fails(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "coupling_no_vbn.spice"))
     assert coupling.main([]) == 1
     assert "no net vbn" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["vcas", "tail_q3", "iout_i"])
+def test_netlist_without_a_counted_net_fails(name):
+    text = (CASES / "coupling_small.spice").read_text().replace(f" {name}", f" {name}x")
+    with pytest.raises(coupling.NetlistError, match=f"no net {name}"):
+        coupling.couplings(text)
 
 
 def test_netlist_without_the_cell_fails():
