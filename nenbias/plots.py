@@ -49,13 +49,39 @@ def states_plot(run, out):
     figure.savefig(out / "states.png", dpi=90)
 
 
+def tracking_curve(temp, current):
+    """Temperatures in rising order, and the full scale's deviation from T/300 there in percent.
+
+    The reference is the full scale at 27 C, interpolated between sweep points as the tempco bench
+    takes it. The bench sweeps down from 85 C, and np.interp needs rising points, so the sweep is
+    sorted first.
+    """
+    order = np.argsort(temp)
+    temp, current = np.asarray(temp, dtype=float)[order], np.asarray(current, dtype=float)[order]
+    reference = np.interp(27.0, temp, current)
+    return temp, (current / (reference * (temp + 273.15) / 300.15) - 1) * 100
+
+
+def printed_figure(log, name):
+    """The last value that a bench printed as 'name = number'."""
+    values = [line.split("=", 1)[1] for line in Path(log).read_text().splitlines()
+              if line.split("=", 1)[0].strip() == name and "=" in line]
+    if not values:
+        raise ValueError(f"{log} prints no {name}")
+    return float(values[-1].split()[0])
+
+
 def tempco_plot(run, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in corner_supplies():
-        data = np.loadtxt(run / "tempco" / corner / "tempco.dat", skiprows=1)
-        temp, current = data[:, 0], data[:, 1]
-        reference = np.interp(27.0, temp, current)
-        error = (current / (reference * (temp + 273.15) / 300.15) - 1) * 100
+        folder = run / "tempco" / corner
+        data = np.loadtxt(folder / "tempco.dat", skiprows=1)
+        temp, error = tracking_curve(data[:, 0], data[:, 1])
+        # The curve must agree with the bench's own figure, or the picture shows something else.
+        bench = printed_figure(folder / "run.log", "tracking_i_pct")
+        if abs(np.max(np.abs(error)) - bench) > 0.005:
+            raise ValueError(f"{corner}: the plotted tracking peaks at {np.max(np.abs(error)):.4f}%, "
+                             f"the bench printed {bench}%")
         axis.plot(temp, error, label=corner)
     axis.axhline(0, color="0.6", lw=0.6)
     axis.set_xlabel("temperature (C)")
