@@ -5,9 +5,17 @@ CONFIG := signoff/nenbias.toml
 CORNER ?= typical
 JOBS ?= 8
 
-.PHONY: all rtl model flow gmid layout plots states bench mismatch-long crossings yield test signoff check clean
+.PHONY: all python rtl model flow gmid layout plots states bench mismatch-long mismatch-corners crossings yield test signoff check clean
 
 all: rtl model
+
+# the Python packages of requirements.txt, installed once a build folder
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+	touch $@
 
 rtl: build/rtl/phase_register.vvp
 
@@ -26,16 +34,16 @@ build/model/nenbias.osdi: model/nenbias.va
 flow:
 	signoff sim $(CONFIG) flow
 
-gmid:
+gmid: python
 	$(PYTHON) -m nenbias.gmid build --corner tt --temp 27
 
 # the whole generator at one corner, with the 16-state table
-states: rtl
+states: rtl layout
 	signoff sim $(CONFIG) states --corner $(CORNER)
 	@cat build/signoff/nenbias.sim.states/spec/states/$(CORNER)/post.log
 
 # any one bench, for example: make bench BENCH=loop CORNER=slow_cold
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # outside CI: the mismatch bench and the full-scale split over 300 fixed-seed samples at typical
@@ -49,7 +57,7 @@ crossings: rtl layout
 
 # outside CI: the model's phase-error yield over 1000 fixed-seed mismatch draws, its split by
 # effect and its full-scale tracking in 1 C steps, at typical
-yield: rtl model layout
+yield: python rtl model layout
 	signoff sim $(CONFIG) model --corner typical --samples 0 --out build/yield/model
 	signoff sim $(CONFIG) mismatch --samples 30 --corner typical -j $(JOBS) --out build/yield/mismatch
 	$(PYTHON) -m nenbias.yield build/yield/model/spec/model/typical build/yield/mismatch/spec/mismatch \
@@ -60,7 +68,7 @@ yield: rtl model layout
 # the drawn sink array: kit devices through KLayout, then the grid
 layout: build/gds/sink_array.gds
 
-build/gds/sink_array.gds: layout/sink_array.py layout/kit_devices.py
+build/gds/sink_array.gds: layout/sink_array.py layout/kit_devices.py build/python.stamp
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kit_devices.py \
 	  -rd out=build/gds/sink_array_devices.gds
@@ -71,7 +79,7 @@ plots: layout
 	$(PYTHON) -m nenbias.plots build/signoff/nenbias/spec doc/plots
 	$(PYTHON) layout/plot.py build/gds/sink_array.gds doc/plots/sink_array.png
 
-test: model
+test: python model
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl model layout
