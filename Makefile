@@ -50,6 +50,12 @@ bench: rtl layout
 mismatch-long: rtl layout
 	signoff sim extra/mismatch_long.toml mismatch split --samples 300 --corner typical -j $(JOBS) --out build/mismatch-long
 
+# outside CI: the mismatch and compliance benches over 30 fixed-seed samples at the two extreme
+# corners, for the output stack's margins and the worst-state 3 sigma away from typical
+mismatch-corners: rtl layout
+	signoff sim $(CONFIG) mismatch compliance --samples 30 --corner slow_cold -j $(JOBS) --out build/mismatch-corners/slow_cold
+	signoff sim $(CONFIG) mismatch compliance --samples 30 --corner fast_hot -j $(JOBS) --out build/mismatch-corners/fast_hot
+
 # outside CI: each block's shortest bench at the crossings of the specification's ranges, and at
 # the three sign-off corners, so that every row runs only where it belongs
 crossings: rtl layout
