@@ -125,3 +125,38 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
      - The model deck drives the segment and sign inputs from the code table by PWL sources and has no
        register. The register's decode is held by the logic bench, and the states and settle benches still
        run it with the transistors.
+   * - With the unit resized near weak inversion, the reference stack could no longer be diode-connected
+       through its own cascode.
+     - A sink at gm/ID 24 to 35 needs only 0.10 V of VGS at fast_hot, while its drain must sit at vr, near
+       0.20 V, for 50 mV of saturation margin. The reference's cascode drain (vbn) then lies below its
+       source.
+     - The reference is fed at its own node iref, and a long NMOS diode drops iref to vbn. A sink of a
+       seventh of a unit at vbn carries the diode's current. The shift keeps the reference cascode
+       saturated, and the loop keeps one dominant pole on vbn.
+   * - A single long sink without a cascode could not hold the compliance row.
+     - Near and below threshold, sg13_lv NMOS of L 8 to 30 um change their current by 3.5 to 12% between
+       0.4 and 0.9 V at the drain (typical, fast_hot and slow_cold, at the unit current).
+     - The cascode stays, and both devices move nearer weak inversion.
+   * - The first weak-inversion stack (sink W 10 um L 5 um, cascode W 6 um L 1 um) shifted full scale by
+       0.91% over the compliance range at fast_hot, against 0.42% before.
+     - Near its knee the sink's output conductance is 0.5 to 0.7 of its current a volt, and the short
+       cascode's gain in weak inversion is only about 30 (its source moved 15 mV for 0.44 V at its drain).
+     - A cascode of W 4.5 um L 3 um, at W/L 1.5, which keeps its saturation voltage near the floor and
+       gives 0.60% at fast_hot. A longer cascode at the same W/L grows the area with little gain.
+   * - The small sink that carries the level shift's current is off the units' law by -3% at fast_hot and
+       +6% at slow_cold (each device alone, at its share of the unit current).
+     - Its drain sits at vbn, not at vr, so its VDS is 0.10 to 0.26 V where the units see 0.20 V, and in
+       weak inversion and with DIBL that moves its current.
+     - It is a seventh of a unit, so the error reaches full scale as a seventh of 1/(4 + 1/7) of it, and
+       the tempco bench's tracking moved only from 0.33% to 0.38%.
+   * - The README's tracking plot showed about 28% at every temperature.
+     - The plot took the 27 C reference with np.interp on the tempco sweep, which runs down from 85 C,
+       and np.interp on falling points returns an end value.
+     - The sweep is sorted before the reference is taken, and the plot stops when its largest deviation
+       differs from the bench's printed tracking figure.
+   * - On a fresh machine `make states` stopped at "no file build/gds/sink_array.gds", and `make layout` at
+       "No module named 'gdstk'".
+     - Only .ci/run installed the Python packages, and the states and bench targets did not draw the
+       array, whose layout every bench of the whole generator simulates.
+     - A python target in the Makefile installs requirements.txt once a build folder, the layout depends
+       on it, and states and bench depend on the layout.
