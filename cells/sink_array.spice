@@ -10,6 +10,12 @@ xsink mid vbn vss vss sg13_lv_nmos w=7u l=6u ng=1
 xcas top vcas mid vss sg13_lv_nmos w=4.5u l=3u ng=1
 .ends sink_unit
 
+* a dummy stub of the ring: the unit's sink and cascode lengths at W 1 um
+.subckt dummy_stub top vbn vcas vss
+xsink mid vbn vss vss sg13_lv_nmos w=1u l=6u ng=1
+xcas top vcas mid vss sg13_lv_nmos w=1u l=3u ng=1
+.ends dummy_stub
+
 .subckt sink_array vdd vss vbn vcas iref iout_i iout_q
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3
@@ -108,18 +114,39 @@ xuq3_2 tail_q3 vbn vcas vss sink_unit
 xuq3_3 tail_q3 vbn vcas vss sink_unit
 xuq3_4 tail_q3 vbn vcas vss sink_unit
 
-* dummies, every port at vss
-* Ten off units fill the edge of the 8 x 8 layout grid, and the schematic carries them so that LVS
-* matches. Each keeps its own floating mid node, because LVS drops a device whose terminals all sit
-* on one net.
-xdummy1 vss vss vss vss sink_unit
-xdummy2 vss vss vss vss sink_unit
-xdummy3 vss vss vss vss sink_unit
-xdummy4 vss vss vss vss sink_unit
-xdummy5 vss vss vss vss sink_unit
-xdummy6 vss vss vss vss sink_unit
-xdummy7 vss vss vss vss sink_unit
-xdummy8 vss vss vss vss sink_unit
-xdummy9 vss vss vss vss sink_unit
-xdummy10 vss vss vss vss sink_unit
+* dummy ring
+* Every active unit has drawn devices on all four sides. A cascode closes each row on the left
+* and a sink on the right, with its drain floating, and a short stub of both ends every column
+* above and below the grid. Each dummy keeps a floating node of its own, because LVS drops a
+* device whose terminals all sit on one net.
+xdummy_left1 float_left1 vss vss vss sg13_lv_nmos w=4.5u l=3u ng=1
+xdummy_left2 float_left2 vss vss vss sg13_lv_nmos w=4.5u l=3u ng=1
+xdummy_left3 float_left3 vss vss vss sg13_lv_nmos w=4.5u l=3u ng=1
+xdummy_left4 float_left4 vss vss vss sg13_lv_nmos w=4.5u l=3u ng=1
+xdummy_left5 float_left5 vss vss vss sg13_lv_nmos w=4.5u l=3u ng=1
+xdummy_left6 float_left6 vss vss vss sg13_lv_nmos w=4.5u l=3u ng=1
+xdummy_right1 float_right1 vss vss vss sg13_lv_nmos w=7u l=6u ng=1
+xdummy_right2 float_right2 vss vss vss sg13_lv_nmos w=7u l=6u ng=1
+xdummy_right3 float_right3 vss vss vss sg13_lv_nmos w=7u l=6u ng=1
+xdummy_right4 float_right4 vss vss vss sg13_lv_nmos w=7u l=6u ng=1
+xdummy_right5 float_right5 vss vss vss sg13_lv_nmos w=7u l=6u ng=1
+xdummy_right6 float_right6 vss vss vss sg13_lv_nmos w=7u l=6u ng=1
+xdummy_top1 vss vss vss vss dummy_stub
+xdummy_top2 vss vss vss vss dummy_stub
+xdummy_top3 vss vss vss vss dummy_stub
+xdummy_top4 vss vss vss vss dummy_stub
+xdummy_top5 vss vss vss vss dummy_stub
+xdummy_top6 vss vss vss vss dummy_stub
+xdummy_top7 vss vss vss vss dummy_stub
+xdummy_top8 vss vss vss vss dummy_stub
+xdummy_top9 vss vss vss vss dummy_stub
+xdummy_bottom1 vss vss vss vss dummy_stub
+xdummy_bottom2 vss vss vss vss dummy_stub
+xdummy_bottom3 vss vss vss vss dummy_stub
+xdummy_bottom4 vss vss vss vss dummy_stub
+xdummy_bottom5 vss vss vss vss dummy_stub
+xdummy_bottom6 vss vss vss vss dummy_stub
+xdummy_bottom7 vss vss vss vss dummy_stub
+xdummy_bottom8 vss vss vss vss dummy_stub
+xdummy_bottom9 vss vss vss vss dummy_stub
 .ends sink_array

@@ -4,8 +4,10 @@ import pya
 
 # cell name: kit PCell and its parameters, the sizes of cells/sink_array.spice
 DEVICES = {
-    "sink_nmos": ("nmos", {"w": "1u", "l": "8u", "ng": "1"}),
-    "cascode_nmos": ("nmos", {"w": "2u", "l": "4u", "ng": "1"}),
+    "sink_nmos": ("nmos", {"w": "7u", "l": "6u", "ng": "1"}),
+    "cascode_nmos": ("nmos", {"w": "4.5u", "l": "3u", "ng": "1"}),
+    "stripe_sink_nmos": ("nmos", {"w": "1u", "l": "6u", "ng": "1"}),
+    "stripe_cascode_nmos": ("nmos", {"w": "1u", "l": "3u", "ng": "1"}),
     "switch_nmos": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
 }
 

@@ -29,7 +29,7 @@ def main(gds_path, png_path):
     top = library.top_level()[0]
     polygons = top.get_polygons()
 
-    figure, axes = plt.subplots(figsize=(9, 6.4), dpi=90)
+    figure, axes = plt.subplots(figsize=(12, 5.8), dpi=90)
     for (layer, datatype), colour, alpha in STYLE:
         shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
@@ -38,9 +38,9 @@ def main(gds_path, png_path):
     # segment of each grid place
     for row, cells in enumerate(ROWS):
         for column, token in enumerate(cells):
-            axes.text(column * PITCH_X + 2.0, row * PITCH_Y + 3.0, token, fontsize=9,
+            axes.text(column * PITCH_X + 3.3, row * PITCH_Y + 3.0, token, fontsize=9,
                       ha="center", va="center", weight="bold",
-                      color="black" if token not in ("dm", "rf") else "dimgray")
+                      color="darkred" if token == "rf" else "black")
 
     (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)

@@ -1,4 +1,4 @@
-"""Layout of sink_array: the I and Q unit sinks as one common-centroid 8 x 8 grid."""
+"""Layout of sink_array: the I and Q unit sinks in a common-centroid 6 x 9 grid in a dummy ring."""
 
 import math
 import sys
@@ -17,19 +17,20 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
-# Grid map, top row first. i0..q3 are the segments of cells/sink_array.spice,
-# rf the reference units and dm the dummies.
+# Grid map, top row first. i0..q3 are the segments of cells/sink_array.spice and rf the
+# reference units. A 9-wide checkerboard has no 2 x 2 centre whose colours leave every segment
+# a balanced centroid, so the reference sits point-symmetric around the centre.
 MAP = """
-dm q1 i1 q2 i1 q3 i2 dm
-dm i2 q1 i3 q0 i0 q2 dm
-dm q0 i2 q1 i0 q2 i1 dm
-q2 i1 q3 rf rf i3 q1 i2
-i1 q1 i3 rf rf q0 i0 q1
-q3 i0 q2 i2 q1 i1 q0 i1
-i2 q0 i0 q2 i3 q1 i1 q3
-dm i1 q1 dm dm i2 q2 dm
+q2 i1 q3 i2 q0 i1 q1 i2 q1
+i0 q1 i0 q1 i1 rf i2 q2 i1
+q3 i3 q0 i3 q2 rf q0 i3 q2
+i1 q2 i2 rf i0 q0 i0 q1 i2
+q1 i1 q1 rf q1 i3 q3 i1 q3
+i2 q2 i2 q0 i1 q1 i1 q2 i0
 """
 ROWS = [line.split() for line in MAP.strip().splitlines()][::-1]
+ROW_COUNT = len(ROWS)
+COLUMN_COUNT = len(ROWS[0])
 
 # the tail net that each unit's cascode drain is strapped to
 TAIL = {
@@ -38,34 +39,35 @@ TAIL = {
     "rf": "tail_ref",
 }
 SEGMENTS = [segment for segment in TAIL if segment != "rf"]
-UNITS = {"i0": 5, "i1": 9, "i2": 7, "i3": 4, "q0": 5, "q1": 9, "q2": 7, "q3": 4,
-         "rf": 4, "dm": 10}
+UNITS = {"i0": 5, "i1": 9, "i2": 7, "i3": 4, "q0": 5, "q1": 9, "q2": 7, "q3": 4, "rf": 4}
 
-# Every tail net has its own Metal2 track position in every row, so a unit is
-# assigned to a segment only by where its Via1 lands. The two tracks nearest the
-# vbn line go to tails that never move on a code change: the reference's, and
-# that of I segment 0, which is on in every state.
-SLOT_Y = [2.38, 2.89, 3.40, 3.91, 4.98, 5.49, 6.00, 6.51, 7.02]
-TRACK = {net: SLOT_Y[index] for index, net in enumerate(
-    ["tail_ref", "tail_i0", "tail_i1", "tail_q1", "tail_q0",
-     "tail_i2", "tail_q2", "tail_i3", "tail_q3"])}
+# Every tail has its own Metal2 track position in every row, within the reach of the cascode
+# drain, so a unit is assigned to a segment only by where its Via1 lands. The tails that move on
+# a code change take the lower tracks. The static ones (segments 0 and the reference) lie next
+# to a vss shield line, and the vcas line runs beyond that shield.
+TRACK = {
+    "tail_i1": 0.85, "tail_q1": 1.35, "tail_i2": 1.85, "tail_q2": 2.35,
+    "tail_i3": 2.85, "tail_q3": 3.35,
+    "tail_q0": 3.85, "tail_i0": 4.35, "tail_ref": 4.85,
+}
+SHIELD_Y = 5.49
+VCAS_Y = 6.2
+VBN_Y = 8.1
 
-# unit pitch and the placements of the kit devices in a unit
-PITCH_X = 9.2
-PITCH_Y = 7.6
-SINK_Y = 0.65
-CASCODE_Y = 2.25
-SINK_LENGTH = 8.68
-DRAIN_X = 4.15
-VBN_Y = 1.87
-VCAS_Y = 4.47
-VBN_VIA_X = 2.195
-VCAS_VIA_X = 7.095
+# unit pitch and the kit devices in a unit
+PITCH_X = 11.0
+PITCH_Y = 8.7
+DEVICE_Y = 0.65
+SINK_WIDTH = 7.0
+CASCODE_X = 6.98
+CASCODE_WIDTH = 4.5
+DRAIN_X = CASCODE_X + 3.595
+RISER_TOP = max(max(TRACK.values()) + 0.15, DEVICE_Y + CASCODE_WIDTH)
+STRIPE_WIDTH = 1.0
 
-GRID_WIDTH = 7 * PITCH_X + SINK_LENGTH
-GRID_HEIGHT = 8 * PITCH_Y
-BUS_PITCH = 0.6
+TRACK_WIDTH = 0.28
 LINE = 0.3
+BUS_PITCH = 0.6
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -93,13 +95,9 @@ def vline(cell, layer, x, y0, y1, width=LINE):
     box(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
 
-def gate_contacts(cell, x0, count, y):
-    """A row of poly contacts from x0 at height y, with its poly and Metal1 pads."""
-    for index in range(count):
-        square(cell, CONT, x0 + 0.08 + 0.34 * index, y, 0.16)
-    x1 = x0 + 0.34 * (count - 1) + 0.16
-    box(cell, GATPOLY, x0 - 0.07, y - 0.15, x1 + 0.07, y + 0.15)
-    return x1
+def contacts(cell, xs, y):
+    for x in xs:
+        square(cell, CONT, x, y, 0.16)
 
 
 def label(cell, layer, text, x, y):
@@ -118,41 +116,95 @@ def load_devices(path):
     for cell in kit.cells:
         cell.remove(*cell.labels)
         devices[cell.name] = cell
-    for name in ("sink_nmos", "cascode_nmos", "switch_nmos"):
+    for name in ("sink_nmos", "cascode_nmos", "stripe_sink_nmos", "stripe_cascode_nmos",
+                 "switch_nmos"):
         if name not in devices:
             raise SystemExit(f"{path} has no cell {name}")
     return devices
 
 
+def sink_gate_contacts(cell, top):
+    """Poly pad and contact row over the whole length of a sink gate whose poly ends at top."""
+    box(cell, GATPOLY, 0.34, top - 0.03, 6.34, top + 0.42)
+    contacts(cell, [0.62 + index for index in range(6)], top + 0.27)
+
+
 def make_unit(devices):
     unit = gdstk.Cell("sink_unit")
-    unit.add(gdstk.Reference(devices["sink_nmos"], (0, SINK_Y)))
-    # The cascode is mirrored so that its source lies over the sink drain.
-    unit.add(gdstk.Reference(devices["cascode_nmos"], (SINK_LENGTH, CASCODE_Y),
-                             rotation=math.pi, x_reflection=True))
+    unit.add(gdstk.Reference(devices["sink_nmos"], (0, DEVICE_Y)))
+    unit.add(gdstk.Reference(devices["cascode_nmos"], (CASCODE_X, DEVICE_Y)))
+    sink_top = DEVICE_Y + SINK_WIDTH
+    cascode_top = DEVICE_Y + CASCODE_WIDTH
 
-    # source to the row's ground rail, mid strap, cascode drain riser
-    box(unit, METAL1, 0.07, 0.2, 0.23, SINK_Y)
-    box(unit, METAL1, 8.45, SINK_Y + 1.0, 8.61, CASCODE_Y)
-    box(unit, METAL1, DRAIN_X - 0.14, SLOT_Y[0] - 0.15, DRAIN_X + 0.14, SLOT_Y[-1] + 0.15)
+    # Metal1 plates at vss cover both gates, so that no track above sees vbn or vcas poly.
+    # The sink's plate is its own source strip widened. They keep 0.22 um from the strips
+    # (wide Metal1 spacing).
+    box(unit, METAL1, 0.07, 0, 6.23, sink_top)
+    box(unit, METAL1, CASCODE_X + 0.45, 0, CASCODE_X + 3.23, cascode_top)
 
-    # sink gate pad (vbn) and cascode gate pad (vcas)
-    gate_contacts(unit, 1.0, 3, VBN_Y)
-    box(unit, METAL1, 0.95, VBN_Y - 0.13, 2.45, VBN_Y + 0.13)
-    gate_contacts(unit, 5.7, 3, VCAS_Y)
-    box(unit, METAL1, 5.65, VCAS_Y - 0.13, 7.4, VCAS_Y + 0.13)
+    # mid strap and cascode drain riser
+    box(unit, METAL1, 6.45, DEVICE_Y, CASCODE_X + 0.23, cascode_top)
+    box(unit, METAL1, CASCODE_X + 3.45, DEVICE_Y, CASCODE_X + 3.74, RISER_TOP)
+
+    # sink gate contacts, under the row's vbn line
+    sink_gate_contacts(unit, sink_top + 0.18)
+
+    # cascode gate: a poly neck up to its pad and the Via1 to the vcas line
+    neck_x = CASCODE_X + 1.34
+    box(unit, GATPOLY, neck_x, cascode_top + 0.15, neck_x + 1.0, VCAS_Y - 0.3)
+    contacts(unit, [neck_x + 0.25, neck_x + 0.75], VCAS_Y - 0.45)
+    box(unit, METAL1, neck_x + 0.05, VCAS_Y - 0.58, neck_x + 0.95, VCAS_Y + 0.15)
+    via1(unit, neck_x + 0.5, VCAS_Y)
+
+    # the shield line drops onto the sink's plate
+    via1(unit, 3.0, SHIELD_Y)
     return unit
 
 
-def make_dummy(unit):
-    """A unit whose gates and drain are tied to its source, with the mid node left floating."""
-    dummy = gdstk.Cell("sink_dummy")
-    dummy.add(gdstk.Reference(unit))
-    box(dummy, METAL1, 0.07, 0.2, 0.23, VCAS_Y + 0.13)
-    box(dummy, METAL1, 0.07, VBN_Y - 0.13, 0.95, VBN_Y + 0.13)
-    box(dummy, METAL1, 0.07, 2.9, DRAIN_X + 0.14, 3.2)
-    box(dummy, METAL1, DRAIN_X - 0.14, VCAS_Y - 0.13, 5.65, VCAS_Y + 0.13)
+def make_left_dummy(devices):
+    """A cascode with gate and source at vss and a floating drain, where a unit's would be."""
+    dummy = gdstk.Cell("dummy_left")
+    x = CASCODE_X
+    top = DEVICE_Y + CASCODE_WIDTH
+    dummy.add(gdstk.Reference(devices["cascode_nmos"], (x, DEVICE_Y)))
+    box(dummy, METAL1, x + 0.07, 0, x + 0.23, VCAS_Y - 0.32)
+    neck_x = x + 1.34
+    box(dummy, GATPOLY, neck_x, top + 0.15, neck_x + 1.0, VCAS_Y - 0.3)
+    contacts(dummy, [neck_x + 0.25, neck_x + 0.75], VCAS_Y - 0.45)
+    box(dummy, METAL1, x + 0.07, VCAS_Y - 0.58, neck_x + 0.95, VCAS_Y - 0.32)
     return dummy
+
+
+def make_right_dummy(devices):
+    """A sink with gate and source at vss and a floating drain, where a unit's would be."""
+    dummy = gdstk.Cell("dummy_right")
+    top = DEVICE_Y + SINK_WIDTH
+    dummy.add(gdstk.Reference(devices["sink_nmos"], (0, DEVICE_Y)))
+    box(dummy, METAL1, 0.07, 0, 0.23, VBN_Y + 0.13)
+    sink_gate_contacts(dummy, top + 0.18)
+    box(dummy, METAL1, 0.07, VBN_Y - 0.13, 5.96, VBN_Y + 0.13)
+    return dummy
+
+
+def make_stripe(devices):
+    """A short sink and cascode in series over a rail at y 0, all but their middle node at vss."""
+    stripe = gdstk.Cell("dummy_stripe")
+    top = DEVICE_Y + STRIPE_WIDTH
+    stripe.add(gdstk.Reference(devices["stripe_sink_nmos"], (0, DEVICE_Y)))
+    stripe.add(gdstk.Reference(devices["stripe_cascode_nmos"], (CASCODE_X, DEVICE_Y)))
+    box(stripe, METAL1, 6.45, DEVICE_Y, CASCODE_X + 0.23, top)
+
+    # sink source and gate to the rail
+    sink_gate_contacts(stripe, top + 0.18)
+    box(stripe, METAL1, 0.07, 0, 0.23, top + 0.58)
+    box(stripe, METAL1, 0.07, top + 0.32, 5.96, top + 0.58)
+
+    # cascode drain and gate to the rail
+    box(stripe, GATPOLY, CASCODE_X + 0.34, top + 0.15, CASCODE_X + 3.34, top + 0.6)
+    contacts(stripe, [CASCODE_X + 0.74 + index for index in range(3)], top + 0.45)
+    box(stripe, METAL1, CASCODE_X + 3.45, 0, CASCODE_X + 3.61, top + 0.58)
+    box(stripe, METAL1, CASCODE_X + 0.57, top + 0.32, CASCODE_X + 3.61, top + 0.58)
+    return stripe
 
 
 def make_switch(devices, name, gate_above, drain_stub_y):
@@ -175,13 +227,15 @@ def make_switch(devices, name, gate_above, drain_stub_y):
 
 def centroid_offsets():
     """Print each segment's centroid offset in pitches and fail if one is off by more than 0.5/N."""
+    centre_row = (ROW_COUNT - 1) / 2
+    centre_column = (COLUMN_COUNT - 1) / 2
     failed = []
     for segment in SEGMENTS + ["rf"]:
         places = [(row, column) for row, cells in enumerate(ROWS)
                   for column, token in enumerate(cells) if token == segment]
         count = len(places)
-        dx = sum(column for _, column in places) / count - 3.5
-        dy = sum(row for row, _ in places) / count - 3.5
+        dx = sum(column for _, column in places) / count - centre_column
+        dy = sum(row for row, _ in places) / count - centre_row
         limit = 0.5 / count
         ok = abs(dx) <= limit + 1e-9 and abs(dy) <= limit + 1e-9
         print(f"{segment}: {count} units, centroid offset x {dx:+.4f} y {dy:+.4f} pitch "
@@ -193,94 +247,148 @@ def centroid_offsets():
 
 
 def check_map():
-    if len(ROWS) != 8 or any(len(cells) != 8 for cells in ROWS):
-        raise SystemExit("the map is not 8 x 8")
+    if any(len(cells) != COLUMN_COUNT for cells in ROWS):
+        raise SystemExit("the map's rows differ in length")
     tokens = [token for cells in ROWS for token in cells]
     counts = {token: tokens.count(token) for token in set(tokens)}
     if counts != UNITS:
         raise SystemExit(f"the map holds {counts}, not {UNITS}")
-    centre = {ROWS[row][column] for row in (3, 4) for column in (3, 4)}
-    if centre != {"rf"}:
-        raise SystemExit("the reference units must fill the four centre places")
     for row, cells in enumerate(ROWS):
         for column, token in enumerate(cells):
-            edge = row in (0, 7) or column in (0, 7)
-            if token == "dm" and not edge:
-                raise SystemExit(f"dummy at row {row} column {column} is not on the edge")
+            distance = math.hypot(row - (ROW_COUNT - 1) / 2, column - (COLUMN_COUNT - 1) / 2)
+            if token == "rf" and distance > 2:
+                raise SystemExit(f"reference unit at row {row} column {column} is off the centre")
             # I and Q interleave, so no unit has a neighbour of its own channel in its row or column
-            for other in (ROWS[row][column + 1] if column < 7 else "",
-                          ROWS[row + 1][column] if row < 7 else ""):
+            for other in (ROWS[row][column + 1] if column < COLUMN_COUNT - 1 else "",
+                          ROWS[row + 1][column] if row < ROW_COUNT - 1 else ""):
                 if token[0] in "iq" and other[:1] == token[0]:
                     raise SystemExit(f"row {row} column {column}: {token} beside {other}")
+
+
+def ring_places():
+    """Grid place -> dummy kind, for the stripes around the grid."""
+    ring = {}
+    for row in range(ROW_COUNT):
+        ring[(row, -1)] = "left"
+        ring[(row, COLUMN_COUNT)] = "right"
+    for column in range(COLUMN_COUNT):
+        ring[(-1, column)] = "bottom"
+        ring[(ROW_COUNT, column)] = "top"
+    return ring
+
+
+def check_ring(ring):
+    """Fail unless every active place has a unit or a dummy drawn on all four sides."""
+    active = {(row, column) for row in range(ROW_COUNT) for column in range(COLUMN_COUNT)}
+    drawn = set(ring) | active
+    bare = []
+    for row, column in sorted(active):
+        for side in ((row - 1, column), (row + 1, column), (row, column - 1), (row, column + 1)):
+            if side not in drawn:
+                bare.append(f"row {row} column {column} toward {side}")
+    if bare:
+        raise SystemExit("active places with no device beside them: " + "; ".join(bare))
+    kinds = {kind: list(ring.values()).count(kind) for kind in ("left", "right", "bottom", "top")}
+    print(f"ring: all {ROW_COUNT * COLUMN_COUNT} active places have devices on four sides "
+          f"({', '.join(f'{count} {kind}' for kind, count in kinds.items())} dummies)")
 
 
 def build(devices_path, out_path):
     check_map()
     centroid_offsets()
+    ring = ring_places()
+    check_ring(ring)
 
     devices = load_devices(devices_path)
     unit = make_unit(devices)
-    dummy = make_dummy(unit)
+    dummies = {"left": make_left_dummy(devices), "right": make_right_dummy(devices)}
+    stripe = make_stripe(devices)
     top = gdstk.Cell("sink_array")
 
-    # units, rails and their taps
+    grid_width = COLUMN_COUNT * PITCH_X
+    grid_height = ROW_COUNT * PITCH_Y
+    last_unit = (COLUMN_COUNT - 1) * PITCH_X
+
+    # left buses: vss nearest the grid, then vcas, vbn and the reference tail
+    vss_x = -4.6
+    vcas_x = -5.2
+    vbn_x = -5.8
+    ref_x = -6.4
+    rail_right = grid_width + 6.68
+
+    # units and their tail vias
     vias = {}
     for row, cells in enumerate(ROWS):
         base = row * PITCH_Y
         for column, token in enumerate(cells):
             x = column * PITCH_X
-            if token == "dm":
-                top.add(gdstk.Reference(dummy, (x, base)))
-                continue
             top.add(gdstk.Reference(unit, (x, base)))
-            via1(top, x + VBN_VIA_X, base + VBN_Y)
-            via1(top, x + VCAS_VIA_X, base + VCAS_Y)
             net = TAIL[token]
             via1(top, x + DRAIN_X, base + TRACK[net])
             vias.setdefault((row, net), []).append(x + DRAIN_X)
-        box(top, ACTIV, -1.0, base - 0.18, GRID_WIDTH, base + 0.18)
-        box(top, PSD, -1.03, base - 0.21, GRID_WIDTH + 0.03, base + 0.21)
-        box(top, METAL1, -1.1, base - 0.2, GRID_WIDTH, base + 0.2)
-        x = -0.9
-        while x + 0.16 <= GRID_WIDTH - 0.07:
+
+    # dummy ring
+    for (row, column), kind in ring.items():
+        if kind in dummies:
+            top.add(gdstk.Reference(dummies[kind], (column * PITCH_X, row * PITCH_Y)))
+        elif kind == "top":
+            top.add(gdstk.Reference(stripe, (column * PITCH_X, grid_height)))
+        else:
+            top.add(gdstk.Reference(stripe, (column * PITCH_X, 0), x_reflection=True))
+
+    # substrate rails, one under every row and one over the top, joined by the vss bus
+    for row in range(ROW_COUNT + 1):
+        base = row * PITCH_Y
+        box(top, ACTIV, vss_x - 0.2, base - 0.18, rail_right, base + 0.18)
+        box(top, PSD, vss_x - 0.23, base - 0.21, rail_right + 0.03, base + 0.21)
+        box(top, METAL1, vss_x - 0.2, base - 0.2, rail_right, base + 0.2)
+        x = vss_x - 0.1
+        while x + 0.16 <= rail_right - 0.07:
             square(top, CONT, x + 0.08, base, 0.16)
             x += 0.5
+        via1(top, vss_x, base)
+        box(top, METAL2, vss_x - 0.15, base - 0.25, vss_x + 0.15, base + 0.25)
+        via2(top, vss_x, base)
+    vline(top, METAL3, vss_x, -0.15, grid_height + 0.15)
+    pin(top, METAL3, "vss", vss_x - 0.15, -0.15, vss_x + 0.15, 0.15)
 
-    # ground bus on the left, joining the rails
-    box(top, METAL1, -1.1, -0.2, -0.5, 7 * PITCH_Y + 0.2)
-    pin(top, METAL1, "vss", -1.1, -0.2, -0.5, 0.2)
-
-    # vbn and vcas: a Metal2 line along every row, Metal3 buses on the left
-    vcas_x = -1.9
-    vbn_x = -2.5
-    ref_x = -3.1
-    last_unit = max(column for cells in ROWS for column, token in enumerate(cells)
-                    if token != "dm") * PITCH_X
-    for row in range(8):
+    # per row: vbn on Metal1 over the sinks, vcas and the vss shield on Metal2
+    for row in range(ROW_COUNT):
         base = row * PITCH_Y
-        hline(top, METAL2, vbn_x - 0.15, last_unit + VBN_VIA_X + 0.2, base + VBN_Y)
-        hline(top, METAL2, vcas_x - 0.15, last_unit + VCAS_VIA_X + 0.2, base + VCAS_Y)
+        hline(top, METAL1, vbn_x - 0.15, last_unit + 5.96, base + VBN_Y, 0.26)
+        via1(top, vbn_x, base + VBN_Y)
+        hline(top, METAL2, vbn_x - 0.25, vbn_x + 0.25, base + VBN_Y)
         via2(top, vbn_x, base + VBN_Y)
+        hline(top, METAL2, vcas_x - 0.15, last_unit + CASCODE_X + 2.04, base + VCAS_Y)
         via2(top, vcas_x, base + VCAS_Y)
-    vline(top, METAL3, vbn_x, VBN_Y - 0.15, 7 * PITCH_Y + VBN_Y + 0.15)
-    vline(top, METAL3, vcas_x, VCAS_Y - 0.15, 7 * PITCH_Y + VCAS_Y + 0.15)
+        hline(top, METAL2, vss_x - 0.15, last_unit + CASCODE_X + 3.74, base + SHIELD_Y,
+              TRACK_WIDTH)
+        via2(top, vss_x, base + SHIELD_Y)
+
+        # A vss cover over the vbn line and the next rail keeps the next row's lowest track
+        # from seeing vcas and vbn.
+        cover = base + PITCH_Y
+        box(top, METAL2, vss_x - 0.15, cover - 0.95, last_unit + CASCODE_X + 3.74, cover + 0.14)
+        for column in range(COLUMN_COUNT):
+            via1(top, column * PITCH_X + 3.0, cover)
+    vline(top, METAL3, vbn_x, VBN_Y - 0.15, (ROW_COUNT - 1) * PITCH_Y + VBN_Y + 0.15)
+    vline(top, METAL3, vcas_x, VCAS_Y - 0.15, (ROW_COUNT - 1) * PITCH_Y + VCAS_Y + 0.15)
     pin(top, METAL3, "vbn", vbn_x - 0.15, VBN_Y - 0.15, vbn_x + 0.15, VBN_Y + 0.15)
     pin(top, METAL3, "vcas", vcas_x - 0.15, VCAS_Y - 0.15, vcas_x + 0.15, VCAS_Y + 0.15)
 
-    # steering pairs on the right, one per row, each on its own tail's track
-    pair_rows = {"tail_i0": 0, "tail_i1": 1, "tail_q1": 2, "tail_q0": 3,
-                 "tail_i2": 4, "tail_q2": 5, "tail_i3": 6, "tail_q3": 7}
+    # steering pairs on the right, two in the gap above each of the lower rows
     steering = [f"tail_{segment}" for segment in SEGMENTS]
-    bus_x = {net: GRID_WIDTH + 0.8 + BUS_PITCH * index for index, net in enumerate(steering)}
-    pair_x = GRID_WIDTH + 0.8 + BUS_PITCH * len(steering) + 0.6
+    bus_x = {net: grid_width + 7.6 + BUS_PITCH * index for index, net in enumerate(steering)}
+    pair_x = grid_width + 7.6 + BUS_PITCH * len(steering) + 0.6
     output_x = {"iout_i": pair_x + 3.2, "iout_q": pair_x + 3.8, "vdd": pair_x + 4.4}
     edge_x = pair_x + 5.2
     on_switch = make_switch(devices, "switch_on", True, -0.6)
     off_switch = make_switch(devices, "switch_off", False, 0.6)
 
     pair_y = {}
-    for net, row in pair_rows.items():
-        y = row * PITCH_Y + TRACK[net]
+    for index, net in enumerate(["tail_i0", "tail_q0", "tail_i1", "tail_q1",
+                                 "tail_i2", "tail_q2", "tail_i3", "tail_q3"]):
+        y = (index // 2) * PITCH_Y + (5.4 if index % 2 == 0 else 8.9)
         pair_y[net] = y
         segment = net[len("tail_"):]
         top.add(gdstk.Reference(on_switch, (pair_x, y)))
@@ -307,46 +415,44 @@ def build(devices_path, out_path):
     for (row, net), xs in sorted(vias.items()):
         y = row * PITCH_Y + TRACK[net]
         if net == "tail_ref":
-            hline(top, METAL2, ref_x - 0.15, max(xs) + 0.2, y)
+            hline(top, METAL2, ref_x - 0.15, max(xs) + 0.2, y, TRACK_WIDTH)
             via2(top, ref_x, y)
             continue
-        hline(top, METAL2, min(xs) - 0.2, bus_x[net] + 0.15, y)
+        hline(top, METAL2, min(xs) - 0.2, bus_x[net] + 0.15, y, TRACK_WIDTH)
         via2(top, bus_x[net], y)
     for net in steering:
         ys = [row * PITCH_Y + TRACK[net] for (row, name) in vias if name == net]
         ys.append(pair_y[net])
         vline(top, METAL3, bus_x[net], min(ys) - 0.15, max(ys) + 0.15)
 
-    # outputs and supply
+    # outputs
     low = min(pair_y.values()) - 0.75
     high = max(pair_y.values()) + 0.75
     for name in ("iout_i", "iout_q"):
         vline(top, METAL3, output_x[name], low, high)
         pin(top, METAL3, name, output_x[name] - 0.15, low, output_x[name] + 0.15, low + 0.3)
 
-    # reference switch replica on the left, its gate at vdd over the top of the array
-    ref_rows = sorted({row for (row, net) in vias if net == "tail_ref"})
-    ref_ys = [row * PITCH_Y + TRACK["tail_ref"] for row in ref_rows]
-    vline(top, METAL3, ref_x, min(ref_ys) - 0.15, max(ref_ys) + 0.15)
+    # reference switch replica on the left, its drain the iref pin
+    ref_ys = sorted(row * PITCH_Y + TRACK["tail_ref"] for (row, net) in vias if net == "tail_ref")
+    vline(top, METAL3, ref_x, ref_ys[0] - 0.15, ref_ys[-1] + 0.15)
     replica_x = ref_x - 3.0
     replica_y = ref_ys[-1]
-    # its drain joins the vbn line of the same row
-    vbn_row_y = ref_rows[-1] * PITCH_Y + VBN_Y
-    replica = make_switch(devices, "switch_replica", True, vbn_row_y - replica_y)
+    replica = make_switch(devices, "switch_replica", True, -0.6)
     top.add(gdstk.Reference(replica, (replica_x, replica_y)))
     box(top, METAL1, replica_x + 0.58, replica_y - 0.15, replica_x + 1.4, replica_y + 0.15)
     via1(top, replica_x + 1.205, replica_y)
     hline(top, METAL2, replica_x + 1.05, ref_x + 0.15, replica_y)
-    hline(top, METAL2, replica_x, vbn_x, vbn_row_y)
-
-    supply_y = max(max(pair_y.values()) + 2.0, GRID_HEIGHT + 0.5)
     left_supply_x = replica_x - 1.0
+    hline(top, METAL2, left_supply_x - 0.6, replica_x + 0.3, replica_y - 0.6)
+    pin(top, METAL2, "iref", left_supply_x - 0.6, replica_y - 0.75, left_supply_x - 0.3,
+        replica_y - 0.45)
+
+    # vdd: the replica's gate, over the top stripe on Metal3, down to the off switches
+    supply_y = grid_height + 1.2
     hline(top, METAL2, left_supply_x - 0.15, replica_x + 0.94, replica_y + 1.33)
     via2(top, left_supply_x, replica_y + 1.33)
     vline(top, METAL3, left_supply_x, replica_y + 1.18, supply_y + 0.15)
-    via2(top, left_supply_x, supply_y)
-    hline(top, METAL2, left_supply_x - 0.15, output_x["vdd"] + 0.15, supply_y)
-    via2(top, output_x["vdd"], supply_y)
+    hline(top, METAL3, left_supply_x - 0.15, output_x["vdd"] + 0.15, supply_y)
     vline(top, METAL3, output_x["vdd"], low, supply_y + 0.15)
     pin(top, METAL3, "vdd", output_x["vdd"] - 0.15, low, output_x["vdd"] + 0.15, low + 0.3)
 
@@ -354,7 +460,7 @@ def build(devices_path, out_path):
     library.add(top, *top.dependencies(True))
     library.write_gds(out_path)
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {out_path}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    print(f"wrote {out_path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 if __name__ == "__main__":
