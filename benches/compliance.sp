@@ -31,7 +31,7 @@ vmeas_q wire_q iout_q 0
 * vbn and vcas with its output at 0.4 V. The drawn array's devices lose their names in extraction, and the replica's
 * keep theirs, so the margins read the same from either netlist. Its gates add no DC load.
 vrep_out rep_out 0 0.4
-xrep_switch rep_out vdd rep_tail 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xrep_switch rep_out vdd rep_tail 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xrep_cascode rep_tail xdut.vcas rep_mid 0 sg13_lv_nmos w=4.5u l=3u ng=1 m=9
 xrep_sink rep_mid xdut.vbn 0 0 sg13_lv_nmos w=7u l=6u ng=1 m=9
 

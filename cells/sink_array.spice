@@ -23,18 +23,19 @@ xcas top vcas mid vss sg13_lv_nmos w=1u l=3u ng=1
 * reference, 4 units fed at iref
 * The switch replica is always on, so the reference stack has the same drops as an output segment.
 * array_bias closes the loop from iref to vbn.
-xsw_ref iref vdd tail_ref vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsw_ref iref vdd tail_ref vss sg13_lv_nmos w=3u l=0.13u ng=1
 xref1 tail_ref vbn vcas vss sink_unit
 xref2 tail_ref vbn vcas vss sink_unit
 xref3 tail_ref vbn vcas vss sink_unit
 xref4 tail_ref vbn vcas vss sink_unit
 
-* Every segment has one steering pair of W 2 um L 0.13 um.
-* The on switch drops under 10 mV with 9 units at the 0.4 V output, and the off one dumps to vdd.
+* Every segment has one steering pair of W 3 um L 0.13 um.
+* The on switch drops under 7 mV with 9 units at the 0.4 V output at ss and 1.08 V, and the off
+* one dumps to vdd. W 2 um dropped 11 mV there and took it from the cascode's margin.
 
 * I segment 0, 5 units
-xon_i0 iout_i on_i0 tail_i0 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xoff_i0 vdd off_i0 tail_i0 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xon_i0 iout_i on_i0 tail_i0 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xoff_i0 vdd off_i0 tail_i0 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xui0_1 tail_i0 vbn vcas vss sink_unit
 xui0_2 tail_i0 vbn vcas vss sink_unit
 xui0_3 tail_i0 vbn vcas vss sink_unit
@@ -42,8 +43,8 @@ xui0_4 tail_i0 vbn vcas vss sink_unit
 xui0_5 tail_i0 vbn vcas vss sink_unit
 
 * I segment 1, 9 units
-xon_i1 iout_i on_i1 tail_i1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xoff_i1 vdd off_i1 tail_i1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xon_i1 iout_i on_i1 tail_i1 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xoff_i1 vdd off_i1 tail_i1 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xui1_1 tail_i1 vbn vcas vss sink_unit
 xui1_2 tail_i1 vbn vcas vss sink_unit
 xui1_3 tail_i1 vbn vcas vss sink_unit
@@ -55,8 +56,8 @@ xui1_8 tail_i1 vbn vcas vss sink_unit
 xui1_9 tail_i1 vbn vcas vss sink_unit
 
 * I segment 2, 7 units
-xon_i2 iout_i on_i2 tail_i2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xoff_i2 vdd off_i2 tail_i2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xon_i2 iout_i on_i2 tail_i2 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xoff_i2 vdd off_i2 tail_i2 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xui2_1 tail_i2 vbn vcas vss sink_unit
 xui2_2 tail_i2 vbn vcas vss sink_unit
 xui2_3 tail_i2 vbn vcas vss sink_unit
@@ -66,16 +67,16 @@ xui2_6 tail_i2 vbn vcas vss sink_unit
 xui2_7 tail_i2 vbn vcas vss sink_unit
 
 * I segment 3, 4 units
-xon_i3 iout_i on_i3 tail_i3 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xoff_i3 vdd off_i3 tail_i3 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xon_i3 iout_i on_i3 tail_i3 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xoff_i3 vdd off_i3 tail_i3 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xui3_1 tail_i3 vbn vcas vss sink_unit
 xui3_2 tail_i3 vbn vcas vss sink_unit
 xui3_3 tail_i3 vbn vcas vss sink_unit
 xui3_4 tail_i3 vbn vcas vss sink_unit
 
 * Q segment 0, 5 units
-xon_q0 iout_q on_q0 tail_q0 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xoff_q0 vdd off_q0 tail_q0 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xon_q0 iout_q on_q0 tail_q0 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xoff_q0 vdd off_q0 tail_q0 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xuq0_1 tail_q0 vbn vcas vss sink_unit
 xuq0_2 tail_q0 vbn vcas vss sink_unit
 xuq0_3 tail_q0 vbn vcas vss sink_unit
@@ -83,8 +84,8 @@ xuq0_4 tail_q0 vbn vcas vss sink_unit
 xuq0_5 tail_q0 vbn vcas vss sink_unit
 
 * Q segment 1, 9 units
-xon_q1 iout_q on_q1 tail_q1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xoff_q1 vdd off_q1 tail_q1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xon_q1 iout_q on_q1 tail_q1 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xoff_q1 vdd off_q1 tail_q1 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xuq1_1 tail_q1 vbn vcas vss sink_unit
 xuq1_2 tail_q1 vbn vcas vss sink_unit
 xuq1_3 tail_q1 vbn vcas vss sink_unit
@@ -96,8 +97,8 @@ xuq1_8 tail_q1 vbn vcas vss sink_unit
 xuq1_9 tail_q1 vbn vcas vss sink_unit
 
 * Q segment 2, 7 units
-xon_q2 iout_q on_q2 tail_q2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xoff_q2 vdd off_q2 tail_q2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xon_q2 iout_q on_q2 tail_q2 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xoff_q2 vdd off_q2 tail_q2 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xuq2_1 tail_q2 vbn vcas vss sink_unit
 xuq2_2 tail_q2 vbn vcas vss sink_unit
 xuq2_3 tail_q2 vbn vcas vss sink_unit
@@ -107,8 +108,8 @@ xuq2_6 tail_q2 vbn vcas vss sink_unit
 xuq2_7 tail_q2 vbn vcas vss sink_unit
 
 * Q segment 3, 4 units
-xon_q3 iout_q on_q3 tail_q3 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xoff_q3 vdd off_q3 tail_q3 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xon_q3 iout_q on_q3 tail_q3 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xoff_q3 vdd off_q3 tail_q3 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xuq3_1 tail_q3 vbn vcas vss sink_unit
 xuq3_2 tail_q3 vbn vcas vss sink_unit
 xuq3_3 tail_q3 vbn vcas vss sink_unit

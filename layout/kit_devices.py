@@ -8,7 +8,7 @@ DEVICES = {
     "cascode_nmos": ("nmos", {"w": "4.5u", "l": "3u", "ng": "1"}),
     "stripe_sink_nmos": ("nmos", {"w": "1u", "l": "6u", "ng": "1"}),
     "stripe_cascode_nmos": ("nmos", {"w": "1u", "l": "3u", "ng": "1"}),
-    "switch_nmos": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
+    "switch_nmos": ("nmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
 }
 
 kit = pya.Layout()

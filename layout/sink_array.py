@@ -65,6 +65,10 @@ DRAIN_X = CASCODE_X + 3.595
 RISER_TOP = max(max(TRACK.values()) + 0.15, DEVICE_Y + CASCODE_WIDTH)
 STRIPE_WIDTH = 1.0
 
+# steering switch: channel width, and the gate contact's offset beyond the channel's middle
+SWITCH_WIDTH = 3.0
+GATE_OFFSET = SWITCH_WIDTH / 2 + 0.33
+
 TRACK_WIDTH = 0.28
 LINE = 0.3
 BUS_PITCH = 0.6
@@ -210,10 +214,10 @@ def make_stripe(devices):
 def make_switch(devices, name, gate_above, drain_stub_y):
     """One steering switch on its own: left strip drain, right strip source."""
     switch = gdstk.Cell(name)
-    switch.add(gdstk.Reference(devices["switch_nmos"], (0, -1.0)))
+    switch.add(gdstk.Reference(devices["switch_nmos"], (0, -SWITCH_WIDTH / 2)))
     # gate contact beyond the channel end, with room for a Via1 beside it
     sign = 1 if gate_above else -1
-    gate_y = sign * 1.33
+    gate_y = sign * GATE_OFFSET
     square(switch, CONT, 0.405, gate_y, 0.16)
     box(switch, GATPOLY, 0.255, gate_y - 0.15, 0.555, gate_y + 0.15)
     box(switch, GATPOLY, 0.34, min(0, gate_y), 0.47, max(0, gate_y))
@@ -388,7 +392,7 @@ def build(devices_path, out_path):
     pair_y = {}
     for index, net in enumerate(["tail_i0", "tail_q0", "tail_i1", "tail_q1",
                                  "tail_i2", "tail_q2", "tail_i3", "tail_q3"]):
-        y = (index // 2) * PITCH_Y + (5.4 if index % 2 == 0 else 8.9)
+        y = (index // 2) * PITCH_Y + (5.0 if index % 2 == 0 else 9.35)
         pair_y[net] = y
         segment = net[len("tail_"):]
         top.add(gdstk.Reference(on_switch, (pair_x, y)))
@@ -406,10 +410,12 @@ def build(devices_path, out_path):
         hline(top, METAL2, pair_x + 2.11, output_x["vdd"] + 0.15, y + 0.6)
         via2(top, output_x["vdd"], y + 0.6)
 
-        hline(top, METAL2, pair_x + 0.65, edge_x, y + 1.33)
-        pin(top, METAL2, f"on_{segment}", edge_x - 0.3, y + 1.18, edge_x, y + 1.48)
-        hline(top, METAL2, pair_x + 1.47, edge_x, y - 1.33)
-        pin(top, METAL2, f"off_{segment}", edge_x - 0.3, y - 1.48, edge_x, y - 1.18)
+        hline(top, METAL2, pair_x + 0.65, edge_x, y + GATE_OFFSET)
+        pin(top, METAL2, f"on_{segment}", edge_x - 0.3, y + GATE_OFFSET - 0.15, edge_x,
+            y + GATE_OFFSET + 0.15)
+        hline(top, METAL2, pair_x + 1.47, edge_x, y - GATE_OFFSET)
+        pin(top, METAL2, f"off_{segment}", edge_x - 0.3, y - GATE_OFFSET - 0.15, edge_x,
+            y - GATE_OFFSET + 0.15)
 
     # tail tracks and their buses
     for (row, net), xs in sorted(vias.items()):
@@ -449,9 +455,9 @@ def build(devices_path, out_path):
 
     # vdd: the replica's gate, over the top stripe on Metal3, down to the off switches
     supply_y = grid_height + 1.2
-    hline(top, METAL2, left_supply_x - 0.15, replica_x + 0.94, replica_y + 1.33)
-    via2(top, left_supply_x, replica_y + 1.33)
-    vline(top, METAL3, left_supply_x, replica_y + 1.18, supply_y + 0.15)
+    hline(top, METAL2, left_supply_x - 0.15, replica_x + 0.94, replica_y + GATE_OFFSET)
+    via2(top, left_supply_x, replica_y + GATE_OFFSET)
+    vline(top, METAL3, left_supply_x, replica_y + GATE_OFFSET - 0.15, supply_y + 0.15)
     hline(top, METAL3, left_supply_x - 0.15, output_x["vdd"] + 0.15, supply_y)
     vline(top, METAL3, output_x["vdd"], low, supply_y + 0.15)
     pin(top, METAL3, "vdd", output_x["vdd"] - 0.15, low, output_x["vdd"] + 0.15, low + 0.3)
