@@ -160,3 +160,19 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
        array, whose layout every bench of the whole generator simulates.
      - A python target in the Makefile installs requirements.txt once a build folder, the layout depends
        on it, and states and bench depend on the layout.
+   * - With the four reference units as a compact block at the centre of the 6 x 9 grid, no placement met
+       the centroid limits.
+     - On a 9-wide checkerboard every compact centre block leaves each colour's column offsets summing to
+       plus or minus 1, while every segment needs a sum of exactly 0. 7 x 8 and 8 x 7 grids with two edge
+       dummies and an S-shaped reference had no solution either.
+     - The reference units sit point-symmetric about the centre, 1.8 pitch out, with their centroid on
+       it. Their spread is then closer to that of the output segments.
+   * - DRC M2.d (minimum Metal2 area) on 13 via stacks of the redrawn array.
+     - The 0.3 um by 0.3 um Metal2 pads of the Via1 and Via2 stacks on the vss and vbn buses.
+     - 0.3 um by 0.5 um pads.
+   * - The first redrawn array still put 4.1 fF from tail_i1 onto vcas and 1.2 fF onto vbn.
+     - The lowest track of each row faced the vcas and vbn lines of the row below with nothing
+       between. Magic counts sidewall coupling out to 3.1 um. Swapping tail_i1 and tail_q1 moved the
+       excess with the track, not the net.
+     - A vss Metal2 cover over every vbn line and the rail above it. tail_i1 now couples 0.32 fF onto
+       vcas and 0.085 fF onto vbn.
