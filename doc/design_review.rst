@@ -3,8 +3,10 @@ Design review
 
 The plan of nenbias was reviewed before any circuit was drawn, by reading and by hand arithmetic on the
 kit's model cards. A second reading of the plan and the specification added findings 11 to 14, and a
-review of the first cut and of the remaining plan added findings 15 to 21. Each finding is kept here with the case that breaks the plan, its severity, what we changed and the
-bench or run that now covers it.
+review of the first cut and of the remaining plan added findings 15 to 21. A review of the built
+specification added findings 22 to 25, and a review of the plan beyond it 26 to 29. Each finding is
+kept here with the case that breaks the plan, its severity, what we changed and the bench or run that
+now covers it. Findings marked open belong to work that has not been built yet.
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +155,65 @@ bench or run that now covers it.
      - serious
      - Each dummy is drawn as the schematic has it, a unit copy whose middle node floats.
      - LVS of sink_array, which matches all 145 devices with the 20 dummy devices among them
+   * - 22
+     - The unit stack worked at the edge of saturation. With the outputs at 0.4 V the sink kept 10.7 mV of
+       VDS over VDSAT at fast_hot and 14 mV at slow_cold, so cascode and replica mismatch turned into unit
+       current error.
+     - serious
+     - Both devices moved near weak inversion (sink W 7 um L 6 um, cascode W 4.5 um L 3 um) with a flat vr
+       (finding 26). vbn then lies below vr, so the reference is fed at its own node and shifted down to
+       vbn by an NMOS diode. The steering switches grew to W 3 um to take their drop off the cascode.
+     - rows margin_sink and margin_cascode (at least 50 mV at every corner), ``make mismatch-corners``
+       at slow_cold and fast_hot, and the crossings run
+   * - 23
+     - The drawn array had no dummy ring. 18 of its 54 active units sat on the grid's edge, unequally for
+       I and Q (I segment 1 had 5 of 9 there, Q segment 1 had 3 of 9).
+     - serious
+     - A 6 x 9 grid of exactly the active units inside a ring of dummy stripes (a cascode on the left of
+       each row, a sink on the right, short stubs of both above and below each column). The stripes are in
+       the schematic.
+     - the layout script's ring check beside its centroid check, and LVS of sink_array
+   * - 24
+     - Moving tracks ran beside vcas. The tracks of Q segments 0 and 1 put 42.5 and 61 fF onto vcas, vcas
+       took about 0.3 us to recover, and the coupling figure counted the steering gates alone, which read
+       0 fF whatever the tracks did.
+     - serious
+     - The tails that move take the tracks farthest from vcas and vbn, with a vss line between them and
+       vcas and a vss cover over every vbn line. The coupling bench counts every net that moves on a code
+       change (steering gates, tails, outputs) onto vbn and onto vcas.
+     - rows vbn_coupling and vcas_coupling (at most 10 fF each), and the layout fault that puts tail_q1
+       beside vcas
+   * - 25
+     - Model agreement is a copy, not a prediction. The parameters are fitted to the very level currents
+       that give the transistors' figures, so agreement reads 0.000 at every corner.
+     - serious
+     - Open. The model is to be fitted at one output voltage and at -40, 27 and 85 C and judged on the 16
+       words into the real loads and on full scale at 0 and 60 C.
+     - not yet covered
+   * - 26
+     - 50 mV on both devices cannot be met while vr is PTAT. PSP's VDSAT floor is 121 mV at 85 C, so vr must
+       stay under about 0.20 V hot, while a PTAT vr falls to 0.13 V cold.
+     - serious
+     - vr = Rp (I + VBE/R2): a VBE share from an npn13G2 diode through rppd is added to the PTAT current, so
+       vr rises only from 0.184 to 0.199 V over -40 to 85 C at typical and stays a ratio of rppd.
+     - rows margin_sink and margin_cascode, vr printed by the compliance bench, and the fault that draws
+       vr's lower resistor one leg short, which only margin_sink catches
+   * - 27
+     - The ring and the resize break the area budget by themselves, at 7,900 to 9,000 um2 with unit copies.
+     - correction
+     - Edge stripes instead of unit copies, and a grid of exactly the active units. The drawn array is
+       7,269 um2. The generator's whole budget of 15,000 um2 is judged once the other blocks are drawn.
+     - sink_array.area_um2 of the analog configuration, in the README
+   * - 28
+     - Drawing the core brings back the self-heating stall, because signoff rebuilds an extracted npn13G2
+       with its emitter count only and selft=1 returns.
+     - serious
+     - Open. The core's layout key goes into the main configuration only after start-up, release and
+       wake have run on the extracted core at -40 C at every corner.
+     - not yet covered
+   * - 29
+     - With every block drawn, circuit faults in their schematics move no figure.
+     - serious
+     - Open for the blocks still schematic. Today's circuit faults patch array_bias, which is simulated
+       from its schematic.
+     - not yet covered
