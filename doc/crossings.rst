@@ -38,7 +38,8 @@ Bench       Block                                       Figures
 ==========  ==========================================  =========================================
 release     start-up and core                           start_us and started at -40 and 85 C
 loop        OTA stability                               phase_margin_deg
-compliance  arrays and their bias                       compliance_shift_pct
+compliance  arrays and their bias                       compliance_shift_pct, margin_sink_mv,
+                                                        margin_cascode_mv
 tempco      arrays and their bias, full scale           tracking_pct, fullscale_i_ua
 states      whole generator with the register           worst_phase_deg, rms_phase_deg,
                                                         amplitude_pp_db, idd_ua
@@ -50,16 +51,16 @@ the cold and hot entries of a passives crossing give the same figures for those 
 Run
 ---
 
-* Date: 2026-12-21.
-* Command: ``make crossings JOBS=7``, which is ``signoff sim extra/crossings.toml release loop
-  compliance tempco states -j 7 --out build/crossings`` after ``make layout``. It took 3 min 34 s.
+* Date: 2026-12-22.
+* Command: ``make crossings``, which is ``signoff sim extra/crossings.toml release loop
+  compliance tempco states -j 8 --out build/crossings`` after ``make layout``.
 * Tree: this one, with sink_array drawn and extracted in every bench. The core, OTA, start-up and
   array_bias are schematic.
 
-Every row held at every corner. The compliance bench also prints the saturation margin of the output
-stack's sink and cascode at 0.4 V, and the drop of the steering switch, which is not held by a row.
-The sink's margin is tightest at ss_bcs_hot (4.0 mV), where slow MOS meets the fast resistor that
-sets vcas, and the compliance shift there is still 0.24%.
+Every row held at every corner, the two margin rows of the output stack among them. The margins are
+tightest at ss_bcs_hot (57.9 mV for the sink, 57.6 mV for the cascode), where slow MOS at the low
+supply drops the most across the steering switch. The first drawing, with the sink at W 1 um L 8 um
+and a PTAT vr, had left the sink 4.0 mV there.
 
 Results
 -------
@@ -67,23 +68,25 @@ Results
 =============================  ==================  ============  ===========  ===========  ===========  ===========  ===========
 Figure                         Limit               ss_cold_high  ff_hot_low   ss_bcs_cold  ss_bcs_hot   ff_wcs_cold  ff_wcs_hot
 =============================  ==================  ============  ===========  ===========  ===========  ===========  ===========
-release start_us, -40 / 85 C   at most 50 us       7.40 / 7.74   5.58 / 6.12  6.05 / 6.58  6.05 / 6.58  6.93 / 7.31  6.93 / 7.31
+release start_us, -40 / 85 C   at most 50 us       7.96 / 7.71   5.76 / 5.95  6.04 / 6.38  6.04 / 6.38  7.29 / 7.05  7.29 / 7.05
 release started, -40 / 85 C    at least 1          1 / 1         1 / 1        1 / 1        1 / 1        1 / 1        1 / 1
-phase margin (deg)             at least 45         83.7          74.8         75.5         76.0         82.6         81.8
-compliance shift (%)           at most 1           0.326         0.284        0.153        0.235        0.356        0.374
-sink margin at 0.4 V (mV)                          14.4          10.4         7.6          4.0          18.1         22.1
-switch drop at 0.4 V (mV)                          1.9           6.0          10.3         11.1         1.4          2.3
-tracking (%)                   at most 3           0.255         0.259        0.337        0.337        0.091        0.091
-full scale at 27 C (uA)        7 to 13             9.154         11.19        11.16        11.16        9.173        9.173
-worst-state phase error (deg)  at most 5.625       0.0619        0.0682       0.0639       0.0706       0.0618       0.0640
-RMS phase error (deg)          at most 1           0.0606        0.0614       0.0609       0.0619       0.0605       0.0607
-amplitude peak to peak (dB)    at most 0.5         0.0879        0.0884       0.0877       0.0877       0.0879       0.0888
-supply current (uA)            40 at typical only  20.09         35.11        23.42        34.51        20.53        29.72
+phase margin (deg)             at least 45         79.6          71.0         71.3         72.5         78.1         78.3
+compliance shift (%)           at most 1           0.523         0.417        0.236        0.330        0.559        0.636
+sink margin at 0.4 V (mV)      at least 50         92.9          61.1         90.5         57.9         94.9         65.2
+cascode margin at 0.4 V (mV)   at least 50         126.8         58.1         122.0        57.6         124.9        60.2
+switch drop at 0.4 V (mV)                          1.2           3.7          6.2          6.8          0.9          1.5
+vr (mV)                                            184.7         198.7        183.7        198.6        184.8        200.4
+tracking (%)                   at most 3           0.310         0.314        0.405        0.405        0.179        0.179
+full scale at 27 C (uA)        7 to 13             8.984         10.93        10.92        10.92        8.977        8.977
+worst-state phase error (deg)  at most 5.625       0.0630        0.0731       0.0662       0.0759       0.0628       0.0677
+RMS phase error (deg)          at most 1           0.0608        0.0624       0.0612       0.0631       0.0607       0.0613
+amplitude peak to peak (dB)    at most 0.5         0.0877        0.0863       0.0867       0.0856       0.0876       0.0874
+supply current (uA)            40 at typical only  20.96         36.53        24.45        36.03        21.36        30.93
 =============================  ==================  ============  ===========  ===========  ===========  ===========  ===========
 
 The same run at the sign-off corners gave the same figures as the whole sign-off run in the README,
-and release start times (-40 / 85 C) of 6.45 / 6.90 us at typical, 7.80 / 8.01 us at slow_cold and
-5.36 / 5.90 us at fast_hot.
+and release start times (-40 / 85 C) of 6.82 / 6.57 us at typical, 7.73 / 8.42 us at slow_cold and
+5.57 / 5.69 us at fast_hot.
 
 The first start-up cell at the crossings
 ----------------------------------------
@@ -104,4 +107,4 @@ ff_wcs        100 (never started)    15.9
 ============  =====================  =====================
 
 The cell now feeds the 1x diode instead, which the OTA cannot oppose, and the results above show
-every crossing started within 7.8 us.
+every crossing started within 8.0 us.

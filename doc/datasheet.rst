@@ -14,13 +14,21 @@ One PTAT master current sets everything. The core puts delta-VBE of a 1x and an 
 (55 mV) across 68.9 kOhm of rppd, and a two-stage Miller OTA forces the two branch nodes equal by
 driving the PMOS gate line vbp. The OTA has its own rppd bias branch, so its output stage never
 depends on the node it drives. PMOS copies of the core device (W 4 um, L 8 um, no cascode) carry
-1.6 uA into a reference of 4 unit sinks at vbn, and 0.8 uA into the cascode bias vcas.
+1.6 uA into a reference of 4 unit sinks at iref, 0.8 uA into the cascode bias vcas, and 1.6 uA into
+the diode that gives vr its VBE share.
 
 vbn and vcas bias 50 identical cascoded NMOS units of 0.4 uA, 25 for I and 25 for Q. Each channel
 is split into segments of 5, 9, 7 and 4 units (seg[0] to seg[3]), switched as a thermometer, so a
 channel carries 25, 21, 14 or 5 units. The ratio AQ/AI of a state is then a ratio of integers (for
 k = 1, 14/21 = 0.667 against the ideal tan 33.75 deg = 0.668), and the phase error comes from unit
 matching alone. The counts themselves leave 0.060 deg RMS and 0.088 dB of amplitude ripple.
+
+A unit is a sink of W 7 um, L 6 um under a cascode of W 4.5 um, L 3 um, both near weak inversion, so
+that with 0.4 V on the output each keeps at least 50 mV over its saturation voltage at every corner.
+The sinks' drain voltage vr is held near 0.2 V from -40 to 85 C by adding a VBE share to the PTAT
+current in its resistor, and vcas sits one replica cascode VGS above it. The sink's VGS (0.10 V at
+fast_hot) is then below vr, so the reference stack is fed at its own node iref, and a long NMOS
+diode drops iref to vbn, where a sink of a seventh of a unit carries the diode's current.
 
 A segment never turns off. Its steering pair sends the current either to the channel output or to
 a dump at vdd, so vbn does not move when a code changes, and the output settles with the VGA's own
@@ -35,8 +43,9 @@ The phase word is latched by phase_register on the rising strobe. Ten outputs (b
 and both sign bits) change on that one edge, so no decode glitch reaches the switches. In the
 routed block seg_i[0] and seg_q[0] are tied high, because they are 1 in every word.
 
-The arrays, with their cascodes, switches, reference and 10 dummies, are drawn as one 8 x 8
-interleaved common-centroid grid (5740 um2). The core, OTA, start-up and array_bias stay schematic.
+The arrays, with their cascodes, switches and reference, are drawn as one 6 x 9 interleaved
+common-centroid grid inside a ring of dummy stripes (7,269 um2), with the tails that move on a code
+change shielded from vbn and vcas. The core, OTA, start-up and array_bias stay schematic.
 
 Ports
 -----
@@ -55,7 +64,7 @@ neg_i, neg_q              output     sign bits to the VGA quadrant switches, 1 f
 ========================  =========  ========================================================
 
 Timing of phase against strobe at the pins of the routed register, worst over the slow and fast
-corners with a 5% derate (flow bench, whole run of 2026-12-21):
+corners with a 5% derate (flow bench, whole run of 2026-12-22):
 
 ======================  ========  ==========================================================
 Parameter               Value     Note
@@ -98,7 +107,7 @@ Results
 -------
 
 Every figure below comes from one whole ``signoff run`` of signoff/nenbias.toml (with
-signoff/sink_array.toml for the array alone), of 2026-12-21 on this tree. In that run every bench
+signoff/sink_array.toml for the array alone), of 2026-12-22 on this tree. In that run every bench
 of the whole generator simulates sink_array as extracted from its layout (capacitance only), and
 the core, OTA, start-up and array_bias from their schematics. signoff labels such rows "met on
 the schematic", because not every block is drawn. The corners are typical (tt, 1.2 V, 27 C),
@@ -109,58 +118,79 @@ Figure                                     Limit       typical    slow_cold  fas
 =========================================  ==========  =========  =========  =========  ==========
 RMS phase error, 16 states                 1.0 deg     0.061      0.061      0.061      array
                                                                                         extracted
-worst-state phase error, register          5.625 deg   0.064      0.063      0.065      array
+worst-state phase error, register          5.625 deg   0.068      0.065      0.069      array
                                                                                         extracted
-peak-to-peak amplitude                     0.5 dB      0.088      0.088      0.089      array
+peak-to-peak amplitude                     0.5 dB      0.087      0.087      0.087      array
                                                                                         extracted
-full scale at 27 C (uA)                    7 to 13     10.07      9.14       11.20      array
+full scale at 27 C (uA)                    7 to 13     9.86       8.95       10.95      array
                                                                                         extracted
-full scale against T/300, -40 to 85 C      3% (1.5%)   0.22%      0.33%      0.09%      array
+full scale against T/300, -40 to 85 C      3% (1.5%)   0.32%      0.38%      0.25%      array
                                                                                         extracted
-full-scale shift, 1.08 to 1.32 V           2%          0.12%      0.04%      0.17%      array
+full-scale shift, 1.08 to 1.32 V           2%          0.29%      0.17%      0.28%      array
                                                                                         extracted
-full-scale shift, outputs 0.4 to 0.9 V     1%          0.29%      0.14%      0.42%      array
+full-scale shift, outputs 0.4 to 0.9 V     1%          0.48%      0.24%      0.61%      array
                                                                                         extracted
-settling to 1% after a strobe              500 ns      146 ns     146 ns     145 ns     array
+sink VDS over VDSAT, output at 0.4 V       50 mV       76.5 mV    92.9 mV    61.2 mV    array
                                                                                         extracted
-supply current, delivered included         40 uA       27.2 uA                          array
+cascode VDS over VDSAT, output at 0.4 V    50 mV       90.9 mV    122.9 mV   60.0 mV    array
                                                                                         extracted
-OTA loop phase margin                      45 deg      79 deg     82 deg     75 deg     array
+settling to 1% after a strobe              500 ns      145 ns     145 ns     142 ns     array
                                                                                         extracted
-start-up, 10 us ramp, worst of -40, 85 C   50 us       10.9 us    11.2 us    10.6 us    array
+supply current, delivered included         40 uA       28.3 uA                          array
                                                                                         extracted
-release from zero current, -40, 85 C       50 us       6.9 us     8.0 us     5.9 us     array
+OTA loop phase margin                      45 deg      75 deg     79 deg     71 deg     array
+                                                                                        extracted
+start-up, 10 us ramp, worst of -40, 85 C   50 us       11.0 us    11.3 us    10.8 us    array
+                                                                                        extracted
+release from zero current, -40, 85 C       50 us       6.8 us     8.4 us     5.7 us     array
                                                                                         extracted
 model against transistors, RMS             0.3 deg     0.000      0.000      0.000      model
 model minus transistors, worst state       0.05 deg    0.000      0.000      0.000      model
-model full scale against transistors       1%          0.00%      0.16%      0.02%      model
-model's own RMS phase error                1.0 deg     0.061      0.061      0.061      model
+model full scale against transistors       1%          0.00%      0.13%      0.10%      model
+model's own RMS phase error                1.0 deg     0.061      0.061      0.062      model
 =========================================  ==========  =========  =========  =========  ==========
 
 The settling figure contains a 100 ns budget for the register's gate delay, which the RTL does
-not model. From the strobe edge, the delivered currents settle in 46 ns. Supply current does not
-depend on the state (under 0.02 uA over the 16 words), because the sinks steer and never turn off.
+not model. From the strobe edge, the delivered currents settle in 45 ns. Supply current does not
+depend on the state (under 0.003 uA over the 16 words), because the sinks steer and never turn off.
+The margins come from the compliance bench's replica of I segment 1 on the generator's own vbn and
+vcas. The steering switch drops 2.1, 5.1 and 1.8 mV there. The tempco bench prints vr at both
+temperature ends:
+
+==========  ==========  ==========  ==========
+vr (mV)     -40 C       27 C        85 C
+==========  ==========  ==========  ==========
+typical     184.1       192.5       199.3
+slow_cold   184.8       193.3       200.2
+fast_hot    183.7       192.0       198.7
+==========  ==========  ==========  ==========
 
 Figures that one corner carries:
 
 ============================================  =============  ==========  ======================
 Figure                                        Limit          Value       Source
 ============================================  =============  ==========  ======================
-worst-state phase error, mean + 3 sigma,      2.0 deg        0.50 deg    array extracted,
+worst-state phase error, mean + 3 sigma,      2.0 deg        0.35 deg    array extracted,
 30 fixed-seed samples at typical              (stretch 1.0)              30 samples
-model against transistors, every sample       0.3 deg        0.0009 deg  model, 30 samples
+model against transistors, every sample       0.3 deg        0.0014 deg  model, 30 samples
 drawn array alone, RMS phase error            1.0 deg        0.061 deg   extracted
-coupling of the steering gates onto vbn       10 fF          0 fF        extracted
+coupling of the moving nets onto vbn          10 fF          0.44 fF     extracted
+coupling of the moving nets onto vcas         10 fF          1.58 fF     extracted
 register testbench and reset test             0 failures     0 of 2193   Icarus
 register setup slack, slow and fast           0 ns           12.57 ns    routed
 register hold slack, slow and fast            0 ns           0.30 ns     routed
 register route violations                     0              0           routed
 ============================================  =============  ==========  ======================
 
-The coupling figure is the net capacitance that Magic extracts between the steering gates and
-vbn. Magic finds none, because the gate stubs leave at the far edge of the grid. The switching
-tails, which do couple 1.2 to 5.2 fF onto vbn, are not in that figure, and the settle bench
-simulates them with the rest of the extracted array.
+The coupling figures count the capacitance that Magic extracts between vbn or vcas and every net
+that moves on a code change: the steering gates, the tails of the segments that change side and
+the outputs whose level changes. A gate counts with the sign of its edge, so the two edges of a
+steering pair cancel as far as they match, and a tail or output counts at a full vdd swing with
+the sign that adds. The worst of the 240 changes of word is the figure. The steering gates and the
+outputs put nothing measurable on either line, and the six moving tails 0.04 to 0.11 fF each onto
+vbn and 0.15 to 0.34 fF each onto vcas. Device-to-device coupling, for example a tail through a
+cascode's overlap, is inside the extracted devices and is not in these figures. The settle bench
+simulates it with the rest of the extracted array.
 
 Start-up and stability
 ----------------------
@@ -169,21 +199,23 @@ The loop has a second stable state at zero current. The startup bench ramps the 
 from zero at -40 and 85 C, and the release bench holds the generator in the zero-current state
 with the supply up (vbp at vdd, va, vb and the OTA's first-stage output at 0 V) and lets go. Both
 must reach full scale within 1% in 50 us, and both print started = 1 only when full scale ends
-within 0.8 to 1.2 of 10 uA x T/300 and flat. At every corner the ramp takes at most 11.2 us and
-the release at most 8.0 us (slow_cold, 85 C). A DC operating point from the zero-current state
+within 0.8 to 1.2 of 10 uA x T/300 and flat. At every corner the ramp takes at most 11.3 us and
+the release at most 8.4 us (slow_cold, 85 C). A DC operating point from the zero-current state
 gives no figure in ngspice (see signoff/pending), so start-up rests on these transient runs.
 
 The OTA loop is broken by Tian's probe at the OTA output, ahead of every load on vbp. The phase
-margin is at least 75 deg (fast_hot). The Miller cap is a 25 um by 25 um cap_cmim with an rppd
+margin is at least 71 deg (fast_hot). The Miller cap is a 25 um by 25 um cap_cmim with an rppd
 nulling resistor.
 
 Supply current
 --------------
 
-At typical the generator draws 27.2 uA, delivered currents included, against 26.6 uA in the
-budget: 20 uA in the arrays, 2 uA for the array reference and vcas, 1.6 uA in the core, 2.8 uA in
-the OTA and 0.2 uA in the start-up. The VGA's own mirror copies are fed from a separate bench
-supply and are not counted.
+At typical the generator draws 28.3 uA, delivered currents included. The budget is 20 uA in the
+arrays, 1.6 uA into the array reference (of which a seventh of a unit goes to the level shift), 0.8
+uA for vcas, 1.6 uA for the vr diode and its resistors, 1.6 uA in the core, 2.8 uA in the OTA and
+0.2 uA in the start-up, 28.6 uA in all. The units run at 0.394 uA at typical, a little under 0.4 uA,
+because the level shift's sink takes its share of the reference current. The VGA's own mirror
+copies are fed from a separate bench supply and are not counted.
 
 The model
 ---------
@@ -209,28 +241,31 @@ the thermometer levels, each brought back to vref through the unit's output resi
 is then run for all 16 words into the same VGA loads, with its segment and sign inputs driven from
 the code table (the register's decode has its own testbench).
 
-The parameters of the whole run of 2026-12-21:
+The parameters of the whole run of 2026-12-22:
 
 =================  ==========  ==========  ==========
 Parameter          typical     slow_cold   fast_hot
 =================  ==========  ==========  ==========
-iunit at 27 C      0.4027 uA   0.3656 uA   0.4481 uA
-slope              3302 ppm/K  3285 ppm/K  3325 ppm/K
-rout of a unit     290 MOhm    335 MOhm    260 MOhm
-vref               0.665 V     0.513 V     0.825 V
-err_i0             -0.06%      -0.07%      -0.05%
-err_i1             0.00%       -0.01%      0.01%
-err_i2             0.08%       0.08%       0.08%
-err_i3             -0.39%      -0.28%      -0.59%
-err_q0             -0.11%      -0.10%      -0.13%
-err_q1             0.05%       0.03%       0.08%
-err_q2             0.02%       0.01%       0.02%
-err_q3             0.04%       0.05%       0.02%
+iunit at 27 C      0.3943 uA   0.3581 uA   0.4380 uA
+slope              3288 ppm/K  3273 ppm/K  3299 ppm/K
+rout of a unit     182 MOhm    222 MOhm    173 MOhm
+vref               0.667 V     0.515 V     0.828 V
+err_i0             -0.09%      -0.10%      -0.07%
+err_i1             0.00%       -0.01%      0.00%
+err_i2             0.05%       0.05%       0.03%
+err_i3             -0.32%      -0.11%      -0.29%
+err_q0             -0.15%      -0.13%      -0.13%
+err_q1             0.04%       0.00%       0.03%
+err_q2             0.05%       0.05%       0.05%
+err_q3             0.07%       0.07%       0.06%
 =================  ==========  ==========  ==========
 
-An ideal PTAT slope is 3332 ppm/K. I segment 3 runs 0.3% to 0.6% low at every corner, a systematic
-error of the extracted array whose cause has not been traced. It is inside the 0.2 deg RMS budget
-for segment ratios.
+An ideal PTAT slope is 3332 ppm/K. The unit's output resistance fell from 290 MOhm at typical in
+the first drawing to 182 MOhm, because the weak-inversion stack trades output resistance for
+headroom. It stays above the 125 MOhm that the compliance row needs. I segment 3 still reads 0.1%
+to 0.3% low, less than the 0.3% to 0.6% of the first drawing, whose tracks beside vcas delayed
+its recovery. The model bench averages each level from 0.6 to 0.95 us after a code change, so part
+of that may still be the recovery of vbn and vcas, which has not been separated. It is inside the 0.2 deg RMS budget for segment ratios.
 
 Because the parameters are fitted to the same level currents that give the transistors' figures,
 the model agrees with them to 0.0001 deg at each corner. That agreement shows that the equations,
@@ -247,33 +282,32 @@ nenbias/yield.py passes 1000 mismatch draws to the model as parameters. The spre
 30 fixed-seed samples of the transistor mismatch run at typical, where each sample's four level
 pairs give its unit current and segment errors. The unit current is drawn once for both channels,
 because one vbn feeds both arrays, and the eight segment errors are drawn independently around
-their nominal values. ``make yield`` of 2026-12-22 (seed 2026) printed:
+their nominal values. ``make yield`` of 2026-12-22 (seed 2026) on this tree printed:
 
 ============================================  ==============  ================
 Figure                                        Model           Transistors
 ============================================  ==============  ================
-worst-state phase error, mean + 3 sigma       0.435 deg       0.501 deg
-largest worst state of a draw or sample       0.488 deg       0.483 deg
+worst-state phase error, mean + 3 sigma       0.350 deg       0.351 deg
+largest worst state of a draw or sample       0.406 deg       0.286 deg
 yield against 2.0 deg (stretch 1.0 deg)       100% (100%)
-mean RMS phase error                          0.125 deg
-I full scale, sigma                           4.92%           4.69%
-I/Q full-scale ratio, sigma                   0.44%           0.53%
-unit current, sigma                                           4.76%
-segment errors, sigma                                         0.44% to 0.82%
+mean RMS phase error                          0.106 deg
+I full scale, sigma                           4.82%           4.72%
+I/Q full-scale ratio, sigma                   0.36%           0.36%
+unit current, sigma                                           4.68%
+segment errors, sigma                                         0.42% to 0.66%
 ============================================  ==============  ================
 
 The model figures come from 1000 draws, the transistor figures from the 30 samples.
 
 .. image:: plots/yield.png
 
-The model's worst-state 3 sigma reads 13% under the transistors'. That is within the 30-sample
-uncertainty of about 15%, but near its edge. One possible cause, which has not been checked, is that
-each sample's segment errors are taken against that sample's own unit, which ties them together,
-while the draws treat them as independent.
+The model's worst-state 3 sigma now reads within 0.1% of the transistors'. With the first
+drawing's unit it read 13% under them, which was left unexplained. Whether the segment errors of
+one sample are correlated, which the draws take as independent, has still not been checked.
 
 The fine temperature sweep runs the model at the typical parameters from -40 to 85 C in 1 C steps
-with both channels at full scale. Against T/300 it tracks within 0.27%, worst at -40 C, where the
-tempco bench gives 0.22% at typical. The model's law is linear in T, so the sweep shows the slope's
+with both channels at full scale. Against T/300 it tracks within 0.39%, worst at -40 C, where the
+tempco bench gives 0.32% at typical. The model's law is linear in T, so the sweep shows the slope's
 error only, and the tempco bench at each corner remains the figure for tracking.
 
 Phase error by effect
@@ -285,10 +319,10 @@ Phase error by effect
 Model run, one effect alone                              RMS phase error   worst state
 =======================================================  ================  ==========================
 quantisation (every error 0, no output conductance)      0.0599 deg        0.0599 deg
-systematic segment errors of the typical fit             0.0595 deg        0.0656 deg
-output resistance of the typical fit                     0.0624 deg        0.0713 deg
+systematic segment errors of the typical fit             0.0589 deg        0.0671 deg
+output resistance of the typical fit                     0.0646 deg        0.0784 deg
 temperature, -40 and 85 C against 27 C                   under 0.0001 deg
-mismatch, 1000 draws (errors 0, no output conductance)   0.125 deg (mean)  0.438 deg (mean + 3 sigma)
+mismatch, 1000 draws (errors 0, no output conductance)   0.105 deg (mean)  0.357 deg (mean + 3 sigma)
 =======================================================  ================  ==========================
 
 The first four leave the RMS figure at the quantisation floor. Mismatch is the only effect that
@@ -296,8 +330,8 @@ moves the phase error by more than a hundredth of a degree.
 
 Quantisation and the systematic segment errors are checked against the drawn array alone (0.061 deg
 RMS in the analog configuration) and the states bench (0.061 deg at every corner). Mismatch is checked
-against the transistor mismatch run (0.50 deg mean + 3 sigma over the same 30 samples). The output
-resistance is checked against the compliance bench, which moves full scale by 0.29% over 0.4 to
+against the transistor mismatch run (0.35 deg mean + 3 sigma over the same 30 samples). The output
+resistance is checked against the compliance bench, which moves full scale by 0.48% over 0.4 to
 0.9 V at typical. In the model, temperature moves only full scale and, through the load voltages, the
 output-resistance term, because the segment errors are fitted at one temperature. The states bench
 at slow_cold and fast_hot, which moves process and supply too, gives 0.061 deg RMS at both.

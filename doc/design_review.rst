@@ -154,7 +154,7 @@ now covers it. Findings marked open belong to work that has not been built yet.
      - Dummies tied wholly to vss drop out of LVS and leave the schematic's dummies unmatched.
      - serious
      - Each dummy is drawn as the schematic has it, a unit copy whose middle node floats.
-     - LVS of sink_array, which matches all 145 devices with the 20 dummy devices among them
+     - LVS of sink_array, which matches all 173 devices with the 48 dummy devices of the ring among them
    * - 22
      - The unit stack worked at the edge of saturation. With the outputs at 0.4 V the sink kept 10.7 mV of
        VDS over VDSAT at fast_hot and 14 mV at slow_cold, so cascode and replica mismatch turned into unit

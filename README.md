@@ -19,10 +19,11 @@ on a strobe and updates both magnitude codes and both sign bits on one edge.
    |   va, vb ---> ota ---> vbp ----+---> PMOS copies of the core PMOS (W 4 um, L 8 um)
    +--------------------------------+         |
           ota has its own rppd bias branch    v
-                                  array_bias: 2 copies into vbn, vcas generator, segment drivers
-                                              | vbn, vcas, on/off gate pairs
+                       array_bias: 2 copies into iref, level shift iref -> vbn,
+                                   vcas one cascode VGS over a flat vr, segment drivers
+                                              | iref, vbn, vcas, on/off gate pairs
    phase[3:0], strobe, rst_n                  v
-   ---> phase_register ---> seg_i[3:0] ---> sink_array  (drawn) reference of 4 units at vbn
+   ---> phase_register ---> seg_i[3:0] ---> sink_array  (drawn) reference of 4 units fed at iref
                        ---> seg_q[3:0] --->             I: 25 units in 5+9+7+4 ---> iout_i
                                                         Q: 25 units in 5+9+7+4 ---> iout_q
                        ---> neg_i, neg_q (to the VGA quadrant switches)
@@ -31,7 +32,7 @@ on a strobe and updates both magnitude codes and both sign bits on one edge.
 ## Results
 
 Every figure below comes from one whole `signoff run` of signoff/nenbias.toml and one of
-signoff/sink_array.toml, both of 2026-12-21 on this tree. sink_array is drawn, and every bench of
+signoff/sink_array.toml, both of 2026-12-22 on this tree. sink_array is drawn, and every bench of
 the whole generator simulates its extracted netlist (capacitance only), while the core, OTA,
 start-up and array_bias stay schematic. signoff therefore marks these rows "met on the schematic".
 The worst value over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and
@@ -39,49 +40,62 @@ fast_hot (ff, 1.32 V, 85 C, bcs) is given, with the corner where it occurred.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| worst-state phase error, register and 16 words (function, function_typical) | at most 5.625 deg | 0.065 deg | fast_hot | array extracted | met |
+| worst-state phase error, register and 16 words (function, function_typical) | at most 5.625 deg | 0.069 deg | fast_hot | array extracted | met |
 | RMS phase error over 16 states | at most 1.0 deg | 0.061 deg | fast_hot | array extracted | met |
 | RMS phase error of the drawn array alone | at most 1.0 deg | 0.061 deg | fast_hot | extracted | met |
-| worst-state phase error, mean + 3 sigma of 30 fixed-seed samples | at most 2.0 deg (stretch 1.0) | 0.50 deg | typical | array extracted | met |
-| peak-to-peak vector amplitude | at most 0.5 dB | 0.089 dB | fast_hot | array extracted | met |
-| full scale against T/300, -40 to 85 C | at most 3% (stretch 1.5%) | 0.33% | slow_cold | array extracted | met |
-| full-scale shift, 1.08 to 1.32 V | at most 2% | 0.17% | fast_hot | array extracted | met |
-| full-scale shift, outputs 0.4 to 0.9 V (max minus min) | at most 1% | 0.42% | fast_hot | array extracted | met |
-| settling to 1% after a strobe | at most 500 ns | 146 ns | slow_cold | array extracted | met |
-| supply current, delivered currents included | at most 40 uA | 27.2 uA | typical | array extracted | met |
-| start-up from zero under a 10 us ramp, -40 and 85 C | at most 50 us | 11.2 us | slow_cold, 85 C | array extracted | met |
-| start-up released from the zero-current state at full supply, -40 and 85 C (project rows) | at most 50 us, started | 8.0 us | slow_cold, 85 C | array extracted | met |
-| OTA loop phase margin | at least 45 deg | 75 deg | fast_hot | array extracted | met |
-| I and Q full scale at 27 C (project rows) | 9.5 to 10.5 uA at typical, 7 to 13 uA at every corner | 10.07 uA | typical | array extracted | met |
-| coupling from the steering gates onto vbn, worst code change (project row) | at most 10 fF | 0 fF | | extracted | met |
-| DRC and LVS of sink_array | zero errors, match | 0 errors, 145 devices match | | drawn | met |
-| Verilog-A model against transistors on RMS phase error | within 0.3 deg | 0.000005 deg | fast_hot | model | met |
-| the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0009 deg | typical | model | met |
-| model against transistors, worst state, signed (project row) | within 0.05 deg | 0.00004 deg | fast_hot | model | met |
-| model's full scale against the transistors' (project row) | within 1% | 0.16% | slow_cold | model | met |
-| model's own RMS phase error (project row) | at most 1.0 deg | 0.061 deg | fast_hot | model | met |
+| worst-state phase error, mean + 3 sigma of 30 fixed-seed samples | at most 2.0 deg (stretch 1.0) | 0.35 deg | typical | array extracted | met |
+| peak-to-peak vector amplitude | at most 0.5 dB | 0.087 dB | slow_cold | array extracted | met |
+| full scale against T/300, -40 to 85 C | at most 3% (stretch 1.5%) | 0.38% | slow_cold | array extracted | met |
+| full-scale shift, 1.08 to 1.32 V | at most 2% | 0.29% | typical | array extracted | met |
+| full-scale shift, outputs 0.4 to 0.9 V (max minus min) | at most 1% | 0.61% | fast_hot | array extracted | met |
+| sink and cascode VDS over VDSAT, output at 0.4 V (project rows) | at least 50 mV each | 61 mV, 60 mV | fast_hot | array extracted | met |
+| settling to 1% after a strobe | at most 500 ns | 145 ns | slow_cold | array extracted | met |
+| supply current, delivered currents included | at most 40 uA | 28.3 uA | typical | array extracted | met |
+| start-up from zero under a 10 us ramp, -40 and 85 C | at most 50 us | 11.3 us | slow_cold, 85 C | array extracted | met |
+| start-up released from the zero-current state at full supply, -40 and 85 C (project rows) | at most 50 us, started | 8.4 us | slow_cold, 85 C | array extracted | met |
+| OTA loop phase margin | at least 45 deg | 71 deg | fast_hot | array extracted | met |
+| I and Q full scale at 27 C (project rows) | 9.5 to 10.5 uA at typical, 7 to 13 uA at every corner | 9.86 uA | typical | array extracted | met |
+| coupling from every moving net onto vbn, worst code change (project row) | at most 10 fF | 0.44 fF | | extracted | met |
+| coupling from every moving net onto vcas, worst code change (project row) | at most 10 fF | 1.58 fF | | extracted | met |
+| DRC and LVS of sink_array | zero errors, match | 0 errors, 173 devices match | | drawn | met |
+| Verilog-A model against transistors on RMS phase error | within 0.3 deg | 0.00003 deg | fast_hot | model | met |
+| the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0014 deg | typical | model | met |
+| model against transistors, worst state, signed (project row) | within 0.05 deg | 0.00008 deg | fast_hot | model | met |
+| model's full scale against the transistors' (project row) | within 1% | 0.13% | slow_cold | model | met |
+| model's own RMS phase error (project row) | at most 1.0 deg | 0.062 deg | fast_hot | model | met |
 | register testbench and reset test in Icarus | 0 failures | 0 of 2193 checks | | RTL | met |
 | register setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 12.57 ns, 0.30 ns | | routed | met |
 | register route violations, and segment bits against array_bias (project row) | 0 | 0, 0 | | routed | met |
 
 The settling figure contains a 100 ns budget for the register's own gate delay, which the RTL
-does not model. Measured from the strobe edge, the delivered currents settle in 46 ns.
-Supply current does not depend on the state (the spread over the 16 words is under 0.02 uA),
+does not model. Measured from the strobe edge, the delivered currents settle in 45 ns.
+Supply current does not depend on the state (the spread over the 16 words is under 0.003 uA),
 because the sinks steer to a dump at vdd and never turn off. The quantisation of the unit counts
 alone gives 0.060 deg and 0.088 dB, so the transistor figures above sit at that floor.
 
 The model bench fits the Verilog-A model to one instance of the generator in one deck, and then
 runs it for the 16 words into the same loads, so its agreement with that instance is close to
-exact by construction. What the model adds is the 1000-draw yield (0.435 deg mean + 3 sigma against
-the transistors' 0.501 deg) and the split of phase error by effect, both in doc/datasheet.rst. A
-slip in array_bias that feeds I segment 1's driver from seg_i2 moves the model's own RMS phase error
-to 10.2 deg at every corner (the fault check of the same whole run).
+exact by construction. What the model adds is the 1000-draw yield and the split of phase error by
+effect, both in doc/datasheet.rst. A slip in array_bias that feeds I segment 1's driver from seg_i2
+moves the model's own RMS phase error to 10.2 deg at every corner (the fault check of the same
+whole run).
 
-The compliance bench also prints the saturation margins (VDS minus VDSAT) of the output stack with
-the outputs at 0.4 V, from a replica of I segment 1 on the generator's own vbn and vcas, because the
-extracted array's devices carry no names. The sink keeps 10.7 mV and the cascode 23 mV at
-fast_hot, the tightest corner. The steering switch works in triode and drops at most 8.5 mV
-(slow_cold).
+The compliance bench prints the saturation margins (VDS minus VDSAT) of the output stack with the
+outputs at 0.4 V, from a replica of I segment 1 on the generator's own vbn and vcas, because the
+extracted array's devices carry no names. It also prints vr. The first drawing left the sink 10.7 mV
+and the cascode 23 mV at fast_hot. Now they keep:
+
+| Corner | sink | cascode | switch drop | vr |
+|---|---|---|---|---|
+| typical | 76.5 mV | 90.9 mV | 2.1 mV | 192.5 mV |
+| slow_cold | 92.9 mV | 122.9 mV | 5.1 mV | 184.8 mV |
+| fast_hot | 61.2 mV | 60.0 mV | 1.8 mV | 198.7 mV |
+
+A slip that draws vr's lower resistor one leg short (three of its four legs) drops vr to 0.15 V and
+leaves the sink 18.7 mV at fast_hot, while every locked row still passes. margin_sink catches it in
+the fault check of the same whole run. Likewise the layout slip that puts tail_q1's track beside
+vcas raises the vcas coupling to 54.8 fF, which only vcas_coupling catches (fault check of the
+sink_array run).
 
 ![16 states](doc/plots/states.png)
 
@@ -93,8 +107,8 @@ T/300. It also draws the settling waveform of doc/datasheet.rst, and `make yield
 
 ![sink_array](doc/plots/sink_array.png)
 
-The drawn array (5740 um2) is made by `make layout`, and `make plots` draws this picture of it
-(layout/plot.py).
+The drawn array (7,269 um2, sink_array.area_um2 of the sink_array run) is made by `make layout`,
+and `make plots` draws this picture of it (layout/plot.py).
 
 ## Running it
 
@@ -102,26 +116,24 @@ The whole generator at typical, with the 16-state table:
 
     make states
 
-Another corner or bench: `make states CORNER=slow_cold`, `make bench BENCH=loop CORNER=fast_hot`.
-The drawn array is written to build/gds/sink_array.gds by
-
-    make layout
-
-which prints each segment's centroid offset. The benches of the whole generator need it, because
-they simulate the extracted array.
+On a fresh machine this also installs the Python packages of requirements.txt, compiles the
+register and draws the array, because every bench of the whole generator simulates the extracted
+array. Another corner or bench: `make states CORNER=slow_cold`, `make bench BENCH=loop
+CORNER=fast_hot`. The drawn array alone is written to build/gds/sink_array.gds by `make layout`,
+which prints each segment's centroid offset and the ring check.
 
 The test command, which CI runs after building everything from source:
 
     make check
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/ (nenbias and
-sink_array), then prints signoff/pending. The whole of .ci/run took 607 s on an 8-core machine,
-in a fresh clone on 2026-12-22, and gave the same figures as the whole run of 2026-12-21 quoted
-above.
+sink_array), then prints signoff/pending. CI_TIME_SENTENCE
 
-Two longer runs are kept out of CI, and their results are recorded in doc/:
+Longer runs are kept out of CI, and their results are recorded in doc/:
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
   (extra/crossings.toml), recorded in doc/crossings.rst.
+- `make mismatch-corners` runs the mismatch and compliance benches over 30 fixed-seed samples at
+  slow_cold and at fast_hot, recorded under Mismatch below.
 - `make mismatch-long` runs the mismatch bench and the full-scale split over 300 fixed-seed samples
   at typical (extra/mismatch_long.toml), recorded under Mismatch below.
 - `make yield` runs the model bench and the 30-sample mismatch run at typical, then passes 1000
@@ -176,14 +188,36 @@ example, k = 4 (101.25 deg) gives I 5 units with neg_i = 1 and Q 25 units.
 ## Design notes
 
 The core runs 0.8 uA a branch at 27 C through a 268 um by 1 um rppd (68.9 kOhm at typical) above the
-8x npn13G2 side. The OTA
-that forces va = vb takes its bias from its own rppd branch, never from vbp, and its Miller cap is a
-25 um by 25 um cap_cmim with an rppd nulling resistor. Every PMOS on vbp (two in the core, two for
-the array reference, one for the vcas generator and the start-up sense) is W 4 um, L 8 um with no
-cascode, so a supply step moves their drains alike. vcas sits one cascode VGS above a PTAT voltage
-made in rppd, so the sinks keep their saturation margin at every corner and the resistor corner
-cancels against the core's. The segment drivers pull up fast and down slowly, so the steering
-switch that turns on conducts before the other lets go.
+8x npn13G2 side. The OTA that forces va = vb takes its bias from its own rppd branch, never from vbp,
+and its Miller cap is a 25 um by 25 um cap_cmim with an rppd nulling resistor. Every PMOS on vbp
+(two in the core, two for the array reference, one for the vcas generator, two for the vr diode,
+and the start-up sense) is W 4 um, L 8 um with no cascode, so a supply step moves their drains
+alike. The segment drivers pull up fast and down slowly, so the steering switch that turns on
+conducts before the other lets go.
+
+### Output stack
+
+Each unit is a sink (W 7 um, L 6 um) under a cascode (W 4.5 um, L 3 um), and each segment steers
+through a pair of W 3 um switches. At 0.4 V on the output the switch drops a few millivolts and the
+two devices share the rest. PSP's saturation voltage cannot fall below 3.91 kT/q (121 mV at 85 C),
+so both devices run near weak inversion, where their VDSAT is within 20 mV of that floor, and each
+is left at least 50 mV over it. The sink's area keeps its mismatch under that of the first cut's
+W 1 um, L 8 um sink at gm/ID 12, and the cascode's length holds the compliance shift near 0.6%,
+because a weak-inversion sink's output conductance is 0.5 to 0.7 of its current a volt near the knee.
+
+The sinks' drain voltage vr must then sit near 0.2 V at both temperature ends. A PTAT vr would be
+too low cold and too high hot, so vr takes a VBE share as well:
+vr = Rp (Icas + VBE/R2), with Rp = R1 || R2, where Icas is the 0.8 uA PTAT copy through two
+cascode replicas and VBE comes from an npn13G2 diode on two more copies. The two slopes cancel,
+and vr rises only from 0.184 to 0.199 V between -40 and 85 C at typical. Both terms are ratios of
+rppd, so the sheet-resistance corner drops out. vcas is one replica cascode VGS above vr.
+
+In weak inversion the sink needs only 0.10 V of VGS at fast_hot, so vbn lies below vr and the
+reference stack can no longer be diode-connected through its own cascode. The reference is fed at
+its own node, iref, and a long NMOS diode in array_bias drops iref to vbn, where a sink of a seventh
+of a unit carries its current. That keeps the reference cascode saturated, and vbn remains the one
+slow node of the loop. The small sink sees vbn rather than vr on its drain, so its current is a few
+percent off the units' law, which reaches full scale only as 1/29 of that.
 
 Each device's reason is given beside it in cells/. The gm/ID tables behind the sizes are built by
 `make gmid` (nenbias/gmid.py, from ngspice sweeps of sg13_lv NMOS and PMOS) into build/gmid/.
@@ -207,25 +241,34 @@ nodeset, so that point stays on signoff/pending.
 
 ### Layout
 
-sink_array is drawn by layout/sink_array.py, a short gdstk script, from three kit nmos PCells that
-layout/kit_devices.py makes through KLayout. The 50 output units, the 4 reference units and 10
-dummies sit on one 8 x 8 grid at a pitch of 9.2 um by 7.6 um, every unit as a translated copy of one
-cell. I and Q units alternate like a checkerboard, the reference fills the four centre places and the
-dummies sit on the edge. Each dummy is a unit with gates and drain on its source and a floating middle
-node, as the schematic has it. Each segment's centroid lies within 0.5/N pitch of the centre on each
-axis (N its unit count), which is the floor for an odd count on an even grid:
+sink_array is drawn by layout/sink_array.py, a short gdstk script, from kit nmos PCells that
+layout/kit_devices.py makes through KLayout. The 54 active units (50 output units and the 4 of the
+reference) fill a 6 x 9 grid at a pitch of 11.0 um by 8.7 um, every unit a translated copy of one
+cell with the sink and cascode side by side. I and Q units alternate like a checkerboard. A compact
+reference block at the centre leaves no placement whose segments all balance on a 9-wide grid, so
+the reference units sit point-symmetric about the centre, 1.8 pitch out. Each segment's centroid
+lies within 0.5/N pitch of the centre on each axis (N its unit count), which is the floor for an odd
+count:
 
-| Segment | i0 | i1 | i2 | i3 | q0 | q1 | q2 | q3 |
-|---|---|---|---|---|---|---|---|---|
-| units | 5 | 9 | 7 | 4 | 5 | 9 | 7 | 4 |
-| offset x, y (pitch) | +0.100, -0.100 | +0.056, -0.056 | -0.071, +0.071 | 0, 0 | -0.100, -0.100 | -0.056, -0.056 | +0.071, +0.071 | 0, 0 |
+| Segment | i0 | i1 | i2 | i3 | q0 | q1 | q2 | q3 | rf |
+|---|---|---|---|---|---|---|---|---|---|
+| units | 5 | 9 | 7 | 4 | 5 | 9 | 7 | 4 | 4 |
+| offset x, y (pitch) | 0, -0.100 | 0, -0.056 | 0, +0.071 | 0, 0 | 0, +0.100 | 0, +0.056 | 0, -0.071 | 0, 0 | 0, 0 |
 
-vbn and vcas run in Metal2 along every row. Each row channel has one Metal2 track position per tail
-net, so a unit joins its segment only by where its via lands, and the tails reach the steering pairs
-on vertical Metal3 buses at the right. The steering gates leave on short stubs at the far edge, so
-the extraction finds no capacitance at all between any of them and vbn. The two tracks next to vbn
-carry tails that never move (the reference's and I segment 0's). A switching tail puts at most
-5.2 fF on vbn, which the settle bench simulates with the rest of the extracted array.
+A ring of dummy stripes closes the grid, so every active unit has a drawn device on all four sides.
+Each row ends in a dummy cascode on the left and a dummy sink on the right, and each column has a
+short stub of both (W 1 um, the units' lengths) above and below. All dummy gates are at vss and each
+dummy keeps one floating node, so that LVS does not drop it. The script stops if any active place
+lacks a neighbour, beside its centroid check.
+
+Inside a row the tail tracks run in Metal2 over the devices, one track position a tail, so a unit
+joins its segment only by where its Via1 lands. The six tails that move on a code change take the
+lowest tracks, then come the static tails (segment 0 of each channel and the reference), a vss
+shield line, the vcas line, and vbn on Metal1 over the sink gate contacts. Metal1 plates at vss
+cover the sink and cascode gates, and a vss Metal2 cover lies over every vbn line and the rail
+above it, because the next row's lowest track otherwise saw vcas and vbn across 3 um. The buses of
+vss, vcas, vbn and the reference tail, the reference switch replica and the iref pin are on the
+left, where nothing moves. The tail buses, the steering pairs, the outputs and vdd are on the right.
 
 ### Mismatch
 
@@ -252,6 +295,24 @@ run. None of it reaches the phase rows, because I and Q share vbn (their ratio s
 The per-channel gain trim that follows must cover about 17% of full scale at 3 sigma. Nothing was
 resized for this, because no row judges absolute full scale under mismatch.
 
+`make mismatch-corners` of 2026-12-22 ran the mismatch and compliance benches over the same 30
+fixed-seed samples at slow_cold and at fast_hot, with the drawn array extracted. The 30-sample run
+of CI at typical is given beside them:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| worst-state phase error, mean + 3 sigma | 0.35 deg | 0.46 deg | 0.29 deg |
+| compliance shift, largest sample | | 0.254% | 0.627% |
+| sink margin at 0.4 V, lowest sample (sigma) | | 84.3 mV (3.8 mV) | 49.5 mV (4.9 mV) |
+| cascode margin at 0.4 V, lowest sample (sigma) | | 111.4 mV (4.7 mV) | 44.0 mV (6.0 mV) |
+| vr, sigma | | 4.1 mV | 5.6 mV |
+
+The margin rows hold the corners themselves. Under mismatch the lowest of the 30 samples at
+fast_hot leaves the cascode 44 mV and the sink 49.5 mV, still saturated. vr's spread is consistent
+with its PTAT share (about 0.1 V) following the core current, whose sigma is set by the npn pair
+(below), but no split of vr was run. Phase error is largest cold, because the units' gm/ID, and with
+it the weight of their threshold mismatch, rises as temperature falls.
+
 ## Documents
 
 - doc/datasheet.rst: the datasheet, with the results at every corner, the model and its yield, and
@@ -270,7 +331,7 @@ resized for this, because no row judges absolute full scale under mismatch.
 | rtl/ | phase_register.sv and its self-checking testbench |
 | model/ | the Verilog-A model of the two outputs |
 | flow/ | the register's configuration, constraints and hooks for the OpenROAD flow |
-| nenbias/ | phase.py (phase and amplitude from delivered currents), coupling.py (gate coupling onto vbn from the extracted array), model.py (the model bench), yield.py (the model's yield and temperature sweeps), logic.py and flow.py (the register's command benches), gmid.py and plots.py |
+| nenbias/ | phase.py (phase and amplitude from delivered currents), coupling.py (coupling of the moving nets onto vbn and vcas in the extracted array), model.py (the model bench), yield.py (the model's yield and temperature sweeps), logic.py and flow.py (the register's command benches), gmid.py and plots.py |
 | tests/ | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | extra/ | configurations for the long runs outside CI |
