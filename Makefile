@@ -9,7 +9,7 @@ JOBS ?= 8
 
 all: rtl model
 
-# the Python packages of requirements.txt, installed once a build folder
+# the Python packages of requirements.txt, installed once for each build folder
 python: build/python.stamp
 
 build/python.stamp: requirements.txt

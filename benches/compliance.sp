@@ -28,8 +28,9 @@ vmeas_q wire_q iout_q 0
 
 * stack replica for the saturation margins
 * A copy of I segment 1, 9 units of the unit's sizes on one switch, hangs on the generator's own
-* vbn and vcas with its output at 0.4 V. The drawn array's devices lose their names in extraction, and the replica's
-* keep theirs, so the margins read the same from either netlist. Its gates add no DC load.
+* vbn and vcas with its output at 0.4 V. The drawn array's devices lose their names in extraction,
+* and the replica's keep theirs, so the margins read the same from either netlist. Its gates add no
+* DC load.
 vrep_out rep_out 0 0.4
 xrep_switch rep_out vdd rep_tail 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xrep_cascode rep_tail xdut.vcas rep_mid 0 sg13_lv_nmos w=4.5u l=3u ng=1 m=9
@@ -46,17 +47,16 @@ let margin_sink_mv = (v(rep_mid) - @n.xrep_sink.nsg13_lv_nmos[vdss]) * 1e3
 let margin_cascode_mv = (v(rep_tail) - v(rep_mid) - @n.xrep_cascode.nsg13_lv_nmos[vdss]) * 1e3
 let margin_mv = min(margin_sink_mv, margin_cascode_mv)
 let switch_drop_mv = (v(rep_out) - v(rep_tail)) * 1e3
-
-let vr_mv = v(xdut.xbias.vr) * 1e3
-let vbn_mv = v(xdut.vbn) * 1e3
-let vcas_mv = v(xdut.vcas) * 1e3
-let iref_mv = v(xdut.iref) * 1e3
 echo "margin_sink_mv = $&margin_sink_mv"
 echo "margin_cascode_mv = $&margin_cascode_mv"
 echo "margin_mv = $&margin_mv"
 echo "switch_drop_mv = $&switch_drop_mv"
 
 * bias points
+let vr_mv = v(xdut.xbias.vr) * 1e3
+let vbn_mv = v(xdut.vbn) * 1e3
+let vcas_mv = v(xdut.vcas) * 1e3
+let iref_mv = v(xdut.iref) * 1e3
 echo "vr_mv = $&vr_mv"
 echo "vbn_mv = $&vbn_mv"
 echo "vcas_mv = $&vcas_mv"

@@ -36,8 +36,8 @@ xp_ref2 iref vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 * reference cascode saturated at every corner.
 xn_shift iref iref vbn vss sg13_lv_nmos w=0.3u l=10u ng=1
 * A seventh of a unit sink. Its VDS is vbn, not vr, so its current is off the units' law by
-* a few percent, and that error reaches full scale only as 1/29 of it. It must also discharge
-* vbn after a code change kicks it up, faster than the units' gm moves it.
+* a few percent, and that error reaches full scale only as 1/29 of it. It is also vbn's only
+* discharge path when a code change kicks vbn up, so it is not made smaller.
 xn_pull vbn vbn vss vss sg13_lv_nmos w=1u l=6u ng=1
 
 * cascode bias, 0.8 uA
