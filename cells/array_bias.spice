@@ -30,14 +30,14 @@ xp_ref1 iref vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 xp_ref2 iref vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 
 * gate line level shift
-* The sinks run near weak inversion, so vbn (0.10 V at fast_hot) sits below vr and the
+* The sinks run near weak inversion, so vbn (0.13 V at fast_hot) sits below vr and the
 * reference stack cannot be diode-connected through its own cascode. A long NMOS diode
 * drops iref to vbn, and a small sink at vbn carries its current. The shift keeps the
 * reference cascode saturated at every corner.
 xn_shift iref iref vbn vss sg13_lv_nmos w=0.3u l=10u ng=1
-* A seventh of a unit sink. Its VDS is vbn, not vr, so its current is off the units' law by
-* a few percent, and that error reaches full scale only as 1/29 of it. It is also vbn's only
-* discharge path when a code change kicks vbn up, so it is not made smaller.
+* W 1 um against the unit's 7 um, it carries 1.6% of the reference current. Its VDS is vbn, not
+* vr, so that current is off the units' law by a few percent, which reaches full scale as 1.6% of
+* it. It is also vbn's only discharge path when a code change kicks vbn up.
 xn_pull vbn vbn vss vss sg13_lv_nmos w=1u l=6u ng=1
 
 * cascode bias, 0.8 uA

@@ -26,9 +26,10 @@ matching alone. The counts themselves leave 0.060 deg RMS and 0.088 dB of amplit
 A unit is a sink of W 7 um, L 6 um under a cascode of W 4.5 um, L 3 um, both near weak inversion, so
 that with 0.4 V on the output each keeps at least 50 mV over its saturation voltage at every corner.
 The sinks' drain voltage vr is held near 0.2 V from -40 to 85 C by adding a VBE share to the PTAT
-current in its resistor, and vcas sits one replica cascode VGS above it. The sink's VGS (0.10 V at
+current in its resistor, and vcas sits one replica cascode VGS above it. The sink's VGS (0.13 V at
 fast_hot) is then below vr, so the reference stack is fed at its own node iref, and a long NMOS
-diode drops iref to vbn, where a sink of a seventh of a unit carries the diode's current.
+diode drops iref to vbn, where a narrow sink (W 1 um) carries the diode's current, 1.6% of the
+reference's.
 
 A segment never turns off. Its steering pair sends the current either to the channel output or to
 a dump at vdd, so vbn does not move when a code changes, and the output settles with the VGA's own
@@ -211,7 +212,7 @@ Supply current
 --------------
 
 At typical the generator draws 28.3 uA, delivered currents included. The budget is 20 uA in the
-arrays, 1.6 uA into the array reference (of which a seventh of a unit goes to the level shift), 0.8
+arrays, 1.6 uA into the array reference (of which 1.6% goes through the level shift), 0.8
 uA for vcas, 1.6 uA for the vr diode and its resistors, 1.6 uA in the core, 2.8 uA in the OTA and
 0.2 uA in the start-up, 28.6 uA in all. The units run at 0.394 uA at typical, a little under 0.4 uA,
 because the level shift's sink takes its share of the reference current. The VGA's own mirror
@@ -370,6 +371,11 @@ fast_hot    0.745 / 0.702   0.656 / 0.601   0.576 / 0.510
 ==========  ==============  ==============  ==============
 
 Full scale is not trimmed. Under mismatch it has a sigma of 5.7% (300 samples of ``make
-mismatch-long``, 2026-12-21), dominated by the
-npn pair's delta-VBE, while the I/Q ratio spreads by only 0.49%. A per-channel gain trim is later
-work and must cover about 17% at 3 sigma.
+mismatch-long``, 2026-12-22), dominated by the npn pair's delta-VBE, while the I/Q ratio spreads by
+only 0.38%. A per-channel gain trim is later work and must cover about 17% at 3 sigma.
+
+The same mismatch moves vr, whose PTAT share follows the core current. Over the 30 samples of ``make
+mismatch-corners`` (2026-12-22) at fast_hot, vr has a sigma of 5.6 mV, and the lowest sample leaves
+the cascode 44.0 mV and the sink 49.5 mV over their saturation voltages at 0.4 V, against 60.0 and
+61.2 mV at the corner itself. At slow_cold the lowest sample leaves 111.4 and 84.3 mV. The
+worst-state phase error there is 0.46 deg mean + 3 sigma at slow_cold and 0.29 deg at fast_hot.

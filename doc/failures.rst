@@ -131,7 +131,7 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
        0.20 V, for 50 mV of saturation margin. The reference's cascode drain (vbn) then lies below its
        source.
      - The reference is fed at its own node iref, and a long NMOS diode drops iref to vbn. A sink of a
-       seventh of a unit at vbn carries the diode's current. The shift keeps the reference cascode
+       W 1 um at vbn carries the diode's current. The shift keeps the reference cascode
        saturated, and the loop keeps one dominant pole on vbn.
    * - A single long sink without a cascode could not hold the compliance row.
      - Near and below threshold, sg13_lv NMOS of L 8 to 30 um change their current by 3.5 to 12% between
@@ -147,8 +147,9 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
        +6% at slow_cold (each device alone, at its share of the unit current).
      - Its drain sits at vbn, not at vr, so its VDS is 0.10 to 0.26 V where the units see 0.20 V, and in
        weak inversion and with DIBL that moves its current.
-     - It is a seventh of a unit, so the error reaches full scale as a seventh of 1/(4 + 1/7) of it, and
-       the tempco bench's tracking moved only from 0.33% to 0.38%.
+     - It is narrow (W 1 um against the unit's 7 um) and carries 1.6% of the reference current (mean of
+       the 300 samples of ``make mismatch-long``), so its error reaches full scale as 1.6% of it. The
+       tempco bench's tracking moved only from 0.33% to 0.38%.
    * - The README's tracking plot showed about 28% at every temperature.
      - The plot took the 27 C reference with np.interp on the tempco sweep, which runs down from 85 C,
        and np.interp on falling points returns an end value.

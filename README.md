@@ -212,12 +212,12 @@ cascode replicas and VBE comes from an npn13G2 diode on two more copies. The two
 and vr rises only from 0.184 to 0.199 V between -40 and 85 C at typical. Both terms are ratios of
 rppd, so the sheet-resistance corner drops out. vcas is one replica cascode VGS above vr.
 
-In weak inversion the sink needs only 0.10 V of VGS at fast_hot, so vbn lies below vr and the
+In weak inversion the sink needs only 0.13 V of VGS at fast_hot, so vbn lies below vr and the
 reference stack can no longer be diode-connected through its own cascode. The reference is fed at
-its own node, iref, and a long NMOS diode in array_bias drops iref to vbn, where a sink of a seventh
-of a unit carries its current. That keeps the reference cascode saturated, and vbn remains the one
-slow node of the loop. The small sink sees vbn rather than vr on its drain, so its current is a few
-percent off the units' law, which reaches full scale only as 1/29 of that.
+its own node, iref, and a long NMOS diode in array_bias drops iref to vbn, where a narrow sink
+(W 1 um) carries its current, 1.6% of the reference's. That keeps the reference cascode saturated,
+and vbn remains the one slow node of the loop. The small sink sees vbn rather than vr on its drain,
+so its current is a few percent off the units' law, which reaches full scale only as 1.6% of that.
 
 Each device's reason is given beside it in cells/. The gm/ID tables behind the sizes are built by
 `make gmid` (nenbias/gmid.py, from ngspice sweeps of sg13_lv NMOS and PMOS) into build/gmid/.
@@ -233,8 +233,8 @@ the OTA wakes up unbalanced and pulls vbp down by itself. Once the core runs, th
 within 60 mV of vdd and the injector leaks under 12 pA into va.
 
 The release bench holds the generator in that state with the supply up (vbp at vdd, va, vb and the
-OTA's first-stage output at 0 V) and lets go. It starts within 8.0 us at every corner at -40
-and 85 C, and within 7.8 us at every crossing (doc/crossings.rst), where the first cut never
+OTA's first-stage output at 0 V) and lets go. It starts within 8.4 us at every corner at -40
+and 85 C, and within 8.0 us at every crossing (doc/crossings.rst), where the first cut never
 started at -40 C. A DC operating point from that state gives no figure: with source stepping and the
 transient operating point turned off, which ramp the supplies, ngspice finds no solution from that
 nodeset, so that point stays on signoff/pending.
@@ -272,13 +272,12 @@ left, where nothing moves. The tail buses, the steering pairs, the outputs and v
 
 ### Mismatch
 
-`make mismatch-long` of 2026-12-21 ran the mismatch bench and the full-scale split over 300
+`make mismatch-long` of 2026-12-22 ran the mismatch bench and the full-scale split over 300
 fixed-seed samples at typical, with the drawn array extracted. The worst-state phase error is
-0.46 deg mean + 3 sigma (0.50 deg over the 30 samples of CI), and the I full scale at word 0 has a
-mean of 10.09 uA and a sigma of 5.7%. The split bench (benches/fullscale_split.sp) prints, from one
-operating point a sample, the factors of full scale. It was then given delta-VBE and the resistor as
-well and run alone on the same 300 draws (`signoff sim extra/mismatch_long.toml split --samples 300`
-on this tree), which gave the same full scale to four digits and the spreads below.
+0.39 deg mean + 3 sigma (0.35 deg over the 30 samples of CI, and 0.46 deg over 300 with the first
+drawing's unit), and the I full scale at word 0 has a mean of 9.88 uA and a sigma of 5.7%. The split
+bench (benches/fullscale_split.sp) prints, from one operating point a sample, the factors of full
+scale:
 
 | Part | What varies | Sigma |
 |---|---|---|
@@ -286,14 +285,13 @@ on this tree), which gave the same full scale to four digits and the spreads bel
 | core, OTA offset | 1.03 mV input offset, at 1.9% of full scale a millivolt | 1.9% |
 | core, PTAT resistor | rppd, 268 um by 1 um | 0.11% |
 | reference copies | two vbp copies against the core PMOS pair | 0.36% |
-| reference units | 25 output units against the 4 reference units | 0.88% |
-| whole, root sum of squares | | 5.8% |
+| reference units | 25 output units against the 4 reference units and the level shift's sink | 0.70% |
+| whole, root sum of squares | | 5.7% |
 
-The npn pair's VBE mismatch dominates, ahead of the OTA offset that the first cut had named. The
-branch PMOS pair (0.55% between the two core branches) moves delta-VBE by less than 0.01% in this
-run. None of it reaches the phase rows, because I and Q share vbn (their ratio spreads by 0.49%).
-The per-channel gain trim that follows must cover about 17% of full scale at 3 sigma. Nothing was
-resized for this, because no row judges absolute full scale under mismatch.
+The npn pair's VBE mismatch dominates, ahead of the OTA offset. None of it reaches the phase rows,
+because I and Q share vbn (their ratio spreads by 0.38%). The per-channel gain trim that follows
+must cover about 17% of full scale at 3 sigma. Nothing was resized for this, because no row judges
+absolute full scale under mismatch.
 
 `make mismatch-corners` of 2026-12-22 ran the mismatch and compliance benches over the same 30
 fixed-seed samples at slow_cold and at fast_hot, with the drawn array extracted. The 30-sample run
