@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from nenbias.model import segment_on, word_code
+
 CELL = "sink_array"
 LINES = ("vbn", "vcas")
 CHANNELS = ("i", "q")
@@ -134,13 +136,12 @@ def couplings(text, cell=CELL):
 
 def levels(k):
     """Gate net -> 1 (high) or 0 (low) for phase word k."""
-    quadrant, step = k >> 2, k & 3
-    level_i = step if quadrant % 2 == 0 else 3 - step
-    level = {"i": level_i, "q": 3 - level_i}
+    level_i, level_q, _, _ = word_code(k)
+    level = {"i": level_i, "q": level_q}
     gates = {}
     for channel in CHANNELS:
         for segment in range(SEGMENTS):
-            on = segment <= 3 - level[channel]
+            on = segment_on(level[channel], segment)
             gates[f"on_{channel}{segment}"] = int(on)
             gates[f"off_{channel}{segment}"] = int(not on)
     return gates
