@@ -133,6 +133,14 @@ def sink_gate_contacts(cell, top):
     contacts(cell, [0.62 + index for index in range(6)], top + 0.27)
 
 
+def cascode_gate_neck(cell):
+    """Poly neck from the cascode gate up to a contact pad under the vcas line; returns its x."""
+    neck_x = CASCODE_X + 1.34
+    box(cell, GATPOLY, neck_x, DEVICE_Y + CASCODE_WIDTH + 0.15, neck_x + 1.0, VCAS_Y - 0.3)
+    contacts(cell, [neck_x + 0.25, neck_x + 0.75], VCAS_Y - 0.45)
+    return neck_x
+
+
 def make_unit(devices):
     unit = gdstk.Cell("sink_unit")
     unit.add(gdstk.Reference(devices["sink_nmos"], (0, DEVICE_Y)))
@@ -154,9 +162,7 @@ def make_unit(devices):
     sink_gate_contacts(unit, sink_top + 0.18)
 
     # cascode gate: a poly neck up to its pad and the Via1 to the vcas line
-    neck_x = CASCODE_X + 1.34
-    box(unit, GATPOLY, neck_x, cascode_top + 0.15, neck_x + 1.0, VCAS_Y - 0.3)
-    contacts(unit, [neck_x + 0.25, neck_x + 0.75], VCAS_Y - 0.45)
+    neck_x = cascode_gate_neck(unit)
     box(unit, METAL1, neck_x + 0.05, VCAS_Y - 0.58, neck_x + 0.95, VCAS_Y + 0.15)
     via1(unit, neck_x + 0.5, VCAS_Y)
 
@@ -169,12 +175,9 @@ def make_left_dummy(devices):
     """A cascode with gate and source at vss and a floating drain, where a unit's would be."""
     dummy = gdstk.Cell("dummy_left")
     x = CASCODE_X
-    top = DEVICE_Y + CASCODE_WIDTH
     dummy.add(gdstk.Reference(devices["cascode_nmos"], (x, DEVICE_Y)))
     box(dummy, METAL1, x + 0.07, 0, x + 0.23, VCAS_Y - 0.32)
-    neck_x = x + 1.34
-    box(dummy, GATPOLY, neck_x, top + 0.15, neck_x + 1.0, VCAS_Y - 0.3)
-    contacts(dummy, [neck_x + 0.25, neck_x + 0.75], VCAS_Y - 0.45)
+    neck_x = cascode_gate_neck(dummy)
     box(dummy, METAL1, x + 0.07, VCAS_Y - 0.58, neck_x + 0.95, VCAS_Y - 0.32)
     return dummy
 
