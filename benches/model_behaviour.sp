@@ -1,4 +1,4 @@
-* nenbias Verilog-A model: all 16 phase words into the VGA loads
+* nenbias Verilog-A model: all 16 phase words, and full scale at 60 and 0 C, into the VGA loads
 
 .include benches/vga_load.spice
 .include model_parameters.spice
@@ -42,8 +42,16 @@ vmeas_q load_q iout_q 0
 xload_i load_i vload vcopy vcopy_drain vga_load
 xload_q load_q vload vcopy vcopy_drain vga_load
 
+* a second instance at full scale on both channels, for the temperature points
+nfull vdd 0 full_i full_q vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 full_vec_i full_vec_q nenbias_fit
+vmeas_full_i load_full_i full_i 0
+vmeas_full_q load_full_q full_q 0
+xload_full_i load_full_i vload vcopy vcopy_drain vga_load
+xload_full_q load_full_q vload vcopy vcopy_drain vga_load
+
 .control
-save i(vmeas_i) i(vmeas_q) v(vec_i) v(vec_q) v(supply)
+save i(vmeas_i) i(vmeas_q) v(vec_i) v(vec_q) v(supply) i(vmeas_full_i) i(vmeas_full_q) v(full_i) v(full_q)
 tran 2n 16u
 let supply_v = 0
 meas tran supply_v find v(supply) at=0.5u
@@ -74,6 +82,24 @@ while k < 16
   end
   echo "$&k $&i_ua $&q_ua $&neg_i_v $&neg_q_v" >> model.dat
   let k = k + 1
+end
+
+* full scale at 60 and 0 C
+dc temp 60 0 -60
+echo "temp_k i_ua q_ua v_i v_q" > model_temperature.dat
+foreach celsius 60 0
+  let i_t = 0
+  let q_t = 0
+  let vi_t = -1
+  let vq_t = -1
+  meas dc i_t find i(vmeas_full_i) at=$celsius
+  meas dc q_t find i(vmeas_full_q) at=$celsius
+  meas dc vi_t find v(full_i) at=$celsius
+  meas dc vq_t find v(full_q) at=$celsius
+  let kelvin = $celsius + 273.15
+  let i_ua = i_t * 1e6
+  let q_ua = q_t * 1e6
+  echo "$&kelvin $&i_ua $&q_ua $&vi_t $&vq_t" >> model_temperature.dat
 end
 .endc
 .end

@@ -1,33 +1,32 @@
-* nenbias model parameters: full scale over temperature, output step and level pairs, one instance
+* nenbias model bench, transistors: fit with the outputs held, judged cases into the VGA loads
 
 .include cells/nenbias.spice
 .include benches/vga_load.spice
 
+.param tw=3.3u tedge=0.2n vhold=0.65
+
 * supplies
 vsupply supply 0 {vdd}
 rsupply supply vdd 2
+vload vload 0 {vdd}
 vcopy vcopy 0 {vdd}
 vcopy_drain vcopy_drain 0 {vdd/2}
 
-* load supply, stepped down by vshift to move both outputs
-vload vload_top 0 {vdd}
-vshift vload_top vload 0
-
-* codes, one window a microsecond
-* window  0    1    2    3    4
-* I       L0   L0   L1   L2   L3
-* Q       L0   L3   L2   L1   L0
-* Level 0 is 1111 and level 3 is 0001, so segment 0 stays on. At t = 0 every segment is on,
-* which the DC sweeps use.
-.param tedge=0.2n
+* codes, one window of tw each
+* window  0    1    2    3    4    5    6    7
+* I       L0   L1   L2   L3   L3   L2   L1   L0
+* Q       L3   L2   L1   L0   L0   L1   L2   L3
+* outputs held     held held held load load load load
+* Level 0 is 1111 and level 3 is 0001, so segment 0 stays on. The DC values put both channels at
+* level 0 for the temperature and hold sweeps.
 vsi0 si0_src 0 {vdd}
-vsi1 si1_src 0 pwl 0 {vdd} 4u {vdd} {4u+tedge} 0
-vsi2 si2_src 0 pwl 0 {vdd} 3u {vdd} {3u+tedge} 0
-vsi3 si3_src 0 pwl 0 {vdd} 2u {vdd} {2u+tedge} 0
+vsi1 si1_src 0 dc {vdd} pwl 0 {vdd} {3*tw} {vdd} {3*tw+tedge} 0 {5*tw} 0 {5*tw+tedge} {vdd}
+vsi2 si2_src 0 dc {vdd} pwl 0 {vdd} {2*tw} {vdd} {2*tw+tedge} 0 {6*tw} 0 {6*tw+tedge} {vdd}
+vsi3 si3_src 0 dc {vdd} pwl 0 {vdd} {tw} {vdd} {tw+tedge} 0 {7*tw} 0 {7*tw+tedge} {vdd}
 vsq0 sq0_src 0 {vdd}
-vsq1 sq1_src 0 pwl 0 {vdd} 1u {vdd} {1u+tedge} 0 2u 0 {2u+tedge} {vdd}
-vsq2 sq2_src 0 pwl 0 {vdd} 1u {vdd} {1u+tedge} 0 3u 0 {3u+tedge} {vdd}
-vsq3 sq3_src 0 pwl 0 {vdd} 1u {vdd} {1u+tedge} 0 4u 0 {4u+tedge} {vdd}
+vsq1 sq1_src 0 dc {vdd} pwl 0 0 {tw} 0 {tw+tedge} {vdd} {7*tw} {vdd} {7*tw+tedge} 0
+vsq2 sq2_src 0 dc {vdd} pwl 0 0 {2*tw} 0 {2*tw+tedge} {vdd} {6*tw} {vdd} {6*tw+tedge} 0
+vsq3 sq3_src 0 dc {vdd} pwl 0 0 {3*tw} 0 {3*tw+tedge} {vdd} {5*tw} {vdd} {5*tw+tedge} 0
 rsi0 si0_src seg_i0 1k
 rsi1 si1_src seg_i1 1k
 rsi2 si2_src seg_i2 1k
@@ -45,6 +44,15 @@ vmeas_q load_q iout_q 0
 xload_i load_i vload vcopy vcopy_drain vga_load
 xload_q load_q vload vcopy vcopy_drain vga_load
 
+* output hold
+* The switches close onto vhold for the fit and open onto the VGA loads for the judged cases. The
+* held outputs still feed the loads, whose current comes from vhold and is not measured.
+vhold hold 0 {vhold}
+vhold_on hold_on 0 dc 1 pwl 0 1 {4*tw} 1 {4*tw+tedge} 0
+shold_i load_i hold hold_on 0 hold_switch
+shold_q load_q hold hold_on 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12
+
 * absolute temperature
 btemp tkelvin 0 v = temper + 273.15
 rtemp tkelvin 0 1meg
@@ -54,13 +62,13 @@ save i(vmeas_i) i(vmeas_q) v(iout_i) v(iout_q) v(tkelvin)
 
 * A failed meas keeps its old value, so each starts from a value the fit refuses.
 * The DC sweeps go first, because a sweep started from the transient's last solution
-* settled on a loop current of a third of full scale at typical.
-
-* full scale over temperature, every segment on
-* As in the tempco bench, the sweep runs down from 85 C at reltol 1e-6.
+* settled on a loop current of a third of full scale at typical. As in the tempco bench, each
+* temperature sweep runs down from 85 C at reltol 1e-6.
 option reltol=1e-6
+
+* fit: full scale at the held voltage, -40, 27 and 85 C
 dc temp 85 -40 -1
-echo "temp_k i_ua q_ua v_i v_q" > temperature.dat
+echo "temp_k i_ua q_ua v_i v_q" > fit_temperature.dat
 foreach celsius 85 27 -40
   let i_t = 0
   let q_t = 0
@@ -73,36 +81,60 @@ foreach celsius 85 27 -40
   let kelvin = $celsius + 273.15
   let i_ua = i_t * 1e6
   let q_ua = q_t * 1e6
-  echo "$&kelvin $&i_ua $&q_ua $&vi_t $&vq_t" >> temperature.dat
+  echo "$&kelvin $&i_ua $&q_ua $&vi_t $&vq_t" >> fit_temperature.dat
 end
 
-* both outputs stepped down 0.2 V at the corner's temperature, for the output resistance
-dc vshift 0 0.2 0.2
-echo "shift_v temp_k i_ua q_ua v_i v_q" > shift.dat
-foreach shift 0 0.2
-  let i_s = 0
-  let q_s = 0
-  let vi_s = -1
-  let vq_s = -1
-  let kelvin_s = 0
-  meas dc i_s find i(vmeas_i) at=$shift
-  meas dc q_s find i(vmeas_q) at=$shift
-  meas dc vi_s find v(iout_i) at=$shift
-  meas dc vq_s find v(iout_q) at=$shift
-  meas dc kelvin_s find v(tkelvin) at=$shift
-  let i_ua = i_s * 1e6
-  let q_ua = q_s * 1e6
-  echo "$shift $&kelvin_s $&i_ua $&q_ua $&vi_s $&vq_s" >> shift.dat
+* fit: full scale at three held voltages, at the corner's temperature, for the output resistance
+* The sweep takes 10 mV steps, because at slow_cold a 0.15 V step failed Newton, gmin and source
+* stepping, and the transient operating point that ngspice then falls back to opens the hold.
+dc vhold 0.49 0.81 0.01
+echo "hold_v temp_k i_ua q_ua v_i v_q" > fit_hold.dat
+foreach volts 0.5 0.65 0.8
+  let i_h = 0
+  let q_h = 0
+  let vi_h = -1
+  let vq_h = -1
+  let kelvin_h = 0
+  meas dc i_h find i(vmeas_i) at=$volts
+  meas dc q_h find i(vmeas_q) at=$volts
+  meas dc vi_h find v(iout_i) at=$volts
+  meas dc vq_h find v(iout_q) at=$volts
+  meas dc kelvin_h find v(tkelvin) at=$volts
+  let i_ua = i_h * 1e6
+  let q_ua = q_h * 1e6
+  echo "$volts $&kelvin_h $&i_ua $&q_ua $&vi_h $&vq_h" >> fit_hold.dat
 end
 
-* level pairs, at the bench's usual tolerance
+* judged: full scale into the VGA loads at 60 and 0 C, which the fit never sees
+alter vhold_on dc = 0
+dc temp 85 0 -1
+echo "temp_k i_ua q_ua v_i v_q" > judged_temperature.dat
+foreach celsius 60 0
+  let i_j = 0
+  let q_j = 0
+  let vi_j = -1
+  let vq_j = -1
+  meas dc i_j find i(vmeas_i) at=$celsius
+  meas dc q_j find i(vmeas_q) at=$celsius
+  meas dc vi_j find v(iout_i) at=$celsius
+  meas dc vq_j find v(iout_q) at=$celsius
+  let kelvin = $celsius + 273.15
+  let i_ua = i_j * 1e6
+  let q_ua = q_j * 1e6
+  echo "$&kelvin $&i_ua $&q_ua $&vi_j $&vq_j" >> judged_temperature.dat
+end
+
+* level pairs, held (windows 0 to 3) and into the loads (4 to 7), each read from 3 us after its
+* change, once vbn and vcas have settled. tw again, as the control language cannot read .param.
 option reltol=1e-4
-tran 2n 5u
+alter vhold_on dc = 1
+tran 2n 26.4u
+let tw = 3.3u
 echo "window i_ua q_ua v_i v_q" > windows.dat
 let window = 0
-while window < 5
-  let from = window * 1u + 0.6u
-  let to = window * 1u + 0.95u
+while window < 8
+  let from = window * tw + 3u
+  let to = (window + 1) * tw
   let i_avg = 0
   let q_avg = 0
   let vi_avg = -1

@@ -19,11 +19,25 @@ LEVEL_UNITS = (25, 21, 14, 5)
 CHANNEL_UNITS = sum(SEGMENT_UNITS)
 TREF_K = 300.15
 
-# window of the transistor run that holds each level, by channel
-LEVEL_WINDOW = {"i": (1, 2, 3, 4), "q": (4, 3, 2, 1)}
-FULL_WINDOW = 0
-TEMPERATURES_K = (358.15, 300.15, 233.15)
+# windows of the transistor run that hold each level, by channel: 0 to 3 with both outputs held
+# for the fit, 4 to 7 into the VGA loads for the judged words
+FIT_WINDOW = {"i": (0, 1, 2, 3), "q": (3, 2, 1, 0)}
+JUDGED_WINDOW = {"i": (7, 6, 5, 4), "q": (4, 5, 6, 7)}
+WINDOWS = 8
+
+# full scale at the held voltage for the fit, and into the VGA loads for the judged temperatures
+FIT_KELVIN = (358.15, 300.15, 233.15)
+JUDGED_KELVIN = (333.15, 273.15)
+
+# held output voltages of the fit: the middle one is the levels' own, the ends give the output
+# resistance
+HOLD_V = (0.5, 0.65, 0.8)
+HOLD_TOLERANCE_V = 2e-3
+
 WORD_US = 1
+
+# columns of a measured point
+POINT = ("i_ua", "q_ua", "v_i", "v_q")
 
 
 class ModelError(ValueError):
@@ -41,19 +55,6 @@ def read_rows(path, columns):
     return rows
 
 
-def windows_from(rows):
-    """Window number -> (I uA, Q uA, V at iout_i, V at iout_q), windows 0 to 4."""
-    windows = {}
-    for row in rows:
-        windows[int(row["window"])] = (row["i_ua"], row["q_ua"], row["v_i"], row["v_q"])
-    missing = [window for window in range(5) if window not in windows]
-    if missing:
-        raise ModelError(f"no data for windows {missing}")
-    for window, values in windows.items():
-        measured(f"window {window}", values)
-    return windows
-
-
 def measured(name, values):
     """A point whose currents or voltages kept the bench's starting values was never measured."""
     i_ua, q_ua, v_i, v_q = values
@@ -61,28 +62,60 @@ def measured(name, values):
         raise ModelError(f"{name} was never measured (I {i_ua}, Q {q_ua}, V {v_i} {v_q})")
 
 
-def temperatures_from(rows):
-    """Kelvin -> (I uA, Q uA, V at iout_i, V at iout_q) at 85, 27 and -40 C."""
+def held(name, values, volts):
+    """A point of the fit must have both outputs at the held voltage."""
+    _, _, v_i, v_q = values
+    if abs(v_i - volts) > HOLD_TOLERANCE_V or abs(v_q - volts) > HOLD_TOLERANCE_V:
+        raise ModelError(f"{name} has its outputs at {v_i:.4g} and {v_q:.4g} V, not held at {volts} V")
+
+
+def windows_from(rows):
+    """Window number -> (I uA, Q uA, V at iout_i, V at iout_q), windows 0 to 7.
+
+    Windows 0 to 3 must have both outputs at the middle held voltage.
+    """
+    windows = {}
+    for row in rows:
+        windows[int(row["window"])] = (row["i_ua"], row["q_ua"], row["v_i"], row["v_q"])
+    missing = [window for window in range(WINDOWS) if window not in windows]
+    if missing:
+        raise ModelError(f"no data for windows {missing}")
+    for window, values in windows.items():
+        measured(f"window {window}", values)
+    for window in FIT_WINDOW["i"]:
+        held(f"window {window}", windows[window], HOLD_V[1])
+    return windows
+
+
+def temperatures_from(rows, kelvins, volts=None):
+    """Kelvin -> (I uA, Q uA, V at iout_i, V at iout_q) at each of `kelvins`.
+
+    With `volts`, every point must have both outputs held there.
+    """
     points = {}
     for row in rows:
         points[round(row["temp_k"], 2)] = (row["i_ua"], row["q_ua"], row["v_i"], row["v_q"])
-    for kelvin in TEMPERATURES_K:
+    for kelvin in kelvins:
         if kelvin not in points:
             raise ModelError(f"no full-scale point at {kelvin} K")
         measured(f"the full-scale point at {kelvin} K", points[kelvin])
-    return points
+        if volts is not None:
+            held(f"the full-scale point at {kelvin} K", points[kelvin], volts)
+    return {kelvin: points[kelvin] for kelvin in kelvins}
 
 
-def shift_from(rows, kelvin):
-    """(unstepped, stepped) full-scale points of the output step, at the corner's temperature."""
-    if len(rows) != 2 or rows[0]["shift_v"] != 0 or rows[1]["shift_v"] <= 0:
-        raise ModelError("the output step needs one unstepped and one stepped point")
+def hold_from(rows, kelvin):
+    """Full-scale points at the three held voltages, at the corner's temperature."""
+    if [row["hold_v"] for row in rows] != list(HOLD_V):
+        raise ModelError(f"the hold steps are {[row['hold_v'] for row in rows]} V, not {list(HOLD_V)}")
+    points = []
     for row in rows:
         if abs(row["temp_k"] - kelvin) > 0.01:
-            raise ModelError(f"the output step ran at {row['temp_k']} K, not {kelvin} K")
-    points = [(row["i_ua"], row["q_ua"], row["v_i"], row["v_q"]) for row in rows]
-    for name, values in zip(("unstepped", "stepped"), points):
-        measured(f"the {name} output point", values)
+            raise ModelError(f"the hold steps ran at {row['temp_k']} K, not {kelvin} K")
+        values = (row["i_ua"], row["q_ua"], row["v_i"], row["v_q"])
+        measured(f"the point held at {row['hold_v']} V", values)
+        held(f"the point held at {row['hold_v']} V", values, row["hold_v"])
+        points.append(values)
     return points
 
 
@@ -94,42 +127,45 @@ def segments(levels):
     return (levels[3], levels[2] - levels[3], levels[1] - levels[2], levels[0] - levels[1])
 
 
-def fit(windows, points, shift):
-    """Model parameters from the level windows, full scale over temperature and the output step.
+def fit(windows, points, hold):
+    """Model parameters from the conditions with both outputs held.
 
-    Currents are in uA. A segment of n units carries n * unit * (1 + err) + n * (V - vref) / rout.
+    windows: the held level windows; points: full scale at the middle held voltage at 85, 27 and
+    -40 C; hold: full scale at the three held voltages. Currents are in uA. A segment of n units
+    carries n * unit * (1 + err) + n * (V - vref) / rout.
     """
-    (high_i, high_q, high_vi, high_vq), (low_i, low_q, low_vi, low_vq) = shift
+    (low_i, low_q, low_vi, low_vq), middle, (high_i, high_q, high_vi, high_vq) = hold
     moved = (high_vi - low_vi) + (high_vq - low_vq)
     if moved < 1e-3:
-        raise ModelError(f"the output step moved the outputs by only {moved * 1e3:.3g} mV")
+        raise ModelError(f"the hold steps moved the outputs by only {moved * 1e3:.3g} mV")
     # conductance of one unit, uA per V
     conductance = ((high_i + high_q) - (low_i + low_q)) / (CHANNEL_UNITS * moved)
     if conductance <= 0:
-        raise ModelError(f"the output step gave a unit conductance of {conductance * 1e3:.3g} nS")
+        raise ModelError(f"the hold steps gave a unit conductance of {conductance * 1e3:.3g} nS")
+    vref = 0.5 * (middle[2] + middle[3])
 
-    # both channels at full scale and at one voltage in window 0
-    full_i, full_q, full_vi, full_vq = windows[FULL_WINDOW]
-    vref = 0.5 * (full_vi + full_vq)
-    unit = (full_i + full_q) / (2 * CHANNEL_UNITS) - conductance * (0.5 * (full_vi + full_vq) - vref)
+    def corrected(current, units, volts):
+        return current - units * conductance * (volts - vref)
 
-    def corrected(channel, level):
-        i_ua, q_ua, v_i, v_q = windows[LEVEL_WINDOW[channel][level]]
+    def level(channel, index):
+        i_ua, q_ua, v_i, v_q = windows[FIT_WINDOW[channel][index]]
         current, volts = (i_ua, v_i) if channel == "i" else (q_ua, v_q)
-        return current - LEVEL_UNITS[level] * conductance * (volts - vref)
+        return corrected(current, LEVEL_UNITS[index], volts)
 
+    levels = {channel: [level(channel, index) for index in range(4)] for channel in "iq"}
+    unit = (levels["i"][0] + levels["q"][0]) / (2 * CHANNEL_UNITS)
     errors = {}
     for channel in "iq":
-        level = [corrected(channel, index) for index in range(4)]
-        for index, (current, units) in enumerate(zip(segments(level), SEGMENT_UNITS)):
+        for index, (current, units) in enumerate(zip(segments(levels[channel]), SEGMENT_UNITS)):
             errors[f"err_{channel}{index}"] = current / (units * unit) - 1.0
 
     def unit_at(kelvin):
         i_ua, q_ua, v_i, v_q = points[kelvin]
-        return (i_ua + q_ua) / (2 * CHANNEL_UNITS) - conductance * (0.5 * (v_i + v_q) - vref)
+        full = corrected(i_ua, CHANNEL_UNITS, v_i) + corrected(q_ua, CHANNEL_UNITS, v_q)
+        return full / (2 * CHANNEL_UNITS)
 
-    hot, typical, cold = (unit_at(kelvin) for kelvin in TEMPERATURES_K)
-    slope = (hot - cold) / ((TEMPERATURES_K[0] - TEMPERATURES_K[2]) * typical)
+    hot, typical, cold = (unit_at(kelvin) for kelvin in FIT_KELVIN)
+    slope = (hot - cold) / ((FIT_KELVIN[0] - FIT_KELVIN[2]) * typical)
 
     parameters = {"iunit": typical * 1e-6, "slope": slope, "rout": 1e6 / conductance, "vref": vref}
     parameters.update(errors)
@@ -174,11 +210,15 @@ def code_sources(word_us=WORD_US, edge_ns=0.2):
 
 
 def transistor_states(windows):
-    """The 16 phase words from the four level-pair windows, with the sign bits of each word."""
+    """The 16 phase words from the four level pairs into the VGA loads, with each word's sign bits.
+
+    The sign bits go to the VGA quadrant switches and never reach the arrays, so the words of one
+    level pair share its currents.
+    """
     states = {}
     for k in range(16):
         level_i, _, neg_i, neg_q = word_code(k)
-        i_ua, q_ua, _, _ = windows[LEVEL_WINDOW["i"][level_i]]
+        i_ua, q_ua, _, _ = windows[JUDGED_WINDOW["i"][level_i]]
         states[k] = (i_ua, q_ua, neg_i, neg_q)
     return states
 
@@ -201,6 +241,23 @@ def compare(transistors, model):
         "fullscale_error_pct": 100.0 * max(abs(full_i), abs(full_q)),
         "model_fullscale_i_ua": model[0][0],
         "transistor_fullscale_i_ua": transistors[0][0],
+    }
+
+
+def compare_temperatures(transistors, model):
+    """Full scale of the model against the transistors' at the judged temperatures.
+
+    Each maps kelvin -> (I uA, Q uA, ...); the figure is the largest error of either channel.
+    """
+    errors = {}
+    for kelvin in JUDGED_KELVIN:
+        for channel in (0, 1):
+            errors[(kelvin, channel)] = model[kelvin][channel] / transistors[kelvin][channel] - 1.0
+    worst = max(errors, key=lambda key: abs(errors[key]))
+    return {
+        "fullscale_0_60_error_pct": 100.0 * abs(errors[worst]),
+        "fullscale_0_60_signed_pct": 100.0 * errors[worst],
+        "fullscale_0_60_worst_c": worst[0] - 273.15,
     }
 
 
@@ -263,17 +320,23 @@ def main():
     try:
         prepare(folder)
         run_deck(TRANSISTOR_DECK, folder, "transistors", (header, netlist))
-        windows = windows_from(read_rows(folder / "windows.dat", ("window", "i_ua", "q_ua", "v_i", "v_q")))
-        points = temperatures_from(read_rows(folder / "temperature.dat", ("temp_k", "i_ua", "q_ua", "v_i", "v_q")))
+        windows = windows_from(read_rows(folder / "windows.dat", ("window",) + POINT))
+        points = temperatures_from(read_rows(folder / "fit_temperature.dat", ("temp_k",) + POINT),
+                                   FIT_KELVIN, HOLD_V[1])
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        shift = shift_from(read_rows(folder / "shift.dat", ("shift_v", "temp_k", "i_ua", "q_ua", "v_i", "v_q")), kelvin)
-        parameters = fit(windows, points, shift)
+        hold = hold_from(read_rows(folder / "fit_hold.dat", ("hold_v", "temp_k") + POINT), kelvin)
+        judged = temperatures_from(read_rows(folder / "judged_temperature.dat", ("temp_k",) + POINT),
+                                   JUDGED_KELVIN)
+        parameters = fit(windows, points, hold)
         write_parameters(folder, parameters)
 
         (folder / "model_codes.spice").write_text(code_sources())
         run_deck(MODEL_DECK, folder, "model", (header,))
         model = phase.states_from(phase.read_table(folder / "model.dat"), vdd)
+        model_judged = temperatures_from(read_rows(folder / "model_temperature.dat", ("temp_k",) + POINT),
+                                         JUDGED_KELVIN)
         figures = compare(transistor_states(windows), model)
+        figures.update(compare_temperatures(judged, model_judged))
     except (ModelError, phase.MeasurementError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ SEGMENTS = (5, 9, 7, 4)
 THERMOMETER = ((1, 1, 1, 1), (1, 1, 1, 0), (1, 1, 0, 0), (1, 0, 0, 0))
 
 
-def channel_current(unit, errors, level, conductance=0.0, volts=0.7, vref=0.7):
+def channel_current(unit, errors, level, conductance=0.0, volts=0.65, vref=0.65):
     """uA of one channel at a level: the model's own equation, written out for the tests."""
     on = THERMOMETER[level]
     return sum(n * (unit * (1 + error) + conductance * (volts - vref)) * bit
@@ -22,27 +22,33 @@ def channel_current(unit, errors, level, conductance=0.0, volts=0.7, vref=0.7):
 
 
 def synthetic_run(unit=0.4, errors_i=(0, 0, 0, 0), errors_q=(0, 0, 0, 0), conductance=1e-3,
-                  voltages=(0.66, 0.66, 0.68, 0.72, 0.79), slope=1 / 300.15):
-    """Windows, temperature points and output step of a circuit that obeys the model exactly."""
-    vref = voltages[0]
-    levels = {"i": (0, 0, 1, 2, 3), "q": (0, 3, 2, 1, 0)}
+                  voltages=(0.66, 0.68, 0.72, 0.79), slope=1 / 300.15, vhold=0.65):
+    """Windows, held temperature points and hold steps of a circuit that obeys the model exactly.
+
+    Windows 0 to 3 hold both outputs at vhold; windows 4 to 7 put each output at the voltage of
+    its level (`voltages`, levels 0 to 3), as behind the diode load.
+    """
+    fit_levels = {"i": (0, 1, 2, 3), "q": (3, 2, 1, 0)}
+    judged_levels = {"i": (3, 2, 1, 0), "q": (0, 1, 2, 3)}
     windows = {}
-    for window in range(5):
-        level_i, level_q = levels["i"][window], levels["q"][window]
-        # each output's voltage falls with its current, as behind the diode load
-        v_i = voltages[{0: 0, 1: 2, 2: 3, 3: 4}[level_i]]
-        v_q = voltages[{0: 0, 1: 2, 2: 3, 3: 4}[level_q]]
-        windows[window] = (channel_current(unit, errors_i, level_i, conductance, v_i, vref),
-                           channel_current(unit, errors_q, level_q, conductance, v_q, vref), v_i, v_q)
+    for window in range(4):
+        level_i, level_q = fit_levels["i"][window], fit_levels["q"][window]
+        windows[window] = (channel_current(unit, errors_i, level_i, conductance, vhold, vhold),
+                           channel_current(unit, errors_q, level_q, conductance, vhold, vhold), vhold, vhold)
+    for window in range(4):
+        level_i, level_q = judged_levels["i"][window], judged_levels["q"][window]
+        v_i, v_q = voltages[level_i], voltages[level_q]
+        windows[4 + window] = (channel_current(unit, errors_i, level_i, conductance, v_i, vhold),
+                               channel_current(unit, errors_q, level_q, conductance, v_q, vhold), v_i, v_q)
     points = {}
-    for kelvin in model.TEMPERATURES_K:
+    for kelvin in model.FIT_KELVIN:
         scale = 1 + slope * (kelvin - 300.15)
         points[kelvin] = (channel_current(unit * scale, errors_i, 0), channel_current(unit * scale, errors_q, 0),
-                          vref, vref)
-    shift = [windows[0], (channel_current(unit, errors_i, 0, conductance, vref - 0.2, vref),
-                          channel_current(unit, errors_q, 0, conductance, vref - 0.2, vref),
-                          vref - 0.2, vref - 0.2)]
-    return windows, points, shift
+                          vhold, vhold)
+    hold = [(channel_current(unit, errors_i, 0, conductance, volts, vhold),
+             channel_current(unit, errors_q, 0, conductance, volts, vhold), volts, volts)
+            for volts in (vhold - 0.15, vhold, vhold + 0.15)]
+    return windows, points, hold
 
 
 # fit, known answers
@@ -55,8 +61,8 @@ def test_segments_difference_the_thermometer():
 
 def test_one_unit_out_of_i_segment_1_is_found():
     # Errors are taken against the unit of both channels, which is 49/50 of 0.4 uA here.
-    windows, points, shift = synthetic_run(errors_i=(0, -1 / 9, 0, 0))
-    fitted = model.fit(windows, points, shift)
+    windows, points, hold = synthetic_run(errors_i=(0, -1 / 9, 0, 0))
+    fitted = model.fit(windows, points, hold)
     assert fitted["err_i1"] == pytest.approx(8 / 9 * 50 / 49 - 1, abs=1e-9)
     for name in ("err_i0", "err_i2", "err_i3", "err_q0", "err_q1", "err_q2", "err_q3"):
         assert fitted[name] == pytest.approx(50 / 49 - 1, abs=1e-9), name
@@ -64,15 +70,15 @@ def test_one_unit_out_of_i_segment_1_is_found():
 
 def test_unit_is_taken_against_both_channels():
     # One unit out of I segment 1 lowers the common unit by 1/50, which the other segments see
-    windows, points, shift = synthetic_run(errors_i=(0, -1 / 9, 0, 0))
-    fitted = model.fit(windows, points, shift)
+    windows, points, hold = synthetic_run(errors_i=(0, -1 / 9, 0, 0))
+    fitted = model.fit(windows, points, hold)
     assert fitted["unit_at_corner_ua"] == pytest.approx(0.4 * 49 / 50, rel=1e-9)
     assert fitted["iunit"] == pytest.approx(0.4e-6 * 49 / 50, rel=1e-9)
 
 
 def test_segments_of_the_two_channels_are_not_swapped():
-    windows, points, shift = synthetic_run(errors_i=(0.02, 0, 0, 0), errors_q=(0, 0, 0, -0.04))
-    fitted = model.fit(windows, points, shift)
+    windows, points, hold = synthetic_run(errors_i=(0.02, 0, 0, 0), errors_q=(0, 0, 0, -0.04))
+    fitted = model.fit(windows, points, hold)
     # both against the common unit, 0.12% low
     assert fitted["err_i0"] == pytest.approx(1.02 / 0.9988 - 1, abs=1e-9)
     assert fitted["err_i0"] > 0.015
@@ -82,39 +88,58 @@ def test_segments_of_the_two_channels_are_not_swapped():
 
 
 def test_slope_and_unit_current_at_27_c():
-    windows, points, shift = synthetic_run(unit=0.4, slope=1 / 300.15)
-    fitted = model.fit(windows, points, shift)
+    windows, points, hold = synthetic_run(unit=0.4, slope=1 / 300.15)
+    fitted = model.fit(windows, points, hold)
     assert fitted["slope"] == pytest.approx(1 / 300.15, rel=1e-9)
     assert fitted["iunit"] == pytest.approx(0.4e-6, rel=1e-9)
 
-    windows, points, shift = synthetic_run(unit=0.8, slope=0.5 / 300.15)
-    fitted = model.fit(windows, points, shift)
+    windows, points, hold = synthetic_run(unit=0.8, slope=0.5 / 300.15)
+    fitted = model.fit(windows, points, hold)
     assert fitted["slope"] == pytest.approx(0.5 / 300.15, rel=1e-9)
     assert fitted["iunit"] == pytest.approx(0.8e-6, rel=1e-9)
 
 
 def test_output_resistance_of_one_unit():
     # 4 nS a unit is 250 MOhm
-    windows, points, shift = synthetic_run(conductance=4e-3, errors_i=(0, -1 / 9, 0, 0))
-    fitted = model.fit(windows, points, shift)
+    windows, points, hold = synthetic_run(conductance=4e-3, errors_i=(0, -1 / 9, 0, 0))
+    fitted = model.fit(windows, points, hold)
     assert fitted["rout"] == pytest.approx(250e6, rel=1e-6)
-    assert fitted["vref"] == pytest.approx(0.66)
-    # the level currents are corrected to vref before the segments are taken
+    assert fitted["vref"] == pytest.approx(0.65)
     assert fitted["err_i1"] == pytest.approx(8 / 9 * 50 / 49 - 1, abs=1e-9)
     assert fitted["err_q2"] == pytest.approx(50 / 49 - 1, abs=1e-9)
 
 
-def test_output_step_that_moves_nothing_fails():
-    windows, points, shift = synthetic_run()
-    shift[1] = shift[0]
+def test_held_levels_are_corrected_to_vref():
+    # A held window 1.5 mV off the hold moves I level 1 by 21 units * 4 nS * 1.5 mV.
+    errors_i = (0, -1 / 9, 0, 0)
+    windows, points, hold = synthetic_run(conductance=4e-3, errors_i=errors_i)
+    i_ua, q_ua, _, v_q = windows[1]
+    windows[1] = (channel_current(0.4, errors_i, 1, 4e-3, 0.6515), q_ua, 0.6515, v_q)
+    assert windows[1][0] - i_ua == pytest.approx(21 * 4e-3 * 1.5e-3)
+    fitted = model.fit(windows, points, hold)
+    assert fitted["err_i1"] == pytest.approx(8 / 9 * 50 / 49 - 1, abs=1e-9)
+    assert fitted["err_i2"] == pytest.approx(50 / 49 - 1, abs=1e-9)
+
+
+def test_fit_never_sees_the_judged_windows():
+    windows, points, hold = synthetic_run(conductance=4e-3, errors_q=(0, 0, 0.03, 0))
+    fitted = model.fit(windows, points, hold)
+    for window in range(4, 8):
+        windows[window] = (1.0, 1.0, 0.9, 0.9)
+    assert model.fit(windows, points, hold) == fitted
+
+
+def test_hold_step_that_moves_nothing_fails():
+    windows, points, hold = synthetic_run()
+    hold[2] = hold[0]
     with pytest.raises(model.ModelError, match="moved"):
-        model.fit(windows, points, shift)
+        model.fit(windows, points, hold)
 
 
 def test_rising_current_on_a_falling_output_fails():
-    windows, points, shift = synthetic_run(conductance=-4e-3)
+    windows, points, hold = synthetic_run(conductance=-4e-3)
     with pytest.raises(model.ModelError, match="conductance"):
-        model.fit(windows, points, shift)
+        model.fit(windows, points, hold)
 
 
 # comparison
@@ -131,7 +156,7 @@ def test_transistor_states_follow_the_codes():
 
 
 def test_compare_finds_the_worst_state_in_both_orders():
-    windows, _, _ = synthetic_run()
+    windows, _, _ = synthetic_run(conductance=0.0)
     transistors = model.transistor_states(windows)
     behaviour = dict(transistors)
     behaviour[1] = (8.4, 5.7, 0, 0)
@@ -150,7 +175,7 @@ def test_compare_finds_the_worst_state_in_both_orders():
 
 
 def test_agreement_is_the_magnitude_of_the_rms_difference():
-    windows, _, _ = synthetic_run()
+    windows, _, _ = synthetic_run(conductance=0.0)
     transistors = model.transistor_states(windows)
     behaviour = {k: (i * (24 / 25 if k in (0, 7, 8, 15) else 1), q, ni, nq)
                  for k, (i, q, ni, nq) in transistors.items()}
@@ -163,7 +188,7 @@ def test_agreement_is_the_magnitude_of_the_rms_difference():
 
 
 def test_full_scale_error_of_either_channel():
-    windows, _, _ = synthetic_run()
+    windows, _, _ = synthetic_run(conductance=0.0)
     transistors = model.transistor_states(windows)
     behaviour = dict(transistors)
     behaviour[3] = (2.0, 10.2, 0, 0)
@@ -180,25 +205,39 @@ def write(path, text):
     return path
 
 
+WINDOW_COLUMNS = ("window", "i_ua", "q_ua", "v_i", "v_q")
+
+
+def window_lines(count):
+    """Windows 0 to 3 held at 0.65 V, the rest at load voltages."""
+    return "".join(f"{w} 10 2 {0.65 if w < 4 else 0.66} {0.65 if w < 4 else 0.78}\n" for w in range(count))
+
+
 def test_windows_table_is_read(tmp_path):
-    path = write(tmp_path / "windows.dat", "window i_ua q_ua v_i v_q\n"
-                 + "".join(f"{w} 10 2 0.66 0.78\n" for w in range(5)))
-    rows = model.read_rows(path, ("window", "i_ua", "q_ua", "v_i", "v_q"))
-    assert model.windows_from(rows)[4] == (10.0, 2.0, 0.66, 0.78)
+    path = write(tmp_path / "windows.dat", "window i_ua q_ua v_i v_q\n" + window_lines(8))
+    windows = model.windows_from(model.read_rows(path, WINDOW_COLUMNS))
+    assert windows[7] == (10.0, 2.0, 0.66, 0.78)
+    assert windows[0] == (10.0, 2.0, 0.65, 0.65)
 
 
 def test_missing_window_fails(tmp_path):
-    path = write(tmp_path / "windows.dat", "window i_ua q_ua v_i v_q\n"
-                 + "".join(f"{w} 10 2 0.66 0.78\n" for w in range(4)))
-    with pytest.raises(model.ModelError, match="windows \\[4\\]"):
-        model.windows_from(model.read_rows(path, ("window", "i_ua", "q_ua", "v_i", "v_q")))
+    path = write(tmp_path / "windows.dat", "window i_ua q_ua v_i v_q\n" + window_lines(7))
+    with pytest.raises(model.ModelError, match="windows \\[7\\]"):
+        model.windows_from(model.read_rows(path, WINDOW_COLUMNS))
 
 
 def test_window_left_at_its_start_value_fails(tmp_path):
-    path = write(tmp_path / "windows.dat", "window i_ua q_ua v_i v_q\n"
-                 + "".join(f"{w} 10 2 0.66 0.78\n" for w in range(4)) + "4 0 0 -1 -1\n")
+    path = write(tmp_path / "windows.dat", "window i_ua q_ua v_i v_q\n" + window_lines(7) + "7 0 0 -1 -1\n")
     with pytest.raises(model.ModelError, match="never measured"):
-        model.windows_from(model.read_rows(path, ("window", "i_ua", "q_ua", "v_i", "v_q")))
+        model.windows_from(model.read_rows(path, WINDOW_COLUMNS))
+
+
+def test_fit_window_off_the_hold_fails(tmp_path):
+    lines = window_lines(8).splitlines()
+    lines[2] = "2 10 2 0.65 0.70"
+    path = write(tmp_path / "windows.dat", "window i_ua q_ua v_i v_q\n" + "\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError, match="window 2 .* not held at 0.65 V"):
+        model.windows_from(model.read_rows(path, WINDOW_COLUMNS))
 
 
 def test_garbled_and_missing_tables_fail(tmp_path):
@@ -220,18 +259,57 @@ def test_garbled_and_missing_tables_fail(tmp_path):
 
 
 def test_temperature_point_missing_fails():
+    rows = [{"temp_k": 358.15, "i_ua": 12, "q_ua": 12, "v_i": 0.65, "v_q": 0.65},
+            {"temp_k": 300.15, "i_ua": 10, "q_ua": 10, "v_i": 0.65, "v_q": 0.65}]
     with pytest.raises(model.ModelError, match="233.15"):
-        model.temperatures_from([{"temp_k": 358.15, "i_ua": 12, "q_ua": 12, "v_i": 0.6, "v_q": 0.6},
-                                 {"temp_k": 300.15, "i_ua": 10, "q_ua": 10, "v_i": 0.6, "v_q": 0.6}])
+        model.temperatures_from(rows, model.FIT_KELVIN, 0.65)
+    rows.append({"temp_k": 233.15, "i_ua": 8, "q_ua": 8, "v_i": 0.65, "v_q": 0.65})
+    assert model.temperatures_from(rows, model.FIT_KELVIN, 0.65)[233.15] == (8, 8, 0.65, 0.65)
 
 
-def test_output_step_at_another_temperature_fails():
-    rows = [{"shift_v": 0.0, "temp_k": 300.15, "i_ua": 10, "q_ua": 10, "v_i": 0.66, "v_q": 0.66},
-            {"shift_v": 0.2, "temp_k": 233.15, "i_ua": 10, "q_ua": 10, "v_i": 0.46, "v_q": 0.46}]
+def test_fit_temperature_off_the_hold_fails():
+    rows = [{"temp_k": kelvin, "i_ua": 10, "q_ua": 10, "v_i": 0.65, "v_q": 0.65} for kelvin in model.FIT_KELVIN]
+    rows[1]["v_q"] = 0.67
+    with pytest.raises(model.ModelError, match="300.15 K .* not held"):
+        model.temperatures_from(rows, model.FIT_KELVIN, 0.65)
+    # the judged points sit on the loads, at any voltage
+    rows = [{"temp_k": kelvin, "i_ua": 10, "q_ua": 10, "v_i": 0.67, "v_q": 0.69} for kelvin in model.JUDGED_KELVIN]
+    assert model.temperatures_from(rows, model.JUDGED_KELVIN)[273.15] == (10, 10, 0.67, 0.69)
+
+
+def hold_rows(kelvin=300.15):
+    return [{"hold_v": volts, "temp_k": kelvin, "i_ua": 10, "q_ua": 10, "v_i": volts, "v_q": volts}
+            for volts in model.HOLD_V]
+
+
+def test_hold_steps_at_another_temperature_fail():
     with pytest.raises(model.ModelError, match="233.15"):
-        model.shift_from(rows, 300.15)
-    rows[1]["temp_k"] = 300.15
-    assert model.shift_from(rows, 300.15)[1] == (10, 10, 0.46, 0.46)
+        model.hold_from(hold_rows(233.15), 300.15)
+    assert model.hold_from(hold_rows(), 300.15)[2] == (10, 10, 0.8, 0.8)
+
+
+def test_hold_steps_missing_or_not_held_fail():
+    rows = hold_rows()
+    with pytest.raises(model.ModelError, match="hold steps are"):
+        model.hold_from(rows[:2], 300.15)
+    rows[0]["v_i"] = 0.47
+    with pytest.raises(model.ModelError, match="not held at 0.5 V"):
+        model.hold_from(rows, 300.15)
+
+
+def test_full_scale_at_the_judged_temperatures_in_both_orders():
+    transistors = {333.15: (11.0, 11.0), 273.15: (9.0, 9.0)}
+    model_points = {333.15: (11.055, 11.0), 273.15: (9.0, 8.91)}
+    figures = model.compare_temperatures(transistors, model_points)
+    assert figures["fullscale_0_60_error_pct"] == pytest.approx(1.0)
+    assert figures["fullscale_0_60_signed_pct"] == pytest.approx(-1.0)
+    assert figures["fullscale_0_60_worst_c"] == pytest.approx(0.0)
+
+    model_points = {333.15: (11.0, 10.78), 273.15: (9.09, 9.0)}
+    figures = model.compare_temperatures(transistors, model_points)
+    assert figures["fullscale_0_60_error_pct"] == pytest.approx(2.0)
+    assert figures["fullscale_0_60_signed_pct"] == pytest.approx(-2.0)
+    assert figures["fullscale_0_60_worst_c"] == pytest.approx(60.0)
 
 
 # the model's equations in ngspice
