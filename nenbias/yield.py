@@ -168,23 +168,35 @@ def spreads(samples):
     return result
 
 
-def draw(nominal, sigma, count, seed):
-    """Parameter sets around the nominal ones.
+def covariance(samples):
+    """Covariance of the relative unit current and the eight segment errors over the samples.
 
-    The unit current and the eight segment errors are drawn as independent normal variables,
-    which leaves out the small correlation that measuring each sample's errors against its own
-    unit puts between them. The unit current is drawn once for both channels, because one vbn
-    feeds both arrays.
+    The errors of one sample are taken against its own unit, so their unit-weighted sum is zero
+    and the matrix is singular; the draws keep that constraint.
     """
+    units = np.array([sample["unit_ua"] for sample in samples])
+    columns = [units / units.mean() - 1.0]
+    columns += [np.array([sample["errors"][name] for sample in samples]) for name in ERRORS]
+    return np.cov(np.vstack(columns), ddof=1)
+
+
+def draw(nominal, spread, count, seed):
+    """Parameter sets around the nominal ones, drawn jointly with the samples' covariance.
+
+    spread is the covariance of covariance(), in the order unit, then ERRORS. The unit current is
+    drawn once for both channels, because one vbn feeds both arrays.
+    """
+    spread = np.asarray(spread, dtype=float)
+    if spread.shape != (1 + len(ERRORS), 1 + len(ERRORS)):
+        raise YieldError(f"the covariance is {spread.shape}, not {1 + len(ERRORS)} square")
     generator = np.random.default_rng(seed)
-    units = generator.standard_normal(count)
-    errors = generator.standard_normal((count, len(ERRORS)))
+    values = generator.multivariate_normal(np.zeros(len(spread)), spread, size=count, method="eigh")
     sets = []
-    for n in range(count):
+    for row in values:
         parameters = dict(nominal)
-        parameters["iunit"] = nominal["iunit"] * (1.0 + sigma["iunit"] * units[n])
-        for column, name in enumerate(ERRORS):
-            parameters[name] = nominal[name] + sigma[name] * errors[n, column]
+        parameters["iunit"] = nominal["iunit"] * (1.0 + row[0])
+        for column, name in enumerate(ERRORS, start=1):
+            parameters[name] = nominal[name] + row[column]
         sets.append(parameters)
     return sets
 
@@ -483,7 +495,7 @@ def yield_run(arguments):
     transistor_worst = [sample["worst_phase_deg"] for sample in samples]
     transistor_figure = three_sigma(transistor_worst)
 
-    parameter_sets = draw(nominal, sigma, arguments.draws, arguments.seed)
+    parameter_sets = draw(nominal, covariance(samples), arguments.draws, arguments.seed)
     results = [draw_figures(levels[0]) for levels in simulate(parameter_sets, out, header, "draws")]
     model_worst = [result["worst_phase_deg"] for result in results]
     model_figure = three_sigma(model_worst)
@@ -571,7 +583,7 @@ def split_run(arguments):
 
     # mismatch: the draws of the yield run, centred on no error and with no output resistance
     centred = dict(ideal, rout=IDEAL_ROUT)
-    parameter_sets = draw(centred, spreads(samples), arguments.draws, arguments.seed)
+    parameter_sets = draw(centred, covariance(samples), arguments.draws, arguments.seed)
     drawn = [draw_figures(levels[0]) for levels in simulate(parameter_sets, out, header, "split_draws")]
     figures["split_mismatch_3sigma_deg"] = three_sigma([result["worst_phase_deg"] for result in drawn])
     figures["split_mismatch_mean_rms_deg"] = float(np.mean([result["rms_phase_deg"] for result in drawn]))

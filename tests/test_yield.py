@@ -103,26 +103,63 @@ def test_three_sigma_known_answer():
 
 # draws
 
-def test_draws_follow_the_spreads():
+def test_covariance_known_answer():
+    samples = driver.read_mismatch(SAMPLES)
+    matrix = driver.covariance(samples)
+    names = ("iunit",) + driver.ERRORS
+    i1, q1 = names.index("err_i1"), names.index("err_q1")
+    variance = 0.015 ** 2 * 10 / 9
+    assert matrix[i1, i1] == pytest.approx(variance, rel=1e-4)
+    assert matrix[q1, q1] == pytest.approx(variance, rel=1e-4)
+    # Q segment 1 moves against I segment 1 in every sample
+    assert matrix[i1, q1] == pytest.approx(-variance, rel=1e-4)
+    assert matrix[0, 0] == pytest.approx((0.02 / 0.40) ** 2 * 10 / 9, rel=1e-3)
+
+
+def test_draws_follow_the_covariance():
     nominal = driver.read_parameters(PARAMETERS)
-    sigma = {"iunit": 0.05, **{name: 0.001 * (n + 1) for n, name in enumerate(driver.ERRORS)}}
-    sets = driver.draw(nominal, sigma, 4000, seed=7)
-    units = np.array([parameters["iunit"] for parameters in sets]) / nominal["iunit"] - 1
-    assert units.std(ddof=1) == pytest.approx(0.05, rel=0.05)
-    assert abs(units.mean()) < 0.005
-    for name in driver.ERRORS:
-        errors = np.array([parameters[name] for parameters in sets])
-        assert errors.std(ddof=1) == pytest.approx(sigma[name], rel=0.05)
-        assert abs(errors.mean() - nominal[name]) < 0.1 * sigma[name]
+    sigma = np.array([0.05] + [0.001 * (n + 1) for n in range(len(driver.ERRORS))])
+    matrix = np.diag(sigma ** 2)
+    # err_i2 and err_q2 correlated at -0.8, unit and err_i0 at +0.5
+    names = ("iunit",) + driver.ERRORS
+    for first, second, rho in (("err_i2", "err_q2", -0.8), ("iunit", "err_i0", 0.5)):
+        a, b = names.index(first), names.index(second)
+        matrix[a, b] = matrix[b, a] = rho * sigma[a] * sigma[b]
+    sets = driver.draw(nominal, matrix, 4000, seed=7)
+    columns = [np.array([parameters["iunit"] for parameters in sets]) / nominal["iunit"] - 1]
+    columns += [np.array([parameters[name] for parameters in sets]) - nominal[name] for name in driver.ERRORS]
+    for n, column in enumerate(columns):
+        assert column.std(ddof=1) == pytest.approx(sigma[n], rel=0.05), names[n]
+        assert abs(column.mean()) < 0.1 * sigma[n], names[n]
+    correlation = np.corrcoef(np.vstack(columns))
+    assert correlation[names.index("err_i2"), names.index("err_q2")] == pytest.approx(-0.8, abs=0.03)
+    assert correlation[0, names.index("err_i0")] == pytest.approx(0.5, abs=0.03)
+    assert abs(correlation[names.index("err_i1"), names.index("err_q1")]) < 0.05
     for name in ("slope", "rout", "vref"):
         assert all(parameters[name] == nominal[name] for parameters in sets)
 
 
+def test_draws_keep_the_samples_constraint():
+    # In every case sample Q segment 1 is off by as much as I segment 1 the other way.
+    nominal = driver.read_parameters(PARAMETERS)
+    sets = driver.draw(nominal, driver.covariance(driver.read_mismatch(SAMPLES)), 500, seed=11)
+    sums = np.array([parameters["err_i1"] + parameters["err_q1"] for parameters in sets])
+    spread = np.array([parameters["err_i1"] for parameters in sets]).std(ddof=1)
+    assert spread > 0.01
+    assert np.allclose(sums, nominal["err_i1"] + nominal["err_q1"], atol=1e-9)
+
+
 def test_draws_repeat_with_their_seed():
     nominal = driver.read_parameters(PARAMETERS)
-    sigma = dict.fromkeys(("iunit",) + driver.ERRORS, 0.01)
-    assert driver.draw(nominal, sigma, 5, seed=3) == driver.draw(nominal, sigma, 5, seed=3)
-    assert driver.draw(nominal, sigma, 5, seed=3) != driver.draw(nominal, sigma, 5, seed=4)
+    matrix = np.eye(1 + len(driver.ERRORS)) * 1e-4
+    assert driver.draw(nominal, matrix, 5, seed=3) == driver.draw(nominal, matrix, 5, seed=3)
+    assert driver.draw(nominal, matrix, 5, seed=3) != driver.draw(nominal, matrix, 5, seed=4)
+
+
+def test_covariance_of_the_wrong_size_fails():
+    nominal = driver.read_parameters(PARAMETERS)
+    with pytest.raises(driver.YieldError, match="square"):
+        driver.draw(nominal, np.eye(8) * 1e-4, 5, seed=3)
 
 
 # words and worst cases
