@@ -33,11 +33,11 @@ vmeas_q wire_q iout_q 0
 * DC load.
 vrep_out rep_out 0 0.4
 xrep_switch rep_out vdd rep_tail 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xrep_cascode rep_tail xdut.vcas rep_mid 0 sg13_lv_nmos w=4.5u l=3u ng=1 m=9
-xrep_sink rep_mid xdut.vbn 0 0 sg13_lv_nmos w=7u l=6u ng=1 m=9
+xrep_cascode rep_tail xdut.xopen.vcas rep_mid 0 sg13_lv_nmos w=4.5u l=3u ng=1 m=9
+xrep_sink rep_mid xdut.xopen.vbn 0 0 sg13_lv_nmos w=7u l=6u ng=1 m=9
 
 .control
-save i(vmeas_i) i(vmeas_q) rep_out rep_tail rep_mid xdut.xbias.vr xdut.vbn xdut.vcas xdut.iref
+save i(vmeas_i) i(vmeas_q) rep_out rep_tail rep_mid xdut.xopen.xbias.vr xdut.xopen.vbn xdut.xopen.vcas xdut.xopen.iref
 + @n.xrep_sink.nsg13_lv_nmos[vdss] @n.xrep_cascode.nsg13_lv_nmos[vdss]
 
 * saturation margins, VDS - VDSAT of the replica's sink and cascode at 0.4 V
@@ -53,10 +53,10 @@ echo "margin_mv = $&margin_mv"
 echo "switch_drop_mv = $&switch_drop_mv"
 
 * bias points
-let vr_mv = v(xdut.xbias.vr) * 1e3
-let vbn_mv = v(xdut.vbn) * 1e3
-let vcas_mv = v(xdut.vcas) * 1e3
-let iref_mv = v(xdut.iref) * 1e3
+let vr_mv = v(xdut.xopen.xbias.vr) * 1e3
+let vbn_mv = v(xdut.xopen.vbn) * 1e3
+let vcas_mv = v(xdut.xopen.vcas) * 1e3
+let iref_mv = v(xdut.xopen.iref) * 1e3
 echo "vr_mv = $&vr_mv"
 echo "vbn_mv = $&vbn_mv"
 echo "vcas_mv = $&vcas_mv"

@@ -33,19 +33,19 @@ op
 
 * Full scale is the product of three ratios: the core current, the two reference copies against
 * the core, and 25 output units against the 4 reference units. Each is printed with its spread.
-let core_1x = abs(@n.xdut.xcore.xm1.nsg13_lv_pmos[ids])
-let core_8x = abs(@n.xdut.xcore.xm8.nsg13_lv_pmos[ids])
-let reference = abs(@n.xdut.xbias.xp_ref1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xp_ref2.nsg13_lv_pmos[ids])
+let core_1x = abs(@n.xdut.xopen.xcore.xm1.nsg13_lv_pmos[ids])
+let core_8x = abs(@n.xdut.xopen.xcore.xm8.nsg13_lv_pmos[ids])
+let reference = abs(@n.xdut.xopen.xbias.xp_ref1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xopen.xbias.xp_ref2.nsg13_lv_pmos[ids])
 let core_ua = (core_1x + core_8x) / 2 * 1e6
 let copy_ratio = reference / (core_1x + core_8x)
 let unit_ratio_i = i(vmeas_i) / (reference * 25 / 4)
 let unit_ratio_q = i(vmeas_q) / (reference * 25 / 4)
 let branch_ratio = core_8x / core_1x
-let offset_uv = (v(xdut.vb) - v(xdut.va)) * 1e6
+let offset_uv = (v(xdut.xopen.vb) - v(xdut.xopen.va)) * 1e6
 
 * The core current is delta-VBE over the PTAT resistor, so the two are split as well.
-let delta_vbe_mv = (v(xdut.vb) - v(xdut.xcore.ve)) * 1e3 - offset_uv * 1e-3
-let resistor_kohm = (v(xdut.vb) - v(xdut.xcore.ve)) / core_8x / 1e3
+let delta_vbe_mv = (v(xdut.xopen.vb) - v(xdut.xopen.xcore.ve)) * 1e3 - offset_uv * 1e-3
+let resistor_kohm = (v(xdut.xopen.vb) - v(xdut.xopen.xcore.ve)) / core_8x / 1e3
 let fullscale_i_ua = i(vmeas_i) * 1e6
 let fullscale_q_ua = i(vmeas_q) * 1e6
 echo "fullscale_i_ua = $&fullscale_i_ua"

@@ -37,7 +37,9 @@ rtemp tkelvin 0 1meg
 
 * zero-current state, held by uic until t = 0
 * vbp at vdd, with va, vb and the gate of the OTA's output PMOS at 0 V
-.ic v(xdut.vbp)={vdd} v(xdut.va)=0 v(xdut.vb)=0 v(xdut.xota.x)=0
+* vbp is a net of nenbias itself and the others lie inside nenbias_open. ngspice drops an .ic
+* on a node it does not know without a warning, so check the figures after a path changes.
+.ic v(xdut.vbp)={vdd} v(xdut.xopen.va)=0 v(xdut.xopen.vb)=0 v(xdut.xopen.xota.x)=0
 
 .control
 save i(vmeas_i) v(tkelvin)

@@ -37,7 +37,7 @@ rtemp tkelvin 0 1meg
 .option reltol=1e-6
 
 .control
-save i(vmeas_i) i(vmeas_q) v(tkelvin) v(xdut.va) v(xdut.xcore.ve) v(xdut.xbias.vr)
+save i(vmeas_i) i(vmeas_q) v(tkelvin) v(xdut.xopen.va) v(xdut.xopen.xcore.ve) v(xdut.xopen.xbias.vr)
 
 * The sweep runs down from 85 C, because at 1e-6 the slow_cold operating point at -40 C fails
 * source stepping and would fall back to a transient one.
@@ -76,19 +76,19 @@ let vbe_1x_hot_v = -1
 let vbe_8x_cold_v = -1
 let vbe_8x_room_v = -1
 let vbe_8x_hot_v = -1
-meas dc vbe_1x_cold_v find v(xdut.va) at=-40
-meas dc vbe_1x_room_v find v(xdut.va) at=27
-meas dc vbe_1x_hot_v find v(xdut.va) at=85
-meas dc vbe_8x_cold_v find v(xdut.xcore.ve) at=-40
-meas dc vbe_8x_room_v find v(xdut.xcore.ve) at=27
-meas dc vbe_8x_hot_v find v(xdut.xcore.ve) at=85
+meas dc vbe_1x_cold_v find v(xdut.xopen.va) at=-40
+meas dc vbe_1x_room_v find v(xdut.xopen.va) at=27
+meas dc vbe_1x_hot_v find v(xdut.xopen.va) at=85
+meas dc vbe_8x_cold_v find v(xdut.xopen.xcore.ve) at=-40
+meas dc vbe_8x_room_v find v(xdut.xopen.xcore.ve) at=27
+meas dc vbe_8x_hot_v find v(xdut.xopen.xcore.ve) at=85
 
 * vr, the units' drain voltage, which must stay near 0.2 V at both ends
 let vr_cold_v = -1
 let vr_room_v = -1
 let vr_hot_v = -1
-meas dc vr_cold_v find v(xdut.xbias.vr) at=-40
-meas dc vr_room_v find v(xdut.xbias.vr) at=27
-meas dc vr_hot_v find v(xdut.xbias.vr) at=85
+meas dc vr_cold_v find v(xdut.xopen.xbias.vr) at=-40
+meas dc vr_room_v find v(xdut.xopen.xbias.vr) at=27
+meas dc vr_hot_v find v(xdut.xopen.xbias.vr) at=85
 .endc
 .end

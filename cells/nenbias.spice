@@ -1,10 +1,18 @@
 * nenbias analog top
 .subckt nenbias vdd vss iout_i iout_q
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
+xopen vdd vss iout_i iout_q
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 vbp vbp nenbias_open
+.ends nenbias
+
+* The top's wiring, with the OTA output and the vbp loads on separate ports. nenbias joins them,
+* and the loop bench puts its probe between them.
+.subckt nenbias_open vdd vss iout_i iout_q
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 ota_out vbp
 
 * reference loop
 xcore vdd vss vbp va vb ptat_core
-xota vdd vss vb va vbp ota
+xota vdd vss vb va ota_out ota
 xstart vdd vss vbp va startup
 
 * bias and drivers
@@ -26,4 +34,4 @@ cw_va va vss 10f
 cw_vb vb vss 10f
 cw_vbn vbn vss 20f
 cw_vcas vcas vss 20f
-.ends nenbias
+.ends nenbias_open
