@@ -1,5 +1,6 @@
 * nenbias loop gain: Tian's probe between the OTA output and vbp
 
+.include cells/nenbias.spice
 .include benches/vga_load.spice
 
 * supplies
@@ -20,25 +21,9 @@ rsq1 seg_low seg_q1 1k
 rsq2 seg_low seg_q2 1k
 rsq3 seg_low seg_q3 1k
 
-* The top is wired here as in cells/nenbias.spice, because the OTA output is inside it.
-* Keep the two in step.
-xcore vdd 0 vbp va vb ptat_core
-xota vdd 0 vb va ota_out ota
-xstart vdd 0 vbp va startup
-xbias vdd 0 vbp vbn vcas iref
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
-+ on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
-+ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 array_bias
-xarray vdd 0 vbn vcas iref iout_i iout_q
-+ on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
-+ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 sink_array
-
-* estimated wire loads of the top
-cw_vbp vbp 0 40f
-cw_va va 0 10f
-cw_vb vb 0 10f
-cw_vbn vbn 0 20f
-cw_vcas vcas 0 20f
+* the top, with the OTA output apart from every vbp load
+xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
++ ota_out vbp nenbias_open
 
 * probe, ahead of every load on vbp
 * vprobe carries the injected voltage (v(vbp) - v(ota_out)), iprobe the injected current into ota_out.
@@ -52,10 +37,10 @@ xload_i load_i vload vcopy vcopy_drain vga_load
 xload_q load_q vload vcopy vcopy_drain vga_load
 
 .control
-save ota_out vbp va vb vprobe#branch
+save ota_out vbp xdut.va xdut.vb vprobe#branch
 op
 let vbp_v = v(vbp)
-let offset_uv = (v(vb) - v(va)) * 1e6
+let offset_uv = (v(xdut.vb) - v(xdut.va)) * 1e6
 echo "vbp_v = $&vbp_v"
 echo "offset_uv = $&offset_uv"
 
