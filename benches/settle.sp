@@ -8,28 +8,33 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 2
 vload vload 0 {vdd}
-vcopy vcopy 0 {vdd}
+vcopy_i vcopy_i 0 {vdd}
+vcopy_q vcopy_q 0 {vdd}
 vcopy_drain vcopy_drain 0 {vdd/2}
 
 * controller
-* The words run k = 0 3 1 0 2 3 0 1 3 2 0, a strobe every 1.5 us from 4 us, each word set up
-* 200 ns ahead. That covers the changes 0-3, 0-1, 0-2, 1-3 and 2-3, each in both directions.
+* The words run k = 0 3 2 1 0 2 3 1 2 0 1 3 0, a strobe every 1.5 us from 4 us, each word set up
+* 200 ns ahead. That is every change among words 0 to 3 in both directions, once each.
 vrst rst_src 0 pwl 0 {vdd} 1n {vdd} 1.2n 0 100n 0 100.2n {vdd}
 vstrobe strobe_src 0 pulse 0 {vdd} 4u 0.2n 0.2n 100n 1.5u
 vp0 p0_src 0 pwl 0 0
 + 3800n 0 3800.2n {vdd}
-+ 6800n {vdd} 6800.2n 0
-+ 9800n 0 9800.2n {vdd}
-+ 11300n {vdd} 11300.2n 0
-+ 12800n 0 12800.2n {vdd}
-+ 15800n {vdd} 15800.2n 0
++ 5300n {vdd} 5300.2n 0
++ 6800n 0 6800.2n {vdd}
++ 8300n {vdd} 8300.2n 0
++ 11300n 0 11300.2n {vdd}
++ 14300n {vdd} 14300.2n 0
++ 17300n 0 17300.2n {vdd}
++ 20300n {vdd} 20300.2n 0
 vp1 p1_src 0 pwl 0 0
 + 3800n 0 3800.2n {vdd}
-+ 5300n {vdd} 5300.2n 0
-+ 8300n 0 8300.2n {vdd}
-+ 11300n {vdd} 11300.2n 0
++ 6800n {vdd} 6800.2n 0
++ 9800n 0 9800.2n {vdd}
++ 12800n {vdd} 12800.2n 0
 + 14300n 0 14300.2n {vdd}
-+ 17300n {vdd} 17300.2n 0
++ 15800n {vdd} 15800.2n 0
++ 18800n 0 18800.2n {vdd}
++ 20300n {vdd} 20300.2n 0
 
 * controller output impedance
 rrst rst_src rst_n 1k
@@ -55,23 +60,36 @@ xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 * delivered currents
 vmeas_i load_i iout_i 0
 vmeas_q load_q iout_q 0
-xload_i load_i vload vcopy vcopy_drain vga_load
-xload_q load_q vload vcopy vcopy_drain vga_load
+xload_i load_i vload vcopy_i vcopy_drain vga_load
+xload_q load_q vload vcopy_q vcopy_drain vga_load
 
 .control
-save i(vmeas_i) i(vmeas_q)
-tran 1n 19.001u 0 2n
+save i(vmeas_i) i(vmeas_q) i(vcopy_i) i(vcopy_q)
+tran 1n 22.001u 0 2n
 set wr_vecnames
-wrdata settle.dat i(vmeas_i) i(vmeas_q)
+wrdata settle.dat i(vmeas_i) i(vmeas_q) i(vcopy_i) i(vcopy_q)
 
-* t0 and the hold again, as the control language cannot read .param
+* t0, the hold and the words again, as the control language cannot read .param
 let t0 = 4u
 let hold = 1.5u
+compose words values 0 3 2 1 0 2 3 1 2 0 1 3 0
+
+* VGA copy currents, positive into the copy
+let copy_i = -i(vcopy_i)
+let copy_q = -i(vcopy_q)
+
 let worst = 0
+let charge_worst = 0
+let peak_worst = 0
+let copy_worst = 0
+let copy_time_worst = 0
 let step = 0
-while step < 10
+while step < 12
   let start = t0 + step * hold
   let stop = start + hold
+  let early = start + 50n
+  let from_word = words[step]
+  let to_word = words[step + 1]
 
   * a failed meas keeps its old value, so every measure starts from a value that reads as unsettled
   let final_i = 0
@@ -91,12 +109,78 @@ while step < 10
   let took_ns = took * 1e9
   let fi_ua = final_i * 1e6
   let fq_ua = final_q * 1e6
-  echo "step $&step: final i $&fi_ua uA, q $&fq_ua uA, settled in $&took_ns ns"
+  echo "step $&step, word $&from_word to $&to_word: final i $&fi_ua uA, q $&fq_ua uA, settled in $&took_ns ns"
+
+  * excursions beyond the span between the old and new settled values
+  foreach channel i q
+    let pin = i(vmeas_$channel)
+    let copy = copy_$channel
+    let pin_old = 0
+    let pin_new = 0
+    let copy_old = 0
+    let copy_new = 0
+    meas tran pin_old find pin at=$&start
+    meas tran pin_new find pin at=$&stop
+    meas tran copy_old find copy at=$&start
+    meas tran copy_new find copy at=$&stop
+    let pin_above = (pin - max(pin_old, pin_new)) * (pin gt max(pin_old, pin_new))
+    let pin_below = (min(pin_old, pin_new) - pin) * (pin lt min(pin_old, pin_new))
+    let copy_above = (copy - max(copy_old, copy_new)) * (copy gt max(copy_old, copy_new))
+    let copy_below = (min(copy_old, copy_new) - copy) * (copy lt min(copy_old, copy_new))
+
+    * The charge is integrated over the first 50 ns only. Later the Q current creeps past its final
+    * value by a few nA, which over the hold adds up to 2 fC that is not feedthrough.
+    let pin_outside = pin_above + pin_below
+    let charge = 1
+    meas tran charge integ pin_outside from=$&start to=$&early
+    let charge_fc = charge * 1e15
+
+    * largest excursion, signed, below the span negative
+    let above_max = 1
+    let below_max = 1
+    meas tran above_max max pin_above from=$&start to=$&stop
+    meas tran below_max max pin_below from=$&start to=$&stop
+    let peak_ua = above_max * 1e6
+    if below_max > above_max
+      let peak_ua = -below_max * 1e6
+    end
+
+    * the copy, in percent of its final value, and its time more than 1% outside the span
+    let above_max = 1
+    let below_max = 1
+    meas tran above_max max copy_above from=$&start to=$&stop
+    meas tran below_max max copy_below from=$&start to=$&stop
+    let copy_pct = above_max / abs(copy_new) * 100
+    if below_max > above_max
+      let copy_pct = -below_max / abs(copy_new) * 100
+    end
+    let copy_ns = 0
+    if abs(copy_pct) > 1
+      let copy_outside = copy_above + copy_below - 0.01 * abs(copy_new)
+      let copy_leaves = start
+      let copy_returns = stop
+      meas tran copy_leaves when copy_outside=0 rise=1 from=$&start to=$&stop
+      meas tran copy_returns when copy_outside=0 fall=last from=$&start to=$&stop
+      let copy_ns = (copy_returns - copy_leaves) * 1e9
+    end
+    echo "step $&step, word $&from_word to $&to_word, $channel: feedthrough $&charge_fc fC, peak $&peak_ua uA, copy $&copy_pct % for $&copy_ns ns"
+
+    let charge_worst = max(charge_worst, charge_fc)
+    let peak_worst = max(peak_worst, abs(peak_ua))
+    let copy_worst = max(copy_worst, abs(copy_pct))
+    let copy_time_worst = max(copy_time_worst, copy_ns)
+  end
   let step = step + 1
 end
 
 * Times run from the strobe's edge. The RTL register has no gate delay, so its 100 ns budget is added.
 let settle_ns = worst * 1e9 + 100
 echo "settle_ns = $&settle_ns"
+
+* worst over the changes and both channels
+echo "glitch_charge_fc = $&charge_worst"
+echo "glitch_peak_ua = $&peak_worst"
+echo "copy_excursion_pct = $&copy_worst"
+echo "copy_excursion_ns = $&copy_time_worst"
 .endc
 .end
