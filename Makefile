@@ -5,7 +5,7 @@ CONFIG := signoff/nenbias.toml
 CORNER ?= typical
 JOBS ?= 8
 
-.PHONY: all python rtl model flow gmid layout plots states bench mismatch-long mismatch-corners crossings yield test signoff check clean
+.PHONY: all python rtl model flow gmid layout plots states bench mismatch-long mismatch-corners tempco-mismatch crossings yield test signoff check clean
 
 all: rtl model
 
@@ -55,6 +55,11 @@ mismatch-long: rtl layout
 mismatch-corners: rtl layout
 	signoff sim $(CONFIG) mismatch compliance --samples 30 --corner slow_cold -j $(JOBS) --out build/mismatch-corners/slow_cold
 	signoff sim $(CONFIG) mismatch compliance --samples 30 --corner fast_hot -j $(JOBS) --out build/mismatch-corners/fast_hot
+
+# outside CI: full-scale tracking over 30 fixed-seed samples at typical, where the OTA's offset
+# moves the PTAT current away from T/300
+tempco-mismatch: layout
+	signoff sim $(CONFIG) tempco --samples 30 --corner typical -j $(JOBS) --out build/tempco-mismatch
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges, and at
 # the three sign-off corners, so that every row runs only where it belongs

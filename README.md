@@ -136,6 +136,8 @@ Longer runs are kept out of CI, and their results are recorded in doc/:
   (extra/crossings.toml), recorded in doc/crossings.rst.
 - `make mismatch-corners` runs the mismatch and compliance benches over 30 fixed-seed samples at
   slow_cold and at fast_hot, recorded under Mismatch below.
+- `make tempco-mismatch` runs the tempco bench over 30 fixed-seed samples at typical, for the
+  full-scale tracking under mismatch.
 - `make mismatch-long` runs the mismatch bench and the full-scale split over 300 fixed-seed samples
   at typical (extra/mismatch_long.toml), recorded under Mismatch below.
 - `make yield` runs the model bench and the 30-sample mismatch run at typical, then passes 1000
