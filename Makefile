@@ -5,7 +5,7 @@ CONFIG := signoff/nenbias.toml
 CORNER ?= typical
 JOBS ?= 8
 
-.PHONY: all python rtl model flow gmid layout plots states bench mismatch-long mismatch-corners tempco-mismatch crossings yield test signoff check clean
+.PHONY: all python rtl model flow gmid layout plots states bench mismatch-long mismatch-corners tempco-mismatch model-corners noise crossings yield test signoff check clean
 
 all: rtl model
 
@@ -60,6 +60,18 @@ mismatch-corners: rtl layout
 # moves the PTAT current away from T/300
 tempco-mismatch: layout
 	signoff sim $(CONFIG) tempco --samples 30 --corner typical -j $(JOBS) --out build/tempco-mismatch
+
+# outside CI: the model bench over 30 fixed-seed samples at the two extreme corners, where CI
+# judges the samples at typical alone
+model-corners: python model layout
+	signoff sim $(CONFIG) model --samples 30 --corner slow_cold -j $(JOBS) --out build/model-corners/slow_cold
+	signoff sim $(CONFIG) model --samples 30 --corner fast_hot -j $(JOBS) --out build/model-corners/fast_hot
+
+# outside CI: the delivered noise at word 1, 1 Hz to 10 MHz, at the three corners
+noise: layout
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) noise --corner $$corner --out build/noise/$$corner || exit 1; \
+	done
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges, and at
 # the three sign-off corners, so that every row runs only where it belongs

@@ -145,10 +145,11 @@ start-up, 10 us ramp, worst of -40, 85 C   50 us       11.0 us    11.3 us    10.
                                                                                         extracted
 release from zero current, -40, 85 C       50 us       6.8 us     8.4 us     5.7 us     array
                                                                                         extracted
-model against transistors, RMS             0.3 deg     0.000      0.000      0.000      model
-model minus transistors, worst state       0.05 deg    0.000      0.000      0.000      model
-model full scale against transistors       1%          0.00%      0.13%      0.10%      model
-model's own RMS phase error                1.0 deg     0.061      0.061      0.062      model
+model against transistors, RMS             0.3 deg     0.0017     0.0001     0.0038     model
+model minus transistors, worst state       0.05 deg    0.0053     0.0016     0.0114     model
+model full scale, corner's temperature     1%          0.00%      0.13%      0.12%      model
+model full scale, 0 and 60 C               1%          0.03%      0.09%      0.13%      model
+model's own RMS phase error                1.0 deg     0.063      0.061      0.065      model
 =========================================  ==========  =========  =========  =========  ==========
 
 The settling figure contains a 100 ns budget for the register's gate delay, which the RTL does
@@ -173,7 +174,7 @@ Figure                                        Limit          Value       Source
 ============================================  =============  ==========  ======================
 worst-state phase error, mean + 3 sigma,      2.0 deg        0.35 deg    array extracted,
 30 fixed-seed samples at typical              (stretch 1.0)              30 samples
-model against transistors, every sample       0.3 deg        0.0014 deg  model, 30 samples
+model against transistors, every sample       0.3 deg        0.0035 deg  model, 30 samples
 drawn array alone, RMS phase error            1.0 deg        0.061 deg   extracted
 coupling of the moving nets onto vbn          10 fF          0.44 fF     extracted
 coupling of the moving nets onto vcas         10 fF          1.58 fF     extracted
@@ -233,83 +234,129 @@ each of the eight segments, the output resistance of a unit and the two sign bit
 The segment inputs are voltages and the model has no event functions, so it is static in its codes.
 ``make model`` compiles it with OpenVAF.
 
-The model bench (nenbias/model.py) takes the parameters and the transistors' own phase errors from
-one instance of the generator in one deck, because separate decks do not share a mismatch draw. It
-sweeps full scale from 85 to -40 C, steps both outputs down 0.2 V, and steps the codes through the
-four level pairs in a transient. The unit current is the mean over both channels at full scale, the
-slope comes from the -40 and 85 C ends against 27 C, and the segments come from the differences of
-the thermometer levels, each brought back to vref through the unit's output resistance. The model
-is then run for all 16 words into the same VGA loads, with its segment and sign inputs driven from
-the code table (the register's decode has its own testbench).
+The model bench (nenbias/model.py) fits the model under one set of conditions and judges it under
+others. Both sets come from one instance of the generator in one deck, so a mismatch sample is the
+same draw for the fit and for the judged figures. For the fit, two bench switches hold both outputs
+at 0.65 V, the middle of the compliance range:
+
+- the four level pairs, each read 3.0 to 3.3 us after its code change, once vbn and vcas have
+  settled, give the unit current at the corner and the eight segment errors;
+- full scale at -40, 27 and 85 C gives iunit and the PTAT slope;
+- full scale at 0.5 and 0.8 V gives the unit's output resistance about vref.
+
+The switches then open onto the VGA loads, where each output sits at the voltage that its level
+sets (0.67 V at 25 units to 0.79 V at 5 units, at typical), and the same instance runs the four level
+pairs again, each read 3 us after its change, and full scale at 0 and 60 C. The sign bits go to the
+VGA quadrant switches and never reach the arrays, so these four pairs give the transistors' currents
+of all 16 words. The model, with the fitted parameters, then runs the 16 words (its segment and sign
+inputs driven from the code table) and full scale at 0 and 60 C into the same loads. Nothing the
+model is judged on was a point of its fit.
 
 The parameters of the whole run of 2026-12-22:
 
 =================  ==========  ==========  ==========
 Parameter          typical     slow_cold   fast_hot
 =================  ==========  ==========  ==========
-iunit at 27 C      0.3943 uA   0.3581 uA   0.4380 uA
-slope              3288 ppm/K  3273 ppm/K  3299 ppm/K
-rout of a unit     182 MOhm    222 MOhm    173 MOhm
-vref               0.667 V     0.515 V     0.828 V
-err_i0             -0.09%      -0.10%      -0.07%
-err_i1             0.00%       -0.01%      0.00%
-err_i2             0.05%       0.05%       0.03%
-err_i3             -0.32%      -0.11%      -0.29%
-err_q0             -0.15%      -0.13%      -0.13%
-err_q1             0.04%       0.00%       0.03%
-err_q2             0.05%       0.05%       0.05%
-err_q3             0.07%       0.07%       0.06%
+iunit at 27 C      0.3942 uA   0.3583 uA   0.4372 uA
+slope              3287 ppm/K  3278 ppm/K  3297 ppm/K
+rout of a unit     264 MOhm    1465 MOhm   153 MOhm
+vref               0.650 V     0.650 V     0.650 V
+err_i0, err_q0     0.005%      0.012%      0.001%
+err_i1, err_q1     -0.005%     -0.014%     -0.002%
+err_i2, err_q2     -0.001%     -0.003%     -0.001%
+err_i3, err_q3     0.007%      0.021%      0.005%
 =================  ==========  ==========  ==========
 
-An ideal PTAT slope is 3332 ppm/K. The unit's output resistance fell from 290 MOhm at typical in
-the first drawing to 182 MOhm, because the weak-inversion stack trades output resistance for
-headroom. It stays above the 125 MOhm that the compliance row needs. I segment 3 still reads 0.1%
-to 0.3% low, less than the 0.3% to 0.6% of the first drawing, whose tracks beside vcas delayed
-its recovery. The model bench averages each level from 0.6 to 0.95 us after a code change, so part
-of that may still be the recovery of vbn and vcas, which has not been separated. It is inside the 0.2 deg RMS budget for segment ratios.
+An ideal PTAT slope is 3332 ppm/K. On the schematic corners the I and Q segments are equal, because
+only mismatch makes them differ. With the outputs held, every segment error stays under 0.03%. The
+earlier fit, into the loads, read I segment 3 as 0.1% to 0.3% low. That came from reading each level
+0.6 us after its change, while vcas still recovered from a large Q change, and from an output
+resistance taken from a step down to 0.47 V, near the knee, where a unit conducts 2.6 times what it
+does between 0.65 and 0.8 V. Both are in the design failures list.
 
-Because the parameters are fitted to the same level currents that give the transistors' figures,
-the model agrees with them to 0.0001 deg at each corner. That agreement shows that the equations,
-the fit and the code table are consistent, not that the model predicts anything new. What the
-rows guard is the transfer of the block runs into the model. A known-answer test checks the
-equations (one unit left out of I segment 1 gives 1.20 deg RMS), and the planted fault in
-array_bias (I segment 1's driver fed from seg_i2) reaches the model's parameters and fails the row
-on the model's own RMS phase error at 10.2 deg at every corner (fault check of the whole run).
+What the model predicts, against the transistors (rows of the whole run of 2026-12-22, and ``make
+model-corners`` of the same day for the 30 samples at slow_cold and fast_hot):
+
+=============================================  ==========  =========  =========  =========
+Figure                                         Limit       typical    slow_cold  fast_hot
+=============================================  ==========  =========  =========  =========
+RMS phase error, model minus transistors       0.3 deg     0.0017     0.0001     0.0038
+worst state, model minus transistors           0.05 deg    0.0053     0.0016     0.0114
+full scale at the corner's temperature         1%          0.001%     0.13%      0.12%
+full scale at 0 and 60 C, worst channel        1%          0.03%      0.09%      0.13%
+the same four, worst of 30 samples             as above    0.0035,    0.0012,    0.0073,
+                                                           0.0068,    0.0034,    0.0129,
+                                                           0.006%,    0.15%,     0.13%,
+                                                           0.09%      0.30%      0.24%
+=============================================  ==========  =========  =========  =========
+
+The largest phase differences are at fast_hot, where the outputs sit furthest from the hold (up to
+0.98 V at 5 units), so the model's linear output resistance most likely carries them. The 0.1% of
+full scale at slow_cold and fast_hot is the bend of full scale in temperature. The model's law is
+linear, with its slope taken from end to end through the 27 C point, and the held full scale at
+slow_cold lies 0.12% under that line at -40 C.
+
+A known-answer test checks the equations (one unit left out of I segment 1 gives 1.20 deg RMS). Two
+planted slips reach the model rows. One in array_bias feeds I segment 1's driver from seg_i2, and the
+model's own RMS phase error reads 10.12 to 10.18 deg at every corner. One in the model itself refers
+its PTAT law to 0 C instead of 27 C, and the full scale at 0 and 60 C reads 9.8% off at every corner
+(fault check of the whole run).
 
 Yield and temperature
 ---------------------
 
-nenbias/yield.py passes 1000 mismatch draws to the model as parameters. The spreads come from the
-30 fixed-seed samples of the transistor mismatch run at typical, where each sample's four level
-pairs give its unit current and segment errors. The unit current is drawn once for both channels,
-because one vbn feeds both arrays, and the eight segment errors are drawn independently around
-their nominal values. ``make yield`` of 2026-12-22 (seed 2026) on this tree printed:
+nenbias/yield.py passes 1000 mismatch draws to the model as parameters. The draws come from the 30
+fixed-seed samples of the transistor mismatch run at typical, where each sample's four level pairs
+give its unit current and segment errors. The unit current and the eight segment errors are drawn
+jointly, with the covariance of the 30 samples. The unit current is one draw for both channels,
+because one vbn feeds both arrays. Each sample's errors are taken against its own unit, so their
+unit-weighted sum is zero, and the joint draws keep that. ``make yield`` of 2026-12-22 (seed 2026)
+printed:
 
-============================================  ==============  ================
-Figure                                        Model           Transistors
-============================================  ==============  ================
-worst-state phase error, mean + 3 sigma       0.350 deg       0.351 deg
-largest worst state of a draw or sample       0.406 deg       0.286 deg
+============================================  ==============  ================  ================
+Figure                                        Model,          Transistors,      Transistors,
+                                              1000 draws      30 samples        300 samples
+============================================  ==============  ================  ================
+worst-state phase error, mean + 3 sigma       0.375 deg       0.351 deg         0.39 deg
+largest worst state of a draw or sample       0.504 deg       0.286 deg
 yield against 2.0 deg (stretch 1.0 deg)       100% (100%)
-mean RMS phase error                          0.106 deg
-I full scale, sigma                           4.82%           4.72%
+mean RMS phase error                          0.111 deg
+I full scale, sigma                           4.58%           4.72%             5.7%
 I/Q full-scale ratio, sigma                   0.36%           0.36%
 unit current, sigma                                           4.68%
 segment errors, sigma                                         0.42% to 0.66%
-============================================  ==============  ================
+============================================  ==============  ================  ================
 
-The model figures come from 1000 draws, the transistor figures from the 30 samples.
+The 300-sample column is ``make mismatch-long`` of 2026-12-22, run on the tree before the model was
+refitted. This release leaves every circuit of that run as it was. The model's 3 sigma lies 4% under
+it and 7% over the 30 samples it was drawn from. With the segment errors drawn independently, as
+before, the model gave 0.350 deg.
 
 .. image:: plots/yield.png
 
-The model's worst-state 3 sigma now reads within 0.1% of the transistors'. With the first
-drawing's unit it read 13% under them, which was left unexplained. Whether the segment errors of
-one sample are correlated, which the draws take as independent, has still not been checked.
-
 The fine temperature sweep runs the model at the typical parameters from -40 to 85 C in 1 C steps
-with both channels at full scale. Against T/300 it tracks within 0.39%, worst at -40 C, where the
+with both channels at full scale. Against T/300 it tracks within 0.40%, worst at -40 C, where the
 tempco bench gives 0.32% at typical. The model's law is linear in T, so the sweep shows the slope's
 error only, and the tempco bench at each corner remains the figure for tracking.
+
+Tracking is not judged under mismatch in CI. ``make tempco-mismatch`` of 2026-12-22 ran the tempco
+bench over the same 30 samples at typical:
+
+=====================================  ==========
+Figure                                 Value
+=====================================  ==========
+tracking against T/300, lowest         0.19%
+tracking, mean                         0.58%
+tracking, sigma                        0.36%
+tracking, mean + 3 sigma               1.66%
+tracking, largest sample               1.53%
+samples over the 1.5% stretch          1 of 30
+=====================================  ==========
+
+Every sample above 0.39% is worst at -40 C, where the signed error has a mean of +0.25% and a sigma
+of 0.59%. The design review expected about 1.7% at -40 C from a 3-sigma offset of the OTA, which the
+run agrees with, but the run does not split the tracking error by cause. The 3% limit holds with a
+wide margin, and the 1.5% stretch is missed by one sample in 30.
 
 Phase error by effect
 ---------------------
@@ -320,10 +367,10 @@ Phase error by effect
 Model run, one effect alone                              RMS phase error   worst state
 =======================================================  ================  ==========================
 quantisation (every error 0, no output conductance)      0.0599 deg        0.0599 deg
-systematic segment errors of the typical fit             0.0589 deg        0.0671 deg
-output resistance of the typical fit                     0.0646 deg        0.0784 deg
+systematic segment errors of the typical fit             0.0602 deg        0.0604 deg
+output resistance of the typical fit                     0.0628 deg        0.0726 deg
 temperature, -40 and 85 C against 27 C                   under 0.0001 deg
-mismatch, 1000 draws (errors 0, no output conductance)   0.105 deg (mean)  0.357 deg (mean + 3 sigma)
+mismatch, 1000 draws (errors 0, no output conductance)   0.109 deg (mean)  0.386 deg (mean + 3 sigma)
 =======================================================  ================  ==========================
 
 The first four leave the RMS figure at the quantisation floor. Mismatch is the only effect that
@@ -331,11 +378,62 @@ moves the phase error by more than a hundredth of a degree.
 
 Quantisation and the systematic segment errors are checked against the drawn array alone (0.061 deg
 RMS in the analog configuration) and the states bench (0.061 deg at every corner). Mismatch is checked
-against the transistor mismatch run (0.35 deg mean + 3 sigma over the same 30 samples). The output
-resistance is checked against the compliance bench, which moves full scale by 0.48% over 0.4 to
-0.9 V at typical. In the model, temperature moves only full scale and, through the load voltages, the
-output-resistance term, because the segment errors are fitted at one temperature. The states bench
-at slow_cold and fast_hot, which moves process and supply too, gives 0.061 deg RMS at both.
+against the transistor mismatch runs (0.351 deg mean + 3 sigma over 30 samples, 0.39 deg over 300).
+The output resistance is checked against the compliance bench, which moves full scale by 0.48% over
+0.4 to 0.9 V at typical. In the model, temperature moves only full scale and, through the load
+voltages, the output-resistance term, because the segment errors are fitted at one temperature.
+
+Code changes
+------------
+
+A code change moves no bias line, but the steering gates' edges couple into the outputs. The settle
+bench strobes the register through every change among words 0 to 3 in both directions (0 3 2 1 0 2 3
+1 2 0 1 3 0) and prints, for each change and channel, the charge that the pin current carries beyond
+the span between its old and new values (integrated over the first 50 ns), its peak there, and the
+excursion of the VGA's 2x copy beyond its own old-to-new span. Worst over the twelve changes and both
+channels (settle bench of the whole run of 2026-12-22):
+
+============================================  ==========  ==========  ==========
+Figure                                        typical     slow_cold   fast_hot
+============================================  ==========  ==========  ==========
+feedthrough charge into a load                11.2 fC     9.3 fC      11.6 fC
+peak pin current beyond the span              -111 uA     -73 uA      -140 uA
+VGA copy dip below its final value            9.8%        11.3%       8.9%
+time the copy stays 1% outside its span       7.7 ns      9.9 ns      6.1 ns
+VGA copy overshoot, change to 5 units         23.8%       46.0%       12.8%
+settled to 1%, from the strobe edge           44.8 ns     44.8 ns     41.9 ns
+============================================  ==========  ==========  ==========
+
+The spike lasts a fraction of a nanosecond and flows out of the pin. The charge it carries is that
+of one unit's current over about 28 ns, and the VGA's mirror, behind its 500 Ohm and 0.5 pF of
+wire, turns it into a dip of about 10% for a few nanoseconds. The overshoot comes on changes that
+take a channel to 5 units, whose final value is small, and lasts under 2.4 ns. A rerun of the bench
+at typical with a 0.2 ns maximum step moved none of these figures by more than 1%.
+
+Noise
+-----
+
+The noise bench runs .noise on the whole generator at word 1 (I 21 units, Q 14 units) into the VGA
+loads, from 1 Hz to 10 MHz. The part common to I and Q only scales the vector. The part between
+them moves the phase by sin(phi) cos(phi) (dQ/Q - dI/I), at phi = 33.75 deg. ``make noise`` of
+2026-12-22 printed:
+
+===============================  ==========  ==========  ==========
+Figure, rms over 1 Hz to 10 MHz  typical     slow_cold   fast_hot
+===============================  ==========  ==========  ==========
+I current                        0.192%      0.219%      0.172%
+Q current                        0.195%      0.224%      0.174%
+common to I and Q                0.184%      0.209%      0.165%
+between I and Q                  0.086%      0.104%      0.074%
+phase                            0.023 deg   0.027 deg   0.020 deg
+===============================  ==========  ==========  ==========
+
+At typical the OTA gives 66% of the noise power of I, the core 18.5%, the array 11% and array_bias
+4%. The rppd resistors make thermal noise (the PTAT resistor alone on an ideal 0.8 uA source gave
+33.80 nV per root hertz, 4kTR of its 68.9 kOhm), and the PTAT resistor is 6% of the noise power of
+I. The VGA load's own diode adds about 0.004% of I, because the cascoded sinks keep its noise out of
+the delivered current. These splits come from noise runs with a summary point, made while the bench
+was written, and are not repeated by ``make noise``.
 
 Plots
 -----

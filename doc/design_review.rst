@@ -187,9 +187,14 @@ now covers it. Findings marked open belong to work that has not been built yet.
      - Model agreement is a copy, not a prediction. The parameters are fitted to the very level currents
        that give the transistors' figures, so agreement reads 0.000 at every corner.
      - serious
-     - Open. The model is to be fitted at one output voltage and at -40, 27 and 85 C and judged on the 16
-       words into the real loads and on full scale at 0 and 60 C.
-     - not yet covered
+     - The model bench fits the model with both outputs held at 0.65 V (the level pairs, full scale at -40,
+       27 and 85 C, and full scale at 0.5 and 0.8 V for the output resistance), and reads every level
+       3 us after its code change. In the same deck and draw it judges the model on the 16 words into the
+       VGA loads and on full scale into the loads at 0 and 60 C, which the fit never sees. The yield
+       driver draws the segment errors with the covariance of the transistor samples.
+     - rows model_agreement, model_agreement_mismatch (30 samples), model_state_difference,
+       model_fullscale and model_fullscale_0_60 of the whole run, and the planted slip that refers the
+       model's PTAT law to 0 C, which model_fullscale_0_60 catches
    * - 26
      - 50 mV on both devices cannot be met while vr is PTAT. PSP's VDSAT floor is 121 mV at 85 C, so vr must
        stay under about 0.20 V hot, while a PTAT vr falls to 0.13 V cold.
@@ -217,3 +222,32 @@ now covers it. Findings marked open belong to work that has not been built yet.
      - Open for the blocks still schematic. Today's circuit faults patch array_bias, which is simulated
        from its schematic.
      - not yet covered
+
+Lesser remarks
+--------------
+
+The review of the built specification also left remarks below the level of a finding. Where each
+stands now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Remark
+     - What covers it
+   * - A code change drives a spike into the pin and dips the VGA copy for a few nanoseconds.
+     - The settle bench prints each change's feedthrough charge, its peak and the VGA copy's excursion.
+       The datasheet gives them at every corner (Code changes).
+   * - Delivered noise, common and between I and Q.
+     - The noise bench (``make noise``), in the datasheet (Noise).
+   * - A 3-sigma OTA offset would take tracking past the 1.5% stretch at -40 C, and tracking is not run
+       under mismatch.
+     - ``make tempco-mismatch``: 1.66% mean + 3 sigma, one sample of 30 over the stretch, in the
+       datasheet (Yield and temperature).
+   * - The settle bench left out the change between words 1 and 2.
+     - It now runs every change among words 0 to 3 in both directions.
+   * - The loop bench copied the top's wiring and did not follow its edits.
+     - The top's wiring is one subcircuit, nenbias_open, with the OTA output and the vbp loads on
+       separate ports. nenbias ties them, and the loop bench simulates nenbias_open itself.
+   * - The README's tracking plot showed 28%, and ``make states`` failed on a fresh machine.
+     - Both mended, with their notes in the design failures list.

@@ -177,3 +177,20 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
        excess with the track, not the net.
      - A vss Metal2 cover over every vbn line and the rail above it. tail_i1 now couples 0.32 fF onto
        vcas and 0.085 fF onto vbn.
+   * - The model bench read I segment 3 as 0.1% to 0.3% low at every corner, and the model agreed with the
+       transistors only because it was fitted to the currents it was judged on.
+     - The fit read each level 0.6 to 0.95 us after its code change, while vcas still recovered from a
+       large Q change (I full scale with Q at level 3 read 9.8522 uA there and 9.8579 uA 3 us after the
+       change, typical), and it took the unit's output resistance from a 0.2 V step down to 0.47 V, near
+       the knee, where the unit conducts 2.6 times what it does from 0.65 to 0.8 V.
+     - The fit holds both outputs at 0.65 V, reads every level 3 us after its change and takes the
+       output resistance from 0.5 to 0.8 V. I segment 3 now reads +0.007% at typical, and the model is
+       judged on the words into the loads and on 0 and 60 C, which it never sees.
+   * - In 10 of 30 mismatch samples at slow_cold the model bench stopped with "the point held at 0.8 V
+       has its outputs at 0.516 and 0.605 V".
+     - The hold sweep took 0.15 V steps at reltol 1e-6. At -40 C Newton, gmin and source stepping all
+       failed on the step to 0.8 V, and ngspice fell back to a transient operating point, which takes the
+       sources' values at time zero and so opened the hold and put Q at level 3.
+     - The hold sweep runs from 0.49 to 0.81 V in 10 mV steps. All 30 samples at slow_cold then ran, and
+       the fit refuses any point whose outputs are not at the held voltage.
+

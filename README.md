@@ -58,11 +58,12 @@ fast_hot (ff, 1.32 V, 85 C, bcs) is given, with the corner where it occurred.
 | coupling from every moving net onto vbn, worst code change (project row) | at most 10 fF | 0.44 fF | | extracted | met |
 | coupling from every moving net onto vcas, worst code change (project row) | at most 10 fF | 1.58 fF | | extracted | met |
 | DRC and LVS of sink_array | zero errors, match | 0 errors, 173 devices match | | drawn | met |
-| Verilog-A model against transistors on RMS phase error | within 0.3 deg | 0.00003 deg | fast_hot | model | met |
-| the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0014 deg | typical | model | met |
-| model against transistors, worst state, signed (project row) | within 0.05 deg | 0.00008 deg | fast_hot | model | met |
-| model's full scale against the transistors' (project row) | within 1% | 0.13% | slow_cold | model | met |
-| model's own RMS phase error (project row) | at most 1.0 deg | 0.062 deg | fast_hot | model | met |
+| Verilog-A model against transistors on RMS phase error, predicted | within 0.3 deg | 0.0038 deg | fast_hot | model | met |
+| the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0035 deg | typical | model | met |
+| model against transistors, worst state, signed (project row) | within 0.05 deg | 0.011 deg | fast_hot | model | met |
+| model's full scale at the corner's temperature against the transistors' (project row) | within 1% | 0.13% | slow_cold | model | met |
+| model's full scale at 0 and 60 C against the transistors' (project row) | within 1% | 0.13% | fast_hot | model | met |
+| model's own RMS phase error (project row) | at most 1.0 deg | 0.065 deg | fast_hot | model | met |
 | register testbench and reset test in Icarus | 0 failures | 0 of 2193 checks | | RTL | met |
 | register setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 12.57 ns, 0.30 ns | | routed | met |
 | register route violations, and segment bits against array_bias (project row) | 0 | 0, 0 | | routed | met |
@@ -73,12 +74,17 @@ Supply current does not depend on the state (the spread over the 16 words is und
 because the sinks steer to a dump at vdd and never turn off. The quantisation of the unit counts
 alone gives 0.060 deg and 0.088 dB, so the transistor figures above sit at that floor.
 
-The model bench fits the Verilog-A model to one instance of the generator in one deck, and then
-runs it for the 16 words into the same loads, so its agreement with that instance is close to
-exact by construction. What the model adds is the 1000-draw yield and the split of phase error by
-effect, both in doc/datasheet.rst. A slip in array_bias that feeds I segment 1's driver from seg_i2
-moves the model's own RMS phase error to 10.2 deg at every corner (the fault check of the same
-whole run).
+The model bench fits the Verilog-A model with both outputs of one instance held at 0.65 V: the four
+level pairs, each read 3 us after its code change, full scale at -40, 27 and 85 C, and full scale at
+0.5 and 0.8 V for the output resistance. In the same deck and mismatch draw it then judges the model
+on what the fit never sees: the 16 words into the VGA loads, where each output sits at its own
+voltage, and full scale into the loads at 0 and 60 C. The model predicts every state within 0.011
+deg and full scale within 0.13% at every corner, and over the 30 samples at every corner within 0.013
+deg and 0.30% (`make model-corners`, 2026-12-22, for slow_cold and fast_hot). A slip in array_bias
+that feeds I segment 1's driver from seg_i2 moves the model's own RMS phase error to 10.1 deg or more,
+and a slip in the model that refers its PTAT law to 0 C moves its full scale at 0 and 60 C by 9.8%,
+each at every corner (the fault check of the same whole run). The 1000-draw yield and the split of
+phase error by effect are in doc/datasheet.rst.
 
 The compliance bench prints the saturation margins (VDS minus VDSAT) of the output stack with the
 outputs at 0.4 V, from a replica of I segment 1 on the generator's own vbn and vcas, because the
@@ -137,7 +143,11 @@ Longer runs are kept out of CI, and their results are recorded in doc/:
 - `make mismatch-corners` runs the mismatch and compliance benches over 30 fixed-seed samples at
   slow_cold and at fast_hot, recorded under Mismatch below.
 - `make tempco-mismatch` runs the tempco bench over 30 fixed-seed samples at typical, for the
-  full-scale tracking under mismatch.
+  full-scale tracking under mismatch, recorded in doc/datasheet.rst.
+- `make model-corners` runs the model bench over 30 fixed-seed samples at slow_cold and at fast_hot,
+  recorded in doc/datasheet.rst.
+- `make noise` runs the noise bench (the delivered noise at word 1, 1 Hz to 10 MHz) at the three
+  corners, recorded in doc/datasheet.rst.
 - `make mismatch-long` runs the mismatch bench and the full-scale split over 300 fixed-seed samples
   at typical (extra/mismatch_long.toml), recorded under Mismatch below.
 - `make yield` runs the model bench and the 30-sample mismatch run at typical, then passes 1000
@@ -314,6 +324,13 @@ fast_hot leaves the cascode 44 mV and the sink 49.5 mV, still saturated. vr's sp
 with its PTAT share (about 0.1 V) following the core current, whose sigma is set by the npn pair
 (below), but no split of vr was run. Phase error is largest cold, because the units' gm/ID, and with
 it the weight of their threshold mismatch, rises as temperature falls.
+
+The model's yield driver draws the unit current and the eight segment errors jointly, with the
+covariance of the 30 samples. `make yield` of 2026-12-22 gives 0.375 deg mean + 3 sigma over 1000
+draws, against 0.351 deg for the 30 samples and 0.39 deg for the 300 of `make mismatch-long`.
+`make tempco-mismatch` of the same day ran the tempco bench over the 30 samples at typical: full-scale
+tracking against T/300 is 1.66% mean + 3 sigma (largest sample 1.53%, worst at -40 C), so one sample
+in 30 misses the 1.5% stretch while the 3% limit holds.
 
 ## Documents
 
