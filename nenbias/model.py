@@ -55,6 +55,11 @@ def read_rows(path, columns):
     return rows
 
 
+def point(row):
+    """(I uA, Q uA, V at iout_i, V at iout_q) of one table row."""
+    return tuple(row[name] for name in POINT)
+
+
 def measured(name, values):
     """A point whose currents or voltages kept the bench's starting values was never measured."""
     i_ua, q_ua, v_i, v_q = values
@@ -76,7 +81,7 @@ def windows_from(rows):
     """
     windows = {}
     for row in rows:
-        windows[int(row["window"])] = (row["i_ua"], row["q_ua"], row["v_i"], row["v_q"])
+        windows[int(row["window"])] = point(row)
     missing = [window for window in range(WINDOWS) if window not in windows]
     if missing:
         raise ModelError(f"no data for windows {missing}")
@@ -94,7 +99,7 @@ def temperatures_from(rows, kelvins, volts=None):
     """
     points = {}
     for row in rows:
-        points[round(row["temp_k"], 2)] = (row["i_ua"], row["q_ua"], row["v_i"], row["v_q"])
+        points[round(row["temp_k"], 2)] = point(row)
     for kelvin in kelvins:
         if kelvin not in points:
             raise ModelError(f"no full-scale point at {kelvin} K")
@@ -112,7 +117,7 @@ def hold_from(rows, kelvin):
     for row in rows:
         if abs(row["temp_k"] - kelvin) > 0.01:
             raise ModelError(f"the hold steps ran at {row['temp_k']} K, not {kelvin} K")
-        values = (row["i_ua"], row["q_ua"], row["v_i"], row["v_q"])
+        values = point(row)
         measured(f"the point held at {row['hold_v']} V", values)
         held(f"the point held at {row['hold_v']} V", values, row["hold_v"])
         points.append(values)
