@@ -133,8 +133,8 @@ The test command, which CI runs after building everything from source:
     make check
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/ (nenbias and
-sink_array), then prints signoff/pending. The whole of .ci/run took 350 s on an 8-core machine,
-in a fresh clone of commit f5f0b7c on 2026-12-22, and gave the same figures as the whole runs
+sink_array), then prints signoff/pending. The whole of .ci/run took 549 s on an 8-core machine,
+in a fresh clone of commit 7274be7 on 2026-12-22, and gave the same figures as the whole runs
 quoted above.
 
 Longer runs are kept out of CI, and their results are recorded in doc/:
