@@ -159,15 +159,6 @@ def three_sigma(values):
     return float(values.mean() + 3.0 * values.std(ddof=1))
 
 
-def spreads(samples):
-    """Relative sigma of the unit current and the sigma of each segment error over the samples."""
-    units = np.array([sample["unit_ua"] for sample in samples])
-    result = {"iunit": float(units.std(ddof=1) / units.mean())}
-    for name in ERRORS:
-        result[name] = float(np.std([sample["errors"][name] for sample in samples], ddof=1))
-    return result
-
-
 def covariance(samples):
     """Covariance of the relative unit current and the eight segment errors over the samples.
 
@@ -178,6 +169,11 @@ def covariance(samples):
     columns = [units / units.mean() - 1.0]
     columns += [np.array([sample["errors"][name] for sample in samples]) for name in ERRORS]
     return np.cov(np.vstack(columns), ddof=1)
+
+
+def spreads(matrix):
+    """Relative sigma of the unit current and the sigma of each segment error, from covariance()."""
+    return {name: float(np.sqrt(matrix[n, n])) for n, name in enumerate(("iunit",) + ERRORS)}
 
 
 def draw(nominal, spread, count, seed):
@@ -491,11 +487,12 @@ def yield_run(arguments):
     header = Path(arguments.header) if arguments.header else Path(arguments.model_run) / "header.spice"
     nominal = read_parameters(Path(arguments.model_run) / "model_parameters.json")
     samples = read_mismatch(arguments.mismatch_run)
-    sigma = spreads(samples)
+    matrix = covariance(samples)
+    sigma = spreads(matrix)
     transistor_worst = [sample["worst_phase_deg"] for sample in samples]
     transistor_figure = three_sigma(transistor_worst)
 
-    parameter_sets = draw(nominal, covariance(samples), arguments.draws, arguments.seed)
+    parameter_sets = draw(nominal, matrix, arguments.draws, arguments.seed)
     results = [draw_figures(levels[0]) for levels in simulate(parameter_sets, out, header, "draws")]
     model_worst = [result["worst_phase_deg"] for result in results]
     model_figure = three_sigma(model_worst)

@@ -83,7 +83,7 @@ def test_sample_error_lands_on_its_own_segment():
 def test_spreads_known_answer():
     samples = driver.read_mismatch(SAMPLES)
     assert len(samples) == 10
-    sigma = driver.spreads(samples)
+    sigma = driver.spreads(driver.covariance(samples))
     # 0.02 uA about 0.40 uA, and 0.015 about the mean error, each with n - 1
     assert sigma["iunit"] == pytest.approx(0.02 * math.sqrt(10 / 9) / 0.40, rel=1e-6)
     assert sigma["err_i1"] == pytest.approx(0.015 * math.sqrt(10 / 9), rel=1e-4)
