@@ -17,7 +17,7 @@ rsq1 seg_src seg_q1 1k
 rsq2 seg_src seg_q2 1k
 rsq3 seg_src seg_q3 1k
 
-xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 nenbias
+xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 0 nenbias
 
 * output hold, one source behind each 500 Ohm wire
 vhold hold 0 0.65

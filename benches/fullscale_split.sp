@@ -20,7 +20,7 @@ rsq1 supply seg_q1 1k
 rsq2 supply seg_q2 1k
 rsq3 supply seg_q3 1k
 
-xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 nenbias
+xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 0 nenbias
 
 * delivered currents
 vmeas_i load_i iout_i 0

@@ -15,7 +15,7 @@ vcopy vcopy 0 {vdd}
 vcopy_drain vcopy_drain 0 {vdd/2}
 
 * static word 1: I 0111 (21 units), Q 0011 (14 units)
-xdut vdd 0 iout_i iout_q vdd vdd vdd 0 vdd vdd 0 0 nenbias
+xdut vdd 0 iout_i iout_q vdd vdd vdd 0 vdd vdd 0 0 0 nenbias
 
 * delivered currents
 vmeas_i load_i iout_i 0

@@ -55,7 +55,7 @@ xregister strobe rst_n phase3 phase2 phase1 phase0
 cneg_i neg_i 0 10f
 cneg_q neg_q 0 10f
 
-xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 nenbias
+xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 0 nenbias
 
 * delivered currents
 vmeas_i load_i iout_i 0

@@ -4,12 +4,19 @@
 * Both outputs rise fast and fall slowly, so at every code change the switch that turns on
 * conducts before the other lets go. A segment's current must never have nowhere to go,
 * because its tail would collapse and the cascode and sink would then have to recover.
-.subckt seg_driver vdd vss seg on off
-* small inverters, a light load on the register
-xn_in segb seg vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.subckt seg_driver vdd vss seg pdb on off
+* input gates, a light load on the register
+* NAND with pdb, so in power-down both outputs fall and both steering switches open. A unit
+* with vbn and vcas at vss still leaks nA at 85 C, and an open switch is what keeps that leak
+* out of the outputs.
 xp_in segb seg vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xn_buf segbuf segb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp_in_pd segb pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xn_in segb seg in_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xn_in_pd in_mid pdb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xp_buf segbuf segb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xp_buf_pd segbuf pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xn_buf segbuf segb buf_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xn_buf_pd buf_mid pdb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * output stages, strong pull-up and weak pull-down
 * The long NMOS sets a fall near 1 ns against a rise under 0.1 ns on the switch gate.
@@ -19,10 +26,23 @@ xn_off off segbuf vss vss sg13_lv_nmos w=0.15u l=4u ng=1
 xp_off off segbuf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends seg_driver
 
-.subckt array_bias vdd vss vbp vbn vcas iref
+.subckt array_bias vdd vss vbp vbn vcas iref pd pdh pdb
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3
+
+* power-down control, the generator's only pd inverters
+* pdh is pd buffered, for the holds to vss and the OTA's cut switch. pdb drives the start-up,
+* the OTA's output hold, the drivers' NAND gates and the OTA's wake kick (about 0.3 pF).
+xn_pdb pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp_pdb pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xn_pdh pdh pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp_pdh pdh pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* power-down holds on the unit gates
+* L 1 um keeps their leakage into vbn and vcas well below the pull's current when running.
+xn_hold_vbn vbn pdh vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xn_hold_vcas vcas pdh vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 
 * reference feed, 2 x 0.8 uA into the reference stack at iref
 * Copies of the core PMOS, W 4 um L 8 um with no cascode, so they follow it on a supply step.
@@ -59,12 +79,12 @@ xr_vr2 vq vr vss rppd w=0.5u l=99u b=13
 xr_vr1 vr vss vss rppd w=0.5u l=64u b=3
 
 * segment drivers
-xdrv_i0 vdd vss seg_i0 on_i0 off_i0 seg_driver
-xdrv_i1 vdd vss seg_i1 on_i1 off_i1 seg_driver
-xdrv_i2 vdd vss seg_i2 on_i2 off_i2 seg_driver
-xdrv_i3 vdd vss seg_i3 on_i3 off_i3 seg_driver
-xdrv_q0 vdd vss seg_q0 on_q0 off_q0 seg_driver
-xdrv_q1 vdd vss seg_q1 on_q1 off_q1 seg_driver
-xdrv_q2 vdd vss seg_q2 on_q2 off_q2 seg_driver
-xdrv_q3 vdd vss seg_q3 on_q3 off_q3 seg_driver
+xdrv_i0 vdd vss seg_i0 pdb on_i0 off_i0 seg_driver
+xdrv_i1 vdd vss seg_i1 pdb on_i1 off_i1 seg_driver
+xdrv_i2 vdd vss seg_i2 pdb on_i2 off_i2 seg_driver
+xdrv_i3 vdd vss seg_i3 pdb on_i3 off_i3 seg_driver
+xdrv_q0 vdd vss seg_q0 pdb on_q0 off_q0 seg_driver
+xdrv_q1 vdd vss seg_q1 pdb on_q1 off_q1 seg_driver
+xdrv_q2 vdd vss seg_q2 pdb on_q2 off_q2 seg_driver
+xdrv_q3 vdd vss seg_q3 pdb on_q3 off_q3 seg_driver
 .ends array_bias

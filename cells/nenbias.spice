@@ -1,22 +1,22 @@
 * nenbias analog top
 .subckt nenbias vdd vss iout_i iout_q
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 pd
 xopen vdd vss iout_i iout_q
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 vbp vbp nenbias_open
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 pd vbp vbp nenbias_open
 .ends nenbias
 
 * The top's wiring, with the OTA output and the vbp loads on separate ports. nenbias joins them,
 * and the loop bench puts its probe between them.
 .subckt nenbias_open vdd vss iout_i iout_q
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 ota_out vbp
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 pd ota_out vbp
 
 * reference loop
 xcore vdd vss vbp va vb ptat_core
-xota vdd vss vb va ota_out ota
-xstart vdd vss vbp va startup
+xota vdd vss vb va ota_out pdh pdb ota
+xstart vdd vss vbp va pdb startup
 
 * bias and drivers
-xbias vdd vss vbp vbn vcas iref
+xbias vdd vss vbp vbn vcas iref pd pdh pdb
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 array_bias
@@ -34,4 +34,7 @@ cw_va va vss 10f
 cw_vb vb vss 10f
 cw_vbn vbn vss 20f
 cw_vcas vcas vss 20f
+* pdh and pdb run from array_bias to the OTA and the start-up
+cw_pdh pdh vss 20f
+cw_pdb pdb vss 20f
 .ends nenbias_open

@@ -1,10 +1,11 @@
 * two-stage Miller OTA that forces va = vb in the PTAT core
-.subckt ota vdd vss inp inn out
+.subckt ota vdd vss inp inn out pdh pdb
 
 * bias branch
 * About 0.36 uA at typical. The branch is fed from vdd through rppd and never from vbp, because a
 * vbp-copied sink on out cancels the Miller conductance and can move a pole into the right half plane.
-xrbias vdd nbias vss rppd w=0.5u l=100u b=49
+xmcut rtop pdh vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xrbias rtop nbias vss rppd w=0.5u l=100u b=49
 * L 8 um for output resistance of the copies below, gm/ID near 16
 xmbias nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
 
@@ -42,4 +43,15 @@ xrzero x nz vss rppd w=0.5u l=120u b=1
 * About 0.94 pF, crossover near 0.43 MHz at typical. With the large input pair and mirror,
 * 15 um by 15 um left only 31 degrees at fast_hot.
 xcc nz out cap_cmim w=25u l=25u
+
+* power-down
+* nbias to vss turns off the tail and the output sinks, and out is held at vdd so that vbp,
+* the core and every PMOS copy carry nothing. L 1 um keeps both holds' leakage far below the
+* currents they hold off when running.
+xmhold_bias nbias pdh vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xmhold_out out pdb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
+* wake kick
+* On wake nbias would rise through 2.6 MOhm alone, and the loop ran ahead of its output sinks
+* with up to 10% overshoot. About 0.3 pF from pdb lifts nbias near its level on the edge.
+xckick nbias pdb cap_cmim w=14u l=14u
 .ends ota
