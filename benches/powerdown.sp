@@ -66,6 +66,8 @@ rtemp tkelvin 0 1meg
 .control
 save i(vsupply) i(vmeas_i) i(vmeas_q) v(tkelvin)
 tran 10n 108u 0 20n uic
+set wr_vecnames
+wrdata powerdown.dat i(vmeas_i) i(vmeas_q)
 meas tran tk find v(tkelvin) at=108u
 
 * A failed meas keeps its old value, so every figure starts from one that fails its row.
@@ -161,15 +163,12 @@ if (pulse_ratio_i >= 0.8) & (pulse_ratio_i <= 1.2) & (pulse_ratio_q >= 0.8) & (p
 end
 let pulse_wake_us = (pulse_woke - 36.2u) * 1e6
 
-* charge drawn from the pins while the switches close, first 100 ns of the wake, above the
-* running current
+* charge drawn from the pins while the switches close, first 100 ns of the wake
 let wake_charge = 1
 let wake_peak = 1
-let final_total = 0
-meas tran final_total avg total from=105u to=108u
 meas tran wake_charge integ total from=84u to=84.1u
 meas tran wake_peak max total from=84u to=84.1u
-let wake_charge_fc = (wake_charge - 100n * final_total) * 1e15
+let wake_charge_fc = wake_charge * 1e15
 let wake_peak_ua = wake_peak * 1e6
 
 echo "supply_pd_na = $&supply_pd_na"

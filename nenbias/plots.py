@@ -115,6 +115,29 @@ def settle_plot(run, out, corner="typical"):
     figure.savefig(out / "settle.png", dpi=90)
 
 
+def powerdown_plot(run, out, corner="typical", temp=-40):
+    """The last wake of the power-down bench, pd falling at 84 us with word 2 latched in power-down."""
+    folder = run / "powerdown" / f"{corner}_temp_{temp}"
+    data = np.loadtxt(folder / "powerdown.dat", skiprows=1)
+    time_us, current_i, current_q = data[:, 0] * 1e6 - 84.0, data[:, 1] * 1e6, data[:, 3] * 1e6
+    window = (time_us > -1) & (time_us < 8)
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for current, name in ((current_i, "iout_i"), (current_q, "iout_q")):
+        final = np.interp(22.5, time_us, current)
+        line, = axis.plot(time_us[window], current[window], label=name)
+        axis.axhspan(0.99 * final, 1.01 * final, color=line.get_color(), alpha=0.15, lw=0)
+    axis.axvline(0, color="0.6", lw=0.6)
+    bench = printed_figure(folder / "run.log", "wake_us")
+    axis.axvline(bench, color="0.3", lw=0.6, ls="--")
+    axis.set_ylim(0, 1.25 * max(np.interp(22.5, time_us, current_i), np.interp(22.5, time_us, current_q)))
+    axis.set_xlabel("time from pd falling (us)")
+    axis.set_ylabel("delivered current (uA)")
+    axis.set_title(f"wake at word 2, {corner} {temp} C, wake {bench:.2f} us (dashed)", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "powerdown.png", dpi=90)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run = Path(argv[0] if argv else "build/signoff/nenbias/spec")
@@ -123,6 +146,7 @@ def main(argv=None):
     states_plot(run, out)
     tempco_plot(run, out)
     settle_plot(run, out)
+    powerdown_plot(run, out)
     return 0
 
 
