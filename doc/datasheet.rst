@@ -223,15 +223,24 @@ The model
 ---------
 
 model/nenbias.va describes the two outputs as a unit current with a PTAT slope, a ratio error for
-each of the eight segments, the output resistance of a unit and the two sign bits:
+each of the eight segments, the output resistance of a unit, the two sign bits and power-down:
 
 .. code-block:: text
 
    unit(T)  = iunit (1 + slope (T - 300.15 K))
    I(seg)   = n unit (1 + err_seg) + n (V(out) - vref) / rout      while the segment is on
    vec      = (-1)^neg  I(out)
+   I(out)   = 0, vec = 0                                          while pd is high
 
 The segment inputs are voltages and the model has no event functions, so it is static in its codes.
+The input pd (after neg_q in the port list) is read like the other logic inputs, against half the
+supply with a 10 mV edge that is clamped at either rail, so with pd low every figure is as it was
+without it. The unit currents' dump at vdd is left as it is in power-down. Every instance in the
+project's decks ties pd low, except the model bench's npd, which holds both channels at full scale
+with pd high and prints model_powerdown_na, the larger of the two delivered currents. At typical it
+reads 0.0012 nA: the 1 pA that the signoff deck's rshunt of 1 TOhm draws from each output node at
+1.19 V, while the model's own current is exactly zero. A second known-answer test checks that pd
+high turns both outputs off, the output-resistance term included, and that pd low gives 25 units.
 ``make model`` compiles it with OpenVAF.
 
 The model bench (nenbias/model.py) fits the model under one set of conditions and judges it under

@@ -1,16 +1,16 @@
-// nenbias tail-current outputs, static in the codes
+// nenbias tail-current outputs, static in the codes; pd high turns both off
 
 `include "constants.vams"
 `include "disciplines.vams"
 
 module nenbias_model(vdd, vss, iout_i, iout_q,
                      seg_i0, seg_i1, seg_i2, seg_i3, seg_q0, seg_q1, seg_q2, seg_q3,
-                     neg_i, neg_q, vec_i, vec_q);
+                     neg_i, neg_q, pd, vec_i, vec_q);
     inout vdd, vss, iout_i, iout_q;
-    input seg_i0, seg_i1, seg_i2, seg_i3, seg_q0, seg_q1, seg_q2, seg_q3, neg_i, neg_q;
+    input seg_i0, seg_i1, seg_i2, seg_i3, seg_q0, seg_q1, seg_q2, seg_q3, neg_i, neg_q, pd;
     output vec_i, vec_q;
     electrical vdd, vss, iout_i, iout_q;
-    electrical seg_i0, seg_i1, seg_i2, seg_i3, seg_q0, seg_q1, seg_q2, seg_q3, neg_i, neg_q;
+    electrical seg_i0, seg_i1, seg_i2, seg_i3, seg_q0, seg_q1, seg_q2, seg_q3, neg_i, neg_q, pd;
     electrical vec_i, vec_q;
 
     // unit current at 27 C and its PTAT slope, shared by both channels
@@ -50,7 +50,7 @@ module nenbias_model(vdd, vss, iout_i, iout_q,
         end
     endfunction
 
-    real supply, unit;
+    real supply, unit, enabled;
     real on_i0, on_i1, on_i2, on_i3, on_q0, on_q1, on_q2, on_q3;
     real units_i, units_q, count_i, count_q, all_units;
     real current_i, current_q, sign_i, sign_q;
@@ -76,8 +76,13 @@ module nenbias_model(vdd, vss, iout_i, iout_q,
         count_i = 5 * on_i0 + 9 * on_i1 + 7 * on_i2 + 4 * on_i3;
         count_q = 5 * on_q0 + 9 * on_q1 + 7 * on_q2 + 4 * on_q3;
 
-        current_i = unit * units_i + count_i * (V(iout_i, vss) - vref) / rout;
-        current_q = unit * units_q + count_q * (V(iout_q, vss) - vref) / rout;
+        // Power-down: pd high turns both delivered currents, and so both vector outputs, off.
+        // With pd at a rail of a 1.08 to 1.32 V supply the edge is clamped, so enabled is exactly
+        // 1 with pd low and exactly 0 with pd high.
+        enabled = 1 - switched(V(pd, vss), supply);
+
+        current_i = enabled * (unit * units_i + count_i * (V(iout_i, vss) - vref) / rout);
+        current_q = enabled * (unit * units_q + count_q * (V(iout_q, vss) - vref) / rout);
         I(iout_i, vss) <+ current_i;
         I(iout_q, vss) <+ current_q;
 

@@ -124,6 +124,20 @@ def hold_from(rows, kelvin):
     return points
 
 
+def powerdown_from(rows):
+    """The larger of the two delivered currents, in nA, of the full-scale instance with pd high.
+
+    The table holds one point; the bench starts its currents at -1 uA and its voltages at -1 V,
+    so a point left at those values was never measured.
+    """
+    if len(rows) != 1:
+        raise ModelError(f"the power-down table holds {len(rows)} points, not one")
+    i_ua, q_ua, v_i, v_q = point(rows[0])
+    if i_ua <= -1 or q_ua <= -1 or v_i < 0 or v_q < 0:
+        raise ModelError(f"the power-down point was never measured (I {i_ua}, Q {q_ua}, V {v_i} {v_q})")
+    return 1e3 * max(abs(i_ua), abs(q_ua))
+
+
 def segments(levels):
     """Segment currents 0 to 3 of a thermometer channel from its levels 0 (full scale) to 3.
 
@@ -342,6 +356,7 @@ def main():
                                          JUDGED_KELVIN)
         figures = compare(transistor_states(windows), model)
         figures.update(compare_temperatures(judged, model_judged))
+        figures["model_powerdown_na"] = powerdown_from(read_rows(folder / "model_powerdown.dat", POINT))
     except (ModelError, phase.MeasurementError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

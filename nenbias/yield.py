@@ -244,7 +244,7 @@ def circuit(title, header, parameter_sets):
     """A deck's netlist: one model instance and two VGA loads for every parameter set.
 
     The codes are shared, and are 0 or 1 so that the control section can alter them without
-    knowing the supply. Every code starts at 1, both channels at full scale.
+    knowing the supply. Every code starts at 1, both channels at full scale. pd is tied low.
     """
     lines = [f"* {title}", f".include {header}", f".include {VGA_LOAD}", "",
              "* supplies",
@@ -263,7 +263,7 @@ def circuit(title, header, parameter_sets):
         lines += ["", f"* set {n}"]
         lines += parameter_card(f"set{n}", parameters)
         lines += [f"nset{n} vdd 0 iout_i{n} iout_q{n} seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3",
-                  f"+ sign sign vec_i{n} vec_q{n} set{n}",
+                  f"+ sign sign 0 vec_i{n} vec_q{n} set{n}",
                   f"vmeas_i{n} load_i{n} iout_i{n} 0",
                   f"vmeas_q{n} load_q{n} iout_q{n} 0",
                   f"xload_i{n} load_i{n} vload vcopy vcopy_drain vga_load",

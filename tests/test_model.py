@@ -314,16 +314,21 @@ def test_full_scale_at_the_judged_temperatures_in_both_orders():
 
 # the model's equations in ngspice
 
-def test_one_unit_out_of_i_segment_1_gives_1_20_deg(tmp_path):
-    """Known answer of the compiled model: levels 24, 20, 13 and 5 against 25, 21, 14 and 5."""
+def run_case(tmp_path, case):
+    """ngspice on a deck of tests/cases with the compiled model, in tmp_path."""
     assert shutil.which("ngspice"), "ngspice is not installed"
     assert model.OSDI.is_file(), f"{model.OSDI} is missing: run make model"
-    deck = tmp_path / "one_unit_out.sp"
-    shutil.copy(CASES / "model_one_unit_out.sp", deck)
+    deck = tmp_path / case
+    shutil.copy(CASES / case, deck)
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{model.OSDI}'\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                             env=dict(os.environ, HOME=str(tmp_path)))
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_one_unit_out_of_i_segment_1_gives_1_20_deg(tmp_path):
+    """Known answer of the compiled model: levels 24, 20, 13 and 5 against 25, 21, 14 and 5."""
+    run_case(tmp_path, "model_one_unit_out.sp")
     rows = phase.read_table(tmp_path / "levels.dat")
     pairs = {int(row["k"]): (row["i_ua"], row["q_ua"]) for row in rows}
     assert len(pairs) == 4
@@ -336,6 +341,60 @@ def test_one_unit_out_of_i_segment_1_gives_1_20_deg(tmp_path):
         level = step if quadrant % 2 == 0 else 3 - step
         states[k] = pairs[level] + ((k >> 3) ^ ((k >> 2) & 1), k >> 3)
     assert phase.summary(states)["rms_phase_deg"] == pytest.approx(1.2018, abs=1e-3)
+
+
+def test_power_down_turns_both_outputs_off(tmp_path):
+    """Known answer of the compiled model at full scale: pd high gives no current, pd low 25 units.
+
+    The outputs sit at 0.7 V against a vref of 0.65 V, so each of the 25 units adds
+    50 mV / 250 MOhm = 0.2 nA, and pd must turn that term off too.
+    """
+    run_case(tmp_path, "model_powerdown.sp")
+    _, rows = phase.read_rows(tmp_path / "powerdown.dat", ("pd", "i_ua", "q_ua", "vec_i", "vec_q"))
+    points = {int(row["pd"]): row for row in rows}
+    assert sorted(points) == [0, 1] and len(rows) == 2
+
+    off = points[1]
+    assert abs(off["i_ua"]) < 1e-3 and abs(off["q_ua"]) < 1e-3
+    assert abs(off["vec_i"]) < 1e-4 and abs(off["vec_q"]) < 1e-4
+
+    on = points[0]
+    full_ua = 25 * (0.4 + 0.05 / 250e6 * 1e6)
+    assert on["i_ua"] == pytest.approx(full_ua, rel=1e-6)
+    assert on["q_ua"] == pytest.approx(full_ua, rel=1e-6)
+    # 1 V for 10 uA, I negative
+    assert on["vec_i"] == pytest.approx(-full_ua / 10, rel=1e-6)
+    assert on["vec_q"] == pytest.approx(full_ua / 10, rel=1e-6)
+
+
+# power-down table of the model bench
+
+POWERDOWN_COLUMNS = ("i_ua", "q_ua", "v_i", "v_q")
+
+
+def test_power_down_figure_is_the_larger_current_in_na(tmp_path):
+    path = write(tmp_path / "model_powerdown.dat", "i_ua q_ua v_i v_q\n1.5e-06 -2.5e-06 1.19 1.19\n")
+    assert model.powerdown_from(model.read_rows(path, POWERDOWN_COLUMNS)) == pytest.approx(2.5e-3)
+    path = write(tmp_path / "model_powerdown.dat", "i_ua q_ua v_i v_q\n0 0 1.19 1.19\n")
+    assert model.powerdown_from(model.read_rows(path, POWERDOWN_COLUMNS)) == 0
+
+
+def test_power_down_table_missing_garbled_or_unmeasured_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="missing"):
+        model.read_rows(tmp_path / "model_powerdown.dat", POWERDOWN_COLUMNS)
+    path = write(tmp_path / "model_powerdown.dat", "i_ua q_ua v_i v_q\n0 zero 1.19 1.19\n")
+    with pytest.raises(model.ModelError, match="line 2"):
+        model.read_rows(path, POWERDOWN_COLUMNS)
+    path = write(tmp_path / "model_powerdown.dat", "i_ua q_ua v_i v_q\n")
+    with pytest.raises(model.ModelError, match="0 points"):
+        model.powerdown_from(model.read_rows(path, POWERDOWN_COLUMNS))
+    path = write(tmp_path / "model_powerdown.dat", "i_ua q_ua v_i v_q\n0 0 1.19 1.19\n0 0 1.19 1.19\n")
+    with pytest.raises(model.ModelError, match="2 points"):
+        model.powerdown_from(model.read_rows(path, POWERDOWN_COLUMNS))
+    # the bench's start values
+    path = write(tmp_path / "model_powerdown.dat", "i_ua q_ua v_i v_q\n-1 -1 -1 -1\n")
+    with pytest.raises(model.ModelError, match="never measured"):
+        model.powerdown_from(model.read_rows(path, POWERDOWN_COLUMNS))
 
 
 # code table of the model deck

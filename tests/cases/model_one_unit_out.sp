@@ -18,7 +18,7 @@ vneg_q neg_q 0 0
 
 .model nenbias_test nenbias_model iunit=0.4u err_i1={-1/9}
 nmodel vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
-+ neg_i neg_q vec_i vec_q nenbias_test
++ neg_i neg_q 0 vec_i vec_q nenbias_test
 
 vmeas_i vload iout_i 0
 vmeas_q vload iout_q 0
