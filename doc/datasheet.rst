@@ -230,12 +230,13 @@ each of the eight segments, the output resistance of a unit, the two sign bits a
    unit(T)  = iunit (1 + slope (T - 300.15 K))
    I(seg)   = n unit (1 + err_seg) + n (V(out) - vref) / rout      while the segment is on
    vec      = (-1)^neg  I(out)
-   I(out)   = 0, vec = 0                                          while pd is high
+   I(out)   = 0, vec = 0, dump = 0                                while pd is high
 
 The segment inputs are voltages and the model has no event functions, so it is static in its codes.
 The input pd (after neg_q in the port list) is read like the other logic inputs, against half the
 supply with a 10 mV edge that is clamped at either rail, so with pd low every figure is as it was
-without it. The unit currents' dump at vdd is left as it is in power-down. Every instance in the
+without it. In power-down the
+dump at vdd carries nothing either, because the circuit opens both switches of every segment. Every instance in the
 project's decks ties pd low, except the model bench's npd, which holds both channels at full scale
 with pd high and prints model_powerdown_na, the larger of the two delivered currents. At typical it
 reads 0.0012 nA: the 1 pA that the signoff deck's rshunt of 1 TOhm draws from each output node at

@@ -86,10 +86,10 @@ module nenbias_model(vdd, vss, iout_i, iout_q,
         I(iout_i, vss) <+ current_i;
         I(iout_q, vss) <+ current_q;
 
-        // units steered off go to the dump at vdd
+        // units steered off go to the dump at vdd, and in power-down neither switch conducts
         all_units = 5 * (2 + err_i0 + err_q0) + 9 * (2 + err_i1 + err_q1)
                   + 7 * (2 + err_i2 + err_q2) + 4 * (2 + err_i3 + err_q3);
-        I(vdd, vss) <+ unit * (all_units - units_i - units_q);
+        I(vdd, vss) <+ enabled * unit * (all_units - units_i - units_q);
 
         // sign bits of the VGA quadrant switches
         sign_i = 1 - 2 * switched(V(neg_i, vss), supply);
