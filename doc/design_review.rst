@@ -115,6 +115,8 @@ now covers it. Findings marked open belong to work that has not been built yet.
        OTA's output PMOS.
      - release bench at -40 and 85 C at every corner (rows release_start and release_started), the crossings
        run, and the start-up fault. A DC operating point from that state is not covered (see signoff/pending).
+       Waking from power-down meets the same state, after a supply ramp, a 200 ns pulse and 24 us (rows
+       powerdown_ramp_wake, powerdown_pulse_wake, powerdown_wake and powerdown_awake).
    * - 16
      - The compliance figure was the largest deviation from the 0.65 V value, which halves a monotonic
        shift (0.27% printed against 0.43% max minus min at fast_hot).
@@ -222,6 +224,48 @@ now covers it. Findings marked open belong to work that has not been built yet.
      - Open for the blocks still schematic. Today's circuit faults patch array_bias, which is simulated
        from its schematic.
      - not yet covered
+
+Found while building power-down
+-------------------------------
+
+The review counted leakage in power-down at 85 C and overshoot on the wake among the things checked
+and not found serious. Building the mode showed otherwise for both, and found one more hazard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - vbn and vcas at vss do not turn a unit off. The units run in weak inversion 0.15 to 0.2 V above
+       their off state, so a stack leaks 5.8 nA at typical 85 C and 12 to 14 nA at fast_hot 85 C, and an
+       open switch of W 3 um L 0.13 um 1.3 to 5.9 nA. With the drivers static the delivered currents
+       were 123 nA (typical) and 302 nA (fast_hot) at 85 C. The drivers' W 1 um pull-ups leak 161 nA
+       together at fast_hot 85 C, against the few nA that the review estimated.
+     - serious
+     - Both steering switches of every segment open in power-down, which brings delivered current to
+       4.9 nA (typical) and 22.7 nA (fast_hot) at 85 C and the supply to 63 and 303 nA. Open: the 1 nA
+       and 100 nA rows need the unit sources on their own rail behind a footer, so the array must be
+       redrawn, and the drivers' pull-ups gated.
+     - rows powerdown_delivered and powerdown_supply (on the pending list), powerdown_supply_cold and
+       the fault that leaves the start-up's leaker on
+   * - P2
+     - On the wake the OTA's nbias rises through 2.6 MOhm alone, so the loop reaches full current before
+       the output sinks hold vbp: 10.1% overshoot at typical -40 C.
+     - serious
+     - A 0.3 pF cap_cmim from pdb to nbias lifts nbias on the edge. At most 1.1% at every corner.
+     - row powerdown_overshoot at -40 and 85 C at every corner
+   * - P3
+     - With both switches open the tails fall to vss, and closing them at the wake draws 1.2 to 2.0 pC
+       from the pins within 100 ns, with peaks of 1.3 to 3.6 mA.
+     - remark
+     - Overshoot is read from 100 ns after pd falls, the budget of the register and the drivers that the
+       settle figure also holds. The charge and peak are printed and given in the datasheet.
+     - powerdown bench (wake_charge_fc, wake_peak_ua)
 
 Lesser remarks
 --------------

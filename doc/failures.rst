@@ -194,3 +194,24 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
      - The hold sweep runs from 0.49 to 0.81 V in 10 mV steps. All 30 samples at slow_cold then ran, and
        the fit refuses any point whose outputs are not at the held voltage.
 
+   * - Power-down with vbn and vcas held at vss, as planned, left 123 nA in each delivered current at
+       typical and 85 C, 302 nA at fast_hot, and 329 to 896 nA from the supply.
+     - The units run in weak inversion with vbn only 0.15 to 0.2 V above vss, so a gate at 0 V lowers
+       a unit's current only 150 to 400 times. A unit stack leaks about 5.8 nA at typical 85 C and 12
+       to 14 nA at fast_hot 85 C, and the drivers kept one switch of every segment closed.
+     - Both switches of every segment open in power-down (the drivers' input inverters became NAND
+       gates with pdb). Delivered current falls to 4.9 nA at typical and 22.7 nA at fast_hot, 85 C,
+       now set by the open W 3 um L 0.13 um on switches. Sending every segment to the dump instead
+       gave 0.1 nA delivered but 888 nA from the supply. Both rows stay open until the array's unit
+       sources get their own rail with a footer, which needs the array redrawn.
+   * - The wake overshot 10.1% at typical and -40 C.
+     - The OTA's nbias rose through its 2.6 MOhm bias resistor alone, so the loop reached full current
+       before the output sinks could hold vbp. A stronger vbn pull gave 9.8% and a capacitor from iref
+       to vbn gave 8.1%. A PMOS from sense into nbias oscillated at W 0.3 um L 1 um, through a
+       relaxation loop around sense.
+     - A 14 um by 14 um cap_cmim from pdb to nbias lifts nbias on the falling pd edge. Overshoot is at
+       most 1.1% at every corner and both temperatures.
+   * - The first sleep time was set by the strobe at 66 us, not by pd.
+     - The window ran to the end of power-down, so it took in the strobe's edge feedthrough, which
+       crosses 1% of full scale.
+     - Sleep is read up to 65.9 us, before the strobe.
