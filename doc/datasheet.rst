@@ -31,7 +31,7 @@ fast_hot) is then below vr, so the reference stack is fed at its own node iref, 
 diode drops iref to vbn, where a narrow sink (W 1 um) carries the diode's current, 1.6% of the
 reference's.
 
-A segment never turns off. Its steering pair sends the current either to the channel output or to
+While the generator runs, a segment never turns off. Its steering pair sends the current either to the channel output or to
 a dump at vdd, so vbn does not move when a code changes, and the output settles with the VGA's own
 load (about 14 ns of time constant). The price is a constant 20 uA in the arrays. The drivers pull up
 fast and down slowly, so the switch that turns on conducts before the other lets go.
@@ -62,6 +62,8 @@ strobe                    input      clock of the register, timed at a 20 ns per
 rst_n                     input      asynchronous reset, active low, loads word 0
 neg_i, neg_q              output     sign bits to the VGA quadrant switches, 1 for a negative
                                      weight
+pd                        input      power-down, active high, asynchronous. The register is
+                                     not reset and still latches on strobe
 ========================  =========  ========================================================
 
 Timing of phase against strobe at the pins of the routed register, worst over the slow and fast
@@ -218,6 +220,73 @@ uA for vcas, 1.6 uA for the vr diode and its resistors, 1.6 uA in the core, 2.8 
 0.2 uA in the start-up, 28.6 uA in all. The units run at 0.394 uA at typical, a little under 0.4 uA,
 because the level shift's sink takes its share of the reference current. The VGA's own mirror
 copies are fed from a separate bench supply and are not counted.
+
+Power-down
+----------
+
+With pd high the generator turns itself off and keeps the phase word. One inverter pair in
+array_bias makes pdb and pdh. The OTA's output is held at vdd, so vbp turns off the core and every
+PMOS copy, and its bias branch is cut at the top of its resistor with nbias held at vss. The
+start-up's leaker chain is cut and its sense node held at vdd, so the injector cannot feed va.
+vbn and vcas are held at vss, and the drivers open both steering switches of every segment. The
+register still latches on strobe and is not reset, so the word that it holds when pd falls is the
+one that comes back. Waking is the release of the zero-current state, which the start-up handles.
+On the falling pd edge a 0.3 pF cap_cmim from pdb lifts the OTA's bias line, so that the output
+sinks hold vbp when the loop first reaches full current.
+
+The powerdown bench runs the generator through three wakes at -40 and 85 C: after a 10 us supply
+ramp with pd high (word 1 latched in power-down), after a 200 ns pulse, and after 24 us with word 2
+strobed in the middle. Supply current is the vdd pin plus both delivered currents, read 21 to 24 us
+into the last power-down. Wake is pd falling to both currents within 1% of their final values, and
+overshoot is read from 100 ns after pd falls. Worst of -40 and 85 C (powerdown bench, whole run of
+XXRUN):
+
+==========================================  ==========  =========  =========  =========
+Figure                                      Limit       typical    slow_cold  fast_hot
+==========================================  ==========  =========  =========  =========
+supply current in power-down, 85 C          100 nA      XX         XX         XX
+supply current in power-down, -40 C         100 nA      XX         XX         XX
+each delivered current, 85 C                1 nA        XX         XX         XX
+each delivered current, -40 C               1 nA        XX         XX         XX
+sleep, to below 1% of full scale            2 us        XX         XX         XX
+wake, 24 us power-down with a strobe        20 us       XX         XX         XX
+wake after the supply ramp                  20 us       XX         XX         XX
+wake after a 200 ns pulse                   20 us       XX         XX         XX
+overshoot while waking                      10%         XX         XX         XX
+charge from the pins, first 100 ns          none        XX         XX         XX
+peak current from the pins, first 100 ns    none        XX         XX         XX
+==========================================  ==========  =========  =========  =========
+
+Every wake comes back at the latched word with full scale within 0.8 to 1.2 of 10 uA x T/300
+(awake = 1 at every corner and both temperatures). Two rows are not met. Hot, each delivered
+current leaks XX nA at typical and XX nA at fast_hot against 1 nA, and the supply draws XX nA at
+fast_hot against 100 nA. A unit runs in weak inversion only 0.15 to 0.2 V above its off state, so
+vbn and vcas at vss lower its current only a few hundred times, and with both switches of a segment
+open the delivered current is the off current of its W 3 um L 0.13 um on switches. Meeting 1 nA
+needs the unit sources on their own rail behind a footer that power-down opens, which means the
+array is redrawn. Both rows stand on the pending list with these figures.
+
+Closing the switches at the wake onto tails that sat at vss draws the charge and peak in the table
+above within 100 ns. This is the same 100 ns budget of the register and drivers that the settling
+figure holds.
+
+Supply current in power-down by block, from the bench at 81 to 84 us with each block's vdd fed
+through its own 0 V source (copies of the run folders of ``signoff sim`` runs of the powerdown
+bench at typical and fast_hot, 2026-12-22, on this circuit):
+
+==============================================  ==========  ==========
+Block, 85 C                                     typical     fast_hot
+==============================================  ==========  ==========
+segment drivers (16 W 1 um pull-ups off)        25.2 nA     160.6 nA
+rest of array_bias                              1.6 nA      9.6 nA
+OTA (output sinks with out held at vdd)         15.1 nA     37.7 nA
+core and start-up                               0.1 nA      0.4 nA
+arrays into the dump                            10.8 nA     49.8 nA
+delivered, I and Q                              9.9 nA      45.4 nA
+total                                           62.7 nA     303.5 nA
+==============================================  ==========  ==========
+
+At -40 C every block leaks far less, and the whole generator draws at most XX nA.
 
 The model
 ---------
