@@ -9,21 +9,24 @@
 * NAND with pdb, so in power-down both outputs fall and both steering switches open. A unit
 * with vbn and vcas at vss still leaks nA at 85 C, and an open switch is what keeps that leak
 * out of the outputs.
+* The pdb NMOS are L 0.2 um, as they are the ones off in power-down.
 xp_in segb seg vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xp_in_pd segb pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xn_in segb seg in_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xn_in_pd in_mid pdb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xn_in_pd in_mid pdb vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1
 xp_buf segbuf segb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xp_buf_pd segbuf pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xn_buf segbuf segb buf_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xn_buf_pd buf_mid pdb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xn_buf_pd buf_mid pdb vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1
 
 * output stages, strong pull-up and weak pull-down
-* The long NMOS sets a fall near 1 ns against a rise under 0.1 ns on the switch gate.
+* The long NMOS sets a fall near 1 ns against a rise near 0.1 ns on the switch gate. The pull-ups
+* are off in power-down with the full supply across them. At L 0.2 um one leaks 1.5 nA at fast_hot
+* 85 C against 4.3 nA for W 1 um L 0.13 um, and W 1.5 um keeps the rise.
 xn_on on segb vss vss sg13_lv_nmos w=0.15u l=4u ng=1
-xp_on on segb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xp_on on segb vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1
 xn_off off segbuf vss vss sg13_lv_nmos w=0.15u l=4u ng=1
-xp_off off segbuf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xp_off off segbuf vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1
 .ends seg_driver
 
 .subckt array_bias vdd vss vbp vbn vcas iref pd pdh pdb

@@ -31,11 +31,15 @@ xmload x mir vdd vdd sg13_lv_pmos w=2u l=4u ng=2
 * at mir and the systematic offset stays near 50 uV or less at every corner.
 xmout out x vdd vdd sg13_lv_pmos w=21u l=4u ng=21
 * five copies of the bias diode, 2.0 uA, so gm6 is near 34 uS against about 1.6 pF on vbp
-xmsink1 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
-xmsink2 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
-xmsink3 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
-xmsink4 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
-xmsink5 out nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+xmsink1 out nbias sink_foot vss sg13_lv_nmos w=2u l=8u ng=1
+xmsink2 out nbias sink_foot vss sg13_lv_nmos w=2u l=8u ng=1
+xmsink3 out nbias sink_foot vss sg13_lv_nmos w=2u l=8u ng=1
+xmsink4 out nbias sink_foot vss sg13_lv_nmos w=2u l=8u ng=1
+xmsink5 out nbias sink_foot vss sg13_lv_nmos w=2u l=8u ng=1
+* footer, open in power-down
+* With out held at vdd the five sinks leak 38 nA at fast_hot 85 C through nbias at vss alone. Open,
+* the footer lets their sources rise off vss. It drops under 1 mV at 2 uA when closed.
+xmfoot sink_foot pdb vss vss sg13_lv_nmos w=4u l=0.2u ng=1
 
 * compensation
 * About 120 kOhm, four times 1/gm6, puts the zero in the left half plane near the vbp pole.

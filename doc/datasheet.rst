@@ -277,14 +277,18 @@ bench at typical and fast_hot, 2026-12-22, on this circuit):
 ==============================================  ==========  ==========
 Block, 85 C                                     typical     fast_hot
 ==============================================  ==========  ==========
-segment drivers (16 W 1 um pull-ups off)        25.2 nA     160.6 nA
+segment drivers                                 25.5 nA     140.0 nA
 rest of array_bias                              1.6 nA      9.6 nA
-OTA (output sinks with out held at vdd)         15.1 nA     37.7 nA
+OTA (output sinks behind their open footer)     3.9 nA      12.9 nA
 core and start-up                               0.1 nA      0.4 nA
-arrays into the dump                            10.8 nA     49.8 nA
-delivered, I and Q                              9.9 nA      45.4 nA
-total                                           62.7 nA     303.5 nA
+arrays into the dump                            10.8 nA     49.6 nA
+delivered, I and Q                              9.9 nA      45.1 nA
+total                                           51.8 nA     257.6 nA
 ==============================================  ==========  ==========
+
+In the drivers, most of it is gate current. Each driver's two pull-down NMOS (W 0.15 um L 4 um) hold
+their gates at vdd in power-down, and the kit's thin oxide passes about 4.9 nA through each at
+fast_hot 85 C (8 nA/um2). The pull-ups (W 1.5 um L 0.2 um) add about 1.5 nA each.
 
 At -40 C every block leaks far less, and the whole generator draws at most XX nA.
 

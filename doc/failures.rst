@@ -215,3 +215,12 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
      - The window ran to the end of power-down, so it took in the strobe's edge feedthrough, which
        crosses 1% of full scale.
      - Sleep is read up to 65.9 us, before the strobe.
+   * - The power-down supply at fast_hot and 85 C was 303 nA, of which the segment drivers drew 161 nA
+       and the OTA 38 nA.
+     - The drivers' W 1 um L 0.13 um pull-ups leak 4.3 nA each with the supply across them, and their
+       pull-downs (W 0.15 um L 4 um) pass 4.9 nA each through the gate oxide with their gates at vdd.
+       The OTA's five output sinks leaked from out, which is held at vdd, with only nbias at vss to
+       turn them off.
+     - Pull-ups of W 1.5 um L 0.2 um, L 0.2 um on the drivers' pd NMOS, and a footer under the OTA's
+       sinks that power-down opens: 258 nA, with the drivers at 140 nA and the OTA at 13 nA. The gate
+       current of the pull-downs stays, because their gates must be high to hold the switches open.

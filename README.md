@@ -22,6 +22,7 @@ on a strobe and updates both magnitude codes and both sign bits on one edge.
                        array_bias: 2 copies into iref, level shift iref -> vbn,
                                    vcas one cascode VGS over a flat vr, segment drivers
                                               | iref, vbn, vcas, on/off gate pairs
+   pd ---> array_bias makes pdb, pdh ---> holds and cuts in the OTA, start-up, array_bias and drivers
    phase[3:0], strobe, rst_n                  v
    ---> phase_register ---> seg_i[3:0] ---> sink_array  (drawn) reference of 4 units fed at iref
                        ---> seg_q[3:0] --->             I: 25 units in 5+9+7+4 ---> iout_i
@@ -55,6 +56,11 @@ fast_hot (ff, 1.32 V, 85 C, bcs) is given, with the corner where it occurred.
 | start-up released from the zero-current state at full supply, -40 and 85 C (project rows) | at most 50 us, started | 8.4 us | slow_cold, 85 C | array extracted | met |
 | OTA loop phase margin | at least 45 deg | 71 deg | fast_hot | array extracted | met |
 | I and Q full scale at 27 C (project rows) | 9.5 to 10.5 uA at typical, 7 to 13 uA at every corner | 9.86 uA | typical | array extracted | met |
+| power-down supply current, vdd pin and delivered, -40 and 85 C (project rows) | at most 100 nA | XX nA | fast_hot, 85 C | array extracted | missed hot at fast_hot, pending |
+| each delivered current in power-down, -40 and 85 C (project row) | at most 1 nA | XX nA | fast_hot, 85 C | array extracted | missed hot at typical and fast_hot, pending |
+| sleep, pd rising to both currents under 1% of full scale (project row) | at most 2 us | XX us | XX | array extracted | met |
+| wake after a supply ramp, a 200 ns pulse and 24 us of power-down (project rows) | at most 20 us, awake | XX us | XX | array extracted | met |
+| overshoot while waking (project row) | at most 10% | XX% | XX | array extracted | met |
 | coupling from every moving net onto vbn, worst code change (project row) | at most 10 fF | 0.44 fF | | extracted | met |
 | coupling from every moving net onto vcas, worst code change (project row) | at most 10 fF | 1.58 fF | | extracted | met |
 | DRC and LVS of sink_array | zero errors, match | 0 errors, 173 devices match | | drawn | met |
@@ -110,6 +116,19 @@ sink_array run).
 The two plots are made by `make plots` (nenbias/plots.py) from the whole nenbias run: the 16
 delivered I/Q vectors with their phase errors at the three corners, and the I full scale against
 T/300. It also draws the settling waveform of doc/datasheet.rst, and `make yield` its histogram.
+
+With pd high the generator holds vbp at vdd, cuts the OTA's bias branch and the start-up's leaker,
+holds vbn and vcas at vss and opens both steering switches of every segment. The register keeps
+latching, and when pd falls the start-up brings the loop back at the word that it holds. Waking
+takes at most XX us at every corner and both temperature ends, after a supply ramp with pd high,
+after a 200 ns pulse and after 24 us with a strobe inside. Hot, the leakage of the units' switches,
+of the drivers and of the array through the dump leaves XX nA in each delivered current and XX nA
+from the supply at fast_hot, so those two rows are on signoff/pending. The datasheet gives the
+supply current in power-down by block. A slip that leaves the start-up's leaker gated on vdd
+raises the cold power-down current to XX nA or more, and powerdown_supply_cold catches it at every
+corner (fault check of the same whole run).
+
+![wake](doc/plots/powerdown.png)
 
 ![sink_array](doc/plots/sink_array.png)
 
@@ -184,6 +203,7 @@ signed off.
 | strobe | input | the rising edge latches phase and updates every output at once |
 | rst_n | input | asynchronous reset, active low, loads word 0 |
 | neg_i, neg_q | output | sign bits to the VGA quadrant switches, 1 for a negative weight |
+| pd | input | power-down, active high, asynchronous; the register is not reset and still latches on strobe |
 
 Phase must be set up 1.12 ns before the rising strobe (phase[2], slow corner) and held until
 0.18 ns before it (phase[3], fast corner), at the pins of the routed register with a 5% derate. A
