@@ -91,24 +91,29 @@ def tempco_plot(run, out):
     figure.savefig(out / "tempco.png", dpi=90)
 
 
+def wake_axes(time, currents, final_at, window):
+    """Both delivered currents against time with the 1% bands of their final values."""
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    finals = []
+    for current, name in zip(currents, ("iout_i", "iout_q")):
+        final = np.interp(final_at, time, current)
+        finals.append(final)
+        line, = axis.plot(time[window], current[window], label=name)
+        axis.axhspan(0.99 * final, 1.01 * final, color=line.get_color(), alpha=0.15, lw=0)
+    axis.axvline(0, color="0.6", lw=0.6)
+    axis.set_ylim(0, 1.25 * max(finals))
+    axis.set_ylabel("delivered current (uA)")
+    return figure, axis
+
+
 def settle_plot(run, out, corner="typical"):
     """The first strobe of the settle bench, word 0 to word 3, with the 1% bands of the final values."""
     data = np.loadtxt(run / "settle" / corner / "settle.dat", skiprows=1)
     time_ns, current_i, current_q = (data[:, 0] - 4e-6) * 1e9, data[:, 1] * 1e6, data[:, 3] * 1e6
-    window = (time_ns > -50) & (time_ns < 400)
-    figure, axis = plt.subplots(figsize=(5, 3.2))
-    finals = []
-    for current, name in ((current_i, "iout_i"), (current_q, "iout_q")):
-        final = np.interp(1400.0, time_ns, current)
-        finals.append(final)
-        line, = axis.plot(time_ns[window], current[window], label=name)
-        axis.axhspan(0.99 * final, 1.01 * final, color=line.get_color(), alpha=0.15, lw=0)
-    axis.axvline(0, color="0.6", lw=0.6)
     # The switch gates' edge feedthrough reaches tens of uA for under a nanosecond, so the axis is
     # clipped to the currents themselves.
-    axis.set_ylim(0, 1.25 * max(finals))
+    figure, axis = wake_axes(time_ns, (current_i, current_q), 1400.0, (time_ns > -50) & (time_ns < 400))
     axis.set_xlabel("time from the strobe edge (ns)")
-    axis.set_ylabel("delivered current (uA)")
     axis.set_title(f"word 0 to word 3, {corner} (edge feedthrough clipped)", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -120,19 +125,11 @@ def powerdown_plot(run, out, corner="typical", temp=-40):
     folder = run / "powerdown" / f"{corner}_temp_{temp}"
     data = np.loadtxt(folder / "powerdown.dat", skiprows=1)
     time_us, current_i, current_q = data[:, 0] * 1e6 - 84.0, data[:, 1] * 1e6, data[:, 3] * 1e6
-    window = (time_us > -1) & (time_us < 8)
-    figure, axis = plt.subplots(figsize=(5, 3.2))
-    for current, name in ((current_i, "iout_i"), (current_q, "iout_q")):
-        final = np.interp(22.5, time_us, current)
-        line, = axis.plot(time_us[window], current[window], label=name)
-        axis.axhspan(0.99 * final, 1.01 * final, color=line.get_color(), alpha=0.15, lw=0)
-    axis.axvline(0, color="0.6", lw=0.6)
-    bench = printed_figure(folder / "run.log", "wake_us")
-    axis.axvline(bench, color="0.3", lw=0.6, ls="--")
-    axis.set_ylim(0, 1.25 * max(np.interp(22.5, time_us, current_i), np.interp(22.5, time_us, current_q)))
+    figure, axis = wake_axes(time_us, (current_i, current_q), 22.5, (time_us > -1) & (time_us < 8))
+    wake = printed_figure(folder / "run.log", "wake_us")
+    axis.axvline(wake, color="0.3", lw=0.6, ls="--")
     axis.set_xlabel("time from pd falling (us)")
-    axis.set_ylabel("delivered current (uA)")
-    axis.set_title(f"wake at word 2, {corner} {temp} C, wake {bench:.2f} us (dashed)", fontsize=9)
+    axis.set_title(f"wake at word 2, {corner} {temp} C, wake {wake:.2f} us (dashed)", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "powerdown.png", dpi=90)
