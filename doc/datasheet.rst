@@ -308,14 +308,14 @@ each of the eight segments, the output resistance of a unit, the two sign bits a
 The segment inputs are voltages and the model has no event functions, so it is static in its codes.
 The input pd (after neg_q in the port list) is read like the other logic inputs, against half the
 supply with a 10 mV edge that is clamped at either rail, so with pd low every figure is as it was
-without it. In power-down the
-dump at vdd carries nothing either, because the circuit opens both switches of every segment. Every instance in the
-project's decks ties pd low, except the model bench's npd, which holds both channels at full scale
-with pd high and prints model_powerdown_na, the larger of the two delivered currents. At typical it
-reads 0.0012 nA: the 1 pA that the signoff deck's rshunt of 1 TOhm draws from each output node at
-1.19 V, while the model's own current is exactly zero. A second known-answer test checks that pd
-high turns both outputs off, the output-resistance term included, and that pd low gives 25 units.
-``make model`` compiles it with OpenVAF.
+without it. In power-down the dump at vdd carries nothing either, because the circuit opens both
+switches of every segment. Every instance in the project's decks ties pd low, except the model
+bench's npd, which holds both channels at full scale with pd high and prints model_powerdown_na, the
+larger of the two delivered currents. At typical it reads 0.0012 nA: the 1 pA that the signoff
+deck's rshunt of 1 TOhm draws from each output node at 1.19 V, while the model's own current is
+exactly zero. A second known-answer test checks that pd high turns both outputs off, the
+output-resistance term included, and that pd low gives 25 units. ``make model`` compiles it with
+OpenVAF.
 
 The model bench (nenbias/model.py) fits the model under one set of conditions and judges it under
 others. Both sets come from one instance of the generator in one deck, so a mismatch sample is the
