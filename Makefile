@@ -88,14 +88,15 @@ yield: python rtl model layout
 	$(PYTHON) -m nenbias.yield split build/yield/model/spec/model/typical build/yield/mismatch/spec/mismatch \
 	  build/yield/split --draws 1000 --seed 2026
 
-# the drawn sink array: kit devices through KLayout, then the grid
-layout: build/gds/sink_array.gds
+# the drawn blocks: each block's kit devices through KLayout, then its floor plan
+DRAWN := sink_array
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/sink_array.gds: layout/sink_array.py layout/kit_devices.py build/python.stamp
+build/gds/%.gds: layout/%.py layout/shapes.py layout/kit_devices.py build/python.stamp
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kit_devices.py \
-	  -rd out=build/gds/sink_array_devices.gds
-	$(PYTHON) layout/sink_array.py build/gds/sink_array_devices.gds build/gds/sink_array.gds
+	  -rd block=$* -rd out=build/gds/$*_devices.gds
+	$(PYTHON) layout/$*.py build/gds/$*_devices.gds $@
 
 # the README's plots, from the last whole run of signoff/nenbias.toml and the drawn array
 plots: layout

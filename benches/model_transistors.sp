@@ -63,10 +63,35 @@ save i(vmeas_i) i(vmeas_q) v(iout_i) v(iout_q) v(tkelvin)
 * A failed meas keeps its old value, so each starts from a value the fit refuses.
 * The DC sweeps go first, because a sweep started from the transient's last solution
 * settled on a loop current of a third of full scale at typical. As in the tempco bench, each
-* temperature sweep runs down from 85 C at reltol 1e-6.
+* temperature sweep runs down from 85 C at reltol 1e-6. The judged sweep is the first analysis:
+* started from the held sweeps' last solution (-40 C, outputs held) it settled 2.5% low at
+* slow_cold, with va and vb equal and a few nA in the npn substrate nodes, while a sweep that
+* starts the deck finds the loop's own state. The hold sweeps start at 0.65 V, next to the fit
+* sweep's last solution, and run outward: at slow_cold a jump to 0.49 V failed Newton with a
+* segment driver miswired.
 option reltol=1e-6
 
+* judged: full scale into the VGA loads at 60 and 0 C, which the fit never sees
+alter vhold_on dc = 0
+dc temp 85 0 -1
+echo "temp_k i_ua q_ua v_i v_q" > judged_temperature.dat
+foreach celsius 60 0
+  let i_j = 0
+  let q_j = 0
+  let vi_j = -1
+  let vq_j = -1
+  meas dc i_j find i(vmeas_i) at=$celsius
+  meas dc q_j find i(vmeas_q) at=$celsius
+  meas dc vi_j find v(iout_i) at=$celsius
+  meas dc vq_j find v(iout_q) at=$celsius
+  let kelvin = $celsius + 273.15
+  let i_ua = i_j * 1e6
+  let q_ua = q_j * 1e6
+  echo "$&kelvin $&i_ua $&q_ua $&vi_j $&vq_j" >> judged_temperature.dat
+end
+
 * fit: full scale at the held voltage, -40, 27 and 85 C
+alter vhold_on dc = 1
 dc temp 85 -40 -1
 echo "temp_k i_ua q_ua v_i v_q" > fit_temperature.dat
 foreach celsius 85 27 -40
@@ -87,9 +112,9 @@ end
 * fit: full scale at three held voltages, at the corner's temperature, for the output resistance
 * The sweep takes 10 mV steps, because at slow_cold a 0.15 V step failed Newton, gmin and source
 * stepping, and the transient operating point that ngspice then falls back to opens the hold.
-dc vhold 0.49 0.81 0.01
 echo "hold_v temp_k i_ua q_ua v_i v_q" > fit_hold.dat
-foreach volts 0.5 0.65 0.8
+dc vhold 0.65 0.49 -0.01
+foreach volts 0.5 0.65
   let i_h = 0
   let q_h = 0
   let vi_h = -1
@@ -104,24 +129,21 @@ foreach volts 0.5 0.65 0.8
   let q_ua = q_h * 1e6
   echo "$volts $&kelvin_h $&i_ua $&q_ua $&vi_h $&vq_h" >> fit_hold.dat
 end
-
-* judged: full scale into the VGA loads at 60 and 0 C, which the fit never sees
-alter vhold_on dc = 0
-dc temp 85 0 -1
-echo "temp_k i_ua q_ua v_i v_q" > judged_temperature.dat
-foreach celsius 60 0
-  let i_j = 0
-  let q_j = 0
-  let vi_j = -1
-  let vq_j = -1
-  meas dc i_j find i(vmeas_i) at=$celsius
-  meas dc q_j find i(vmeas_q) at=$celsius
-  meas dc vi_j find v(iout_i) at=$celsius
-  meas dc vq_j find v(iout_q) at=$celsius
-  let kelvin = $celsius + 273.15
-  let i_ua = i_j * 1e6
-  let q_ua = q_j * 1e6
-  echo "$&kelvin $&i_ua $&q_ua $&vi_j $&vq_j" >> judged_temperature.dat
+dc vhold 0.65 0.81 0.01
+foreach volts 0.8
+  let i_h = 0
+  let q_h = 0
+  let vi_h = -1
+  let vq_h = -1
+  let kelvin_h = 0
+  meas dc i_h find i(vmeas_i) at=$volts
+  meas dc q_h find i(vmeas_q) at=$volts
+  meas dc vi_h find v(iout_i) at=$volts
+  meas dc vq_h find v(iout_q) at=$volts
+  meas dc kelvin_h find v(tkelvin) at=$volts
+  let i_ua = i_h * 1e6
+  let q_ua = q_h * 1e6
+  echo "$volts $&kelvin_h $&i_ua $&q_ua $&vi_h $&vq_h" >> fit_hold.dat
 end
 
 * level pairs, held (windows 0 to 3) and into the loads (4 to 7), each read from 3 us after its

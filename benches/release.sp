@@ -36,10 +36,13 @@ btemp tkelvin 0 v = temper + 273.15
 rtemp tkelvin 0 1meg
 
 * zero-current state, held by uic until t = 0
-* vbp at vdd, with va, vb and the gate of the OTA's output PMOS at 0 V
+* vbp at vdd, with va, vb and the gate of the OTA's output PMOS at 0 V. pd is low, so pdb starts
+* at vdd and pdh at 0 V: left at 0 V by uic, pdb would put the generator through a power-down
+* edge in the first nanosecond, which is the wake and not the release.
 * vbp is a net of nenbias itself and the others lie inside nenbias_open. ngspice drops an .ic
 * on a node it does not know without a warning, so check the figures after a path changes.
 .ic v(xdut.vbp)={vdd} v(xdut.xopen.va)=0 v(xdut.xopen.vb)=0 v(xdut.xopen.xota.x)=0
++ v(xdut.xopen.pdb)={vdd} v(xdut.xopen.pdh)=0
 
 .control
 save i(vmeas_i) v(tkelvin)

@@ -1,32 +1,50 @@
-# Kit PCells for the sink array, written as plain cells. Run with:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kit_devices.py -rd out=FILE
+# The kit devices of one block, written as plain cells. Run with:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kit_devices.py \
+#     -rd block=BLOCK -rd out=FILE
+import os
+
 import pya
 
-# cell name: kit PCell and its parameters, the sizes of cells/sink_array.spice
+# block: {cell name: kit PCell and its parameters}, the sizes of the block's cells/BLOCK.spice.
+# A PCell named "gds" is a cell copied from the kit's sg13g2_pr.gds, for npn13G2, whose
+# generator draws GDS that the rule deck refuses.
 DEVICES = {
-    "sink_nmos": ("nmos", {"w": "7u", "l": "6u", "ng": "1"}),
-    "cascode_nmos": ("nmos", {"w": "4.5u", "l": "3u", "ng": "1"}),
-    "stripe_sink_nmos": ("nmos", {"w": "1u", "l": "6u", "ng": "1"}),
-    "stripe_cascode_nmos": ("nmos", {"w": "1u", "l": "3u", "ng": "1"}),
-    "switch_nmos": ("nmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
+    "sink_array": {
+        "sink_nmos": ("nmos", {"w": "7u", "l": "6u", "ng": "1"}),
+        "cascode_nmos": ("nmos", {"w": "4.5u", "l": "3u", "ng": "1"}),
+        "stripe_sink_nmos": ("nmos", {"w": "1u", "l": "6u", "ng": "1"}),
+        "stripe_cascode_nmos": ("nmos", {"w": "1u", "l": "3u", "ng": "1"}),
+        "switch_nmos": ("nmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
+    },
 }
+KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds",
+                       "sg13g2_pr.gds")
+
+if block not in DEVICES:
+    raise SystemExit(f"no kit devices are listed for block {block}")
 
 kit = pya.Layout()
 kit.technology_name = "sg13g2"
 plain = pya.Layout()
 plain.dbu = kit.dbu
+cells = pya.Layout()
 
 # The kit's PCells are made one at a time, each copied out as a static cell.
-for name, (pcell, params) in DEVICES.items():
-    variant = kit.create_cell(pcell, "SG13_dev", params)
+for name, (pcell, params) in DEVICES[block].items():
+    if pcell == "gds":
+        if cells.cells() == 0:
+            cells.read(KIT_GDS)
+        variant = cells.cell(params["cell"])
+    else:
+        variant = kit.create_cell(pcell, "SG13_dev", params)
     if variant is None:
-        raise SystemExit(f"kit PCell {pcell} not found (is KLAYOUT_PATH set?)")
+        raise SystemExit(f"kit device {pcell} {params} not found (is KLAYOUT_PATH set?)")
     if variant.bbox().empty():
-        raise SystemExit(f"kit PCell {pcell} {params} drew nothing")
+        raise SystemExit(f"kit device {pcell} {params} drew nothing")
     target = plain.create_cell(name)
     target.copy_tree(variant)
 
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
 plain.write(out, options)
-print(f"{len(DEVICES)} kit devices written to {out}")
+print(f"{len(DEVICES[block])} kit devices of {block} written to {out}")

@@ -5,17 +5,8 @@ import sys
 
 import gdstk
 
-# kit layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+from shapes import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, PSD, box, contacts, hline,
+                    load_devices, pin, square, via1, via2, vline, write)
 
 # Grid map, top row first. i0..q3 are the segments of cells/sink_array.spice and rf the
 # reference units. A 9-wide checkerboard has no 2 x 2 centre whose colours leave every segment
@@ -70,61 +61,8 @@ SWITCH_WIDTH = 3.0
 GATE_OFFSET = SWITCH_WIDTH / 2 + 0.33
 
 TRACK_WIDTH = 0.28
-LINE = 0.3
 BUS_PITCH = 0.6
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via1(cell, x, y):
-    square(cell, VIA1, x, y, 0.19)
-
-
-def via2(cell, x, y):
-    square(cell, VIA2, x, y, 0.19)
-
-
-def hline(cell, layer, x0, x1, y, width=LINE):
-    box(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
-
-
-def vline(cell, layer, x, y0, y1, width=LINE):
-    box(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
-
-
-def contacts(cell, xs, y):
-    for x in xs:
-        square(cell, CONT, x, y, 0.16)
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (round(x, 4), round(y, 4)), layer=PIN[layer][0],
-                         texttype=PIN[layer][1]))
-
-
-def pin(cell, layer, text, x0, y0, x1, y1):
-    box(cell, PIN[layer], x0, y0, x1, y1)
-    label(cell, layer, text, (x0 + x1) / 2, (y0 + y1) / 2)
-
-
-def load_devices(path):
-    kit = gdstk.read_gds(path)
-    devices = {}
-    for cell in kit.cells:
-        cell.remove(*cell.labels)
-        devices[cell.name] = cell
-    for name in ("sink_nmos", "cascode_nmos", "stripe_sink_nmos", "stripe_cascode_nmos",
-                 "switch_nmos"):
-        if name not in devices:
-            raise SystemExit(f"{path} has no cell {name}")
-    return devices
+DEVICES = ("sink_nmos", "cascode_nmos", "stripe_sink_nmos", "stripe_cascode_nmos", "switch_nmos")
 
 
 def sink_gate_contacts(cell, top):
@@ -306,7 +244,7 @@ def build(devices_path, out_path):
     ring = ring_places()
     check_ring(ring)
 
-    devices = load_devices(devices_path)
+    devices = load_devices(devices_path, DEVICES)
     unit = make_unit(devices)
     dummies = {"left": make_left_dummy(devices), "right": make_right_dummy(devices)}
     stripe = make_stripe(devices)
@@ -465,12 +403,7 @@ def build(devices_path, out_path):
     vline(top, METAL3, output_x["vdd"], low, supply_y + 0.15)
     pin(top, METAL3, "vdd", output_x["vdd"] - 0.15, low, output_x["vdd"] + 0.15, low + 0.3)
 
-    library = gdstk.Library("sink_array", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(out_path)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {out_path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-
+    write(top, out_path)
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:

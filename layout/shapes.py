@@ -1,0 +1,81 @@
+"""What every block's floor plan shares: the kit's layers, boxes, vias, pins and the loading of
+the kit devices that layout/kit_devices.py writes for the block."""
+
+import gdstk
+
+# kit layers (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+
+LINE = 0.3
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(cell, x, y):
+    square(cell, VIA1, x, y, 0.19)
+
+
+def via2(cell, x, y):
+    square(cell, VIA2, x, y, 0.19)
+
+
+def hline(cell, layer, x0, x1, y, width=LINE):
+    box(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+def vline(cell, layer, x, y0, y1, width=LINE):
+    box(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def contacts(cell, xs, y):
+    for x in xs:
+        square(cell, CONT, x, y, 0.16)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (round(x, 4), round(y, 4)), layer=PIN[layer][0],
+                         texttype=PIN[layer][1]))
+
+
+def pin(cell, layer, text, x0, y0, x1, y1):
+    box(cell, PIN[layer], x0, y0, x1, y1)
+    label(cell, layer, text, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def load_devices(path, names):
+    """The block's kit devices from the GDS of layout/kit_devices.py, without their labels."""
+    kit = gdstk.read_gds(path)
+    devices = {}
+    for cell in kit.cells:
+        cell.remove(*cell.labels)
+        devices[cell.name] = cell
+    missing = [name for name in names if name not in devices]
+    if missing:
+        raise SystemExit(f"{path} has no cell {', '.join(missing)}")
+    return devices
+
+
+def write(top, out_path):
+    """Write the block and print its size and area, the figure its configuration judges."""
+    library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(out_path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"wrote {out_path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
