@@ -224,3 +224,19 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
      - Pull-ups of W 1.5 um L 0.2 um, L 0.2 um on the drivers' pd NMOS, and a footer under the OTA's
        sinks that power-down opens: 258 nA, with the drivers at 140 nA and the OTA at 13 nA. The gate
        current of the pull-downs stays, because their gates must be high to hold the switches open.
+   * - With power-down built, the start-up sense fault no longer failed its row cleanly: released at
+       fast_hot and 85 C, the patched generator stopped with a time step too small in the core's npn.
+     - The release bench starts by uic, which left pdb at 0 V, so the generator went through a wake
+       in its first nanosecond, with the OTA's kick cap and the holds moving, instead of starting
+       from the zero-current state with pd low.
+     - The bench's initial state puts pdb at vdd and pdh at 0 V. The fault then leaves the generator
+       dead at slow_cold and typical, -40 C, and the unpatched release stays under 8.6 us.
+   * - The model bench missed its full-scale row at 0 and 60 C at slow_cold by 3.5%, and a planted
+       driver fault broke its held sweep there.
+     - Each DC sweep started from the last solution of the one before it. The judged sweep, started
+       at 85 C with the loads from the held state at -40 C, settled 2.5% low with va and vb equal
+       and a few nA in the npn substrate nodes. The held sweep jumped from 0.65 V to 0.49 V, which
+       failed Newton with the fault in. A fresh start (ngspice's reset) cured both, but it redraws
+       the mismatch values, so the fit and the judged figures would no longer come from one sample.
+     - The judged sweep runs first, from the deck's own operating point, and the held sweep runs
+       outward from 0.65 V in two halves. The slow_cold row reads 0.094% again.
