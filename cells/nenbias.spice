@@ -2,13 +2,13 @@
 .subckt nenbias vdd vss iout_i iout_q
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 pd
 xopen vdd vss iout_i iout_q
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 pd vbp vbp nenbias_open
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 pd vbp vbp iref nenbias_open
 .ends nenbias
 
 * The top's wiring, with the OTA output and the vbp loads on separate ports. nenbias joins them,
-* and the loop bench puts its probe between them.
+* and the loop bench puts its probe between them. iref is brought out for the reference step bench.
 .subckt nenbias_open vdd vss iout_i iout_q
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 pd ota_out vbp
++ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3 pd ota_out vbp iref
 
 * reference loop
 xcore vdd vss vbp va vb ptat_core
