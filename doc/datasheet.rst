@@ -110,11 +110,12 @@ Results
 -------
 
 Every figure below comes from one whole ``signoff run`` of signoff/nenbias.toml (with
-signoff/sink_array.toml for the array alone), of 2026-12-22 on this tree. In that run every bench
-of the whole generator simulates sink_array as extracted from its layout (capacitance only), and
-the core, OTA, start-up and array_bias from their schematics. signoff labels such rows "met on
-the schematic", because not every block is drawn. The corners are typical (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs).
+signoff/sink_array.toml for the array alone), in the run of .ci/run on commit ca3ef88 (2026-12-22).
+In that run every bench of the whole generator simulates sink_array as extracted from its layout
+(capacitance only), and the core, OTA, start-up and array_bias from their schematics. signoff labels
+such rows "met on the schematic", because not every block is drawn. The corners are typical (tt, 1.2
+V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot (ff, 1.32 V, 85 C,
+bcs).
 
 =========================================  ==========  =========  =========  =========  ==========
 Figure                                     Limit       typical    slow_cold  fast_hot   Source
@@ -125,11 +126,11 @@ worst-state phase error, register          5.625 deg   0.068      0.065      0.0
                                                                                         extracted
 peak-to-peak amplitude                     0.5 dB      0.087      0.087      0.087      array
                                                                                         extracted
-full scale at 27 C (uA)                    7 to 13     9.86       8.95       10.95      array
+full scale at 27 C (uA)                    7 to 13     9.86       8.95       10.94      array
                                                                                         extracted
-full scale against T/300, -40 to 85 C      3% (1.5%)   0.32%      0.38%      0.25%      array
+full scale against T/300, -40 to 85 C      3% (1.5%)   0.35%      0.38%      0.39%      array
                                                                                         extracted
-full-scale shift, 1.08 to 1.32 V           2%          0.29%      0.17%      0.28%      array
+full-scale shift, 1.08 to 1.32 V           2%          0.30%      0.18%      0.29%      array
                                                                                         extracted
 full-scale shift, outputs 0.4 to 0.9 V     1%          0.48%      0.24%      0.61%      array
                                                                                         extracted
@@ -143,14 +144,14 @@ supply current, delivered included         40 uA       28.3 uA                  
                                                                                         extracted
 OTA loop phase margin                      45 deg      75 deg     79 deg     71 deg     array
                                                                                         extracted
-start-up, 10 us ramp, worst of -40, 85 C   50 us       11.0 us    11.3 us    10.8 us    array
+start-up, 10 us ramp, worst of -40, 85 C   50 us       11.4 us    11.8 us    11.1 us    array
                                                                                         extracted
-release from zero current, -40, 85 C       50 us       6.8 us     8.4 us     5.7 us     array
+release from zero current, -40, 85 C       50 us       7.0 us     8.6 us     5.8 us     array
                                                                                         extracted
-model against transistors, RMS             0.3 deg     0.0017     0.0001     0.0038     model
-model minus transistors, worst state       0.05 deg    0.0053     0.0016     0.0114     model
-model full scale, corner's temperature     1%          0.00%      0.13%      0.12%      model
-model full scale, 0 and 60 C               1%          0.03%      0.09%      0.13%      model
+model against transistors, RMS             0.3 deg     0.0018     0.00001    0.0039     model
+model minus transistors, worst state       0.05 deg    0.0053     0.0015     0.0114     model
+model full scale, corner's temperature     1%          0.00%      0.13%      0.19%      model
+model full scale, 0 and 60 C               1%          0.04%      0.09%      0.16%      model
 model's own RMS phase error                1.0 deg     0.063      0.061      0.065      model
 =========================================  ==========  =========  =========  =========  ==========
 
@@ -203,8 +204,8 @@ The loop has a second stable state at zero current. The startup bench ramps the 
 from zero at -40 and 85 C, and the release bench holds the generator in the zero-current state
 with the supply up (vbp at vdd, va, vb and the OTA's first-stage output at 0 V) and lets go. Both
 must reach full scale within 1% in 50 us, and both print started = 1 only when full scale ends
-within 0.8 to 1.2 of 10 uA x T/300 and flat. At every corner the ramp takes at most 11.3 us and
-the release at most 8.4 us (slow_cold, 85 C). A DC operating point from the zero-current state
+within 0.8 to 1.2 of 10 uA x T/300 and flat. At every corner the ramp takes at most 11.8 us and
+the release at most 8.6 us (both slow_cold, 85 C). A DC operating point from the zero-current state
 gives no figure in ngspice (see signoff/pending), so start-up rests on these transient runs.
 
 The OTA loop is broken by Tian's probe at the OTA output, ahead of every load on vbp. The phase
@@ -238,28 +239,28 @@ The powerdown bench runs the generator through three wakes at -40 and 85 C: afte
 ramp with pd high (word 1 latched in power-down), after a 200 ns pulse, and after 24 us with word 2
 strobed in the middle. Supply current is the vdd pin plus both delivered currents, read 21 to 24 us
 into the last power-down. Wake is pd falling to both currents within 1% of their final values, and
-overshoot is read from 100 ns after pd falls. Worst of -40 and 85 C (powerdown bench, whole run of
-XXRUN):
+overshoot is read from 100 ns after pd falls. Worst of -40 and 85 C (powerdown bench, in the run of
+.ci/run on commit ca3ef88, 2026-12-22):
 
 ==========================================  ==========  =========  =========  =========
 Figure                                      Limit       typical    slow_cold  fast_hot
 ==========================================  ==========  =========  =========  =========
-supply current in power-down, 85 C          100 nA      XX         XX         XX
-supply current in power-down, -40 C         100 nA      XX         XX         XX
-each delivered current, 85 C                1 nA        XX         XX         XX
-each delivered current, -40 C               1 nA        XX         XX         XX
-sleep, to below 1% of full scale            2 us        XX         XX         XX
-wake, 24 us power-down with a strobe        20 us       XX         XX         XX
-wake after the supply ramp                  20 us       XX         XX         XX
-wake after a 200 ns pulse                   20 us       XX         XX         XX
-overshoot while waking                      10%         XX         XX         XX
-charge from the pins, first 100 ns          none        XX         XX         XX
-peak current from the pins, first 100 ns    none        XX         XX         XX
+supply current in power-down, 85 C          100 nA      51.8 nA    7.4 nA     257.6 nA
+supply current in power-down, -40 C         100 nA      5.8 nA     1.0 nA     33.0 nA
+each delivered current, 85 C                1 nA        4.94 nA    0.50 nA    22.6 nA
+each delivered current, -40 C               1 nA        0.03 nA    0.02 nA    0.05 nA
+sleep, to below 1% of full scale            2 us        0.018 us   0.018 us   0.019 us
+wake, 24 us power-down with a strobe        20 us       2.01 us    1.98 us    1.55 us
+wake after the supply ramp                  20 us       1.97 us    2.58 us    1.60 us
+wake after a 200 ns pulse                   20 us       2.02 us    1.96 us    1.54 us
+overshoot while waking                      10%         1.10%      0.73%      0.88%
+charge from the pins, first 100 ns          none        1.83 pC    1.42 pC    2.35 pC
+peak current from the pins, first 100 ns    none        2.40 mA    1.39 mA    3.73 mA
 ==========================================  ==========  =========  =========  =========
 
 Every wake comes back at the latched word with full scale within 0.8 to 1.2 of 10 uA x T/300
 (awake = 1 at every corner and both temperatures). Two rows are not met. Hot, each delivered
-current leaks XX nA at typical and XX nA at fast_hot against 1 nA, and the supply draws XX nA at
+current leaks 4.9 nA at typical and 22.6 nA at fast_hot against 1 nA, and the supply draws 258 nA at
 fast_hot against 100 nA. A unit runs in weak inversion only 0.15 to 0.2 V above its off state, so
 vbn and vcas at vss lower its current only a few hundred times, and with both switches of a segment
 open the delivered current is the off current of its W 3 um L 0.13 um on switches. Meeting 1 nA
@@ -290,7 +291,7 @@ In the drivers, most of it is gate current. Each driver's two pull-down NMOS (W 
 their gates at vdd in power-down, and the kit's thin oxide passes about 4.9 nA through each at
 fast_hot 85 C (8 nA/um2). The pull-ups (W 1.5 um L 0.2 um) add about 1.5 nA each.
 
-At -40 C every block leaks far less, and the whole generator draws at most XX nA.
+At -40 C every block leaks far less, and the whole generator draws at most 33 nA (fast_hot).
 
 The model
 ---------

@@ -33,7 +33,7 @@ on a strobe and updates both magnitude codes and both sign bits on one edge.
 ## Results
 
 Every figure below comes from one whole `signoff run` of signoff/nenbias.toml and one of
-signoff/sink_array.toml, both of 2026-12-22 on this tree. sink_array is drawn, and every bench of
+signoff/sink_array.toml, both in the run of .ci/run on commit ca3ef88 (2026-12-22). sink_array is drawn, and every bench of
 the whole generator simulates its extracted netlist (capacitance only), while the core, OTA,
 start-up and array_bias stay schematic. signoff therefore marks these rows "met on the schematic".
 The worst value over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and
@@ -46,29 +46,29 @@ fast_hot (ff, 1.32 V, 85 C, bcs) is given, with the corner where it occurred.
 | RMS phase error of the drawn array alone | at most 1.0 deg | 0.061 deg | fast_hot | extracted | met |
 | worst-state phase error, mean + 3 sigma of 30 fixed-seed samples | at most 2.0 deg (stretch 1.0) | 0.35 deg | typical | array extracted | met |
 | peak-to-peak vector amplitude | at most 0.5 dB | 0.087 dB | slow_cold | array extracted | met |
-| full scale against T/300, -40 to 85 C | at most 3% (stretch 1.5%) | 0.38% | slow_cold | array extracted | met |
-| full-scale shift, 1.08 to 1.32 V | at most 2% | 0.29% | typical | array extracted | met |
+| full scale against T/300, -40 to 85 C | at most 3% (stretch 1.5%) | 0.39% | fast_hot | array extracted | met |
+| full-scale shift, 1.08 to 1.32 V | at most 2% | 0.30% | typical | array extracted | met |
 | full-scale shift, outputs 0.4 to 0.9 V (max minus min) | at most 1% | 0.61% | fast_hot | array extracted | met |
 | sink and cascode VDS over VDSAT, output at 0.4 V (project rows) | at least 50 mV each | 61 mV, 60 mV | fast_hot | array extracted | met |
 | settling to 1% after a strobe | at most 500 ns | 145 ns | slow_cold | array extracted | met |
 | supply current, delivered currents included | at most 40 uA | 28.3 uA | typical | array extracted | met |
-| start-up from zero under a 10 us ramp, -40 and 85 C | at most 50 us | 11.3 us | slow_cold, 85 C | array extracted | met |
-| start-up released from the zero-current state at full supply, -40 and 85 C (project rows) | at most 50 us, started | 8.4 us | slow_cold, 85 C | array extracted | met |
+| start-up from zero under a 10 us ramp, -40 and 85 C | at most 50 us | 11.8 us | slow_cold, 85 C | array extracted | met |
+| start-up released from the zero-current state at full supply, -40 and 85 C (project rows) | at most 50 us, started | 8.6 us | slow_cold, 85 C | array extracted | met |
 | OTA loop phase margin | at least 45 deg | 71 deg | fast_hot | array extracted | met |
 | I and Q full scale at 27 C (project rows) | 9.5 to 10.5 uA at typical, 7 to 13 uA at every corner | 9.86 uA | typical | array extracted | met |
-| power-down supply current, vdd pin and delivered, -40 and 85 C (project rows) | at most 100 nA | XX nA | fast_hot, 85 C | array extracted | missed hot at fast_hot, pending |
-| each delivered current in power-down, -40 and 85 C (project row) | at most 1 nA | XX nA | fast_hot, 85 C | array extracted | missed hot at typical and fast_hot, pending |
-| sleep, pd rising to both currents under 1% of full scale (project row) | at most 2 us | XX us | XX | array extracted | met |
-| wake after a supply ramp, a 200 ns pulse and 24 us of power-down (project rows) | at most 20 us, awake | XX us | XX | array extracted | met |
-| overshoot while waking (project row) | at most 10% | XX% | XX | array extracted | met |
+| power-down supply current, vdd pin and delivered, -40 and 85 C (project rows) | at most 100 nA | 258 nA | fast_hot, 85 C | array extracted | missed hot at fast_hot, pending |
+| each delivered current in power-down, -40 and 85 C (project row) | at most 1 nA | 22.6 nA | fast_hot, 85 C | array extracted | missed hot at typical and fast_hot, pending |
+| sleep, pd rising to both currents under 1% of full scale (project row) | at most 2 us | 0.019 us | fast_hot, 85 C | array extracted | met |
+| wake after a supply ramp, a 200 ns pulse and 24 us of power-down (project rows) | at most 20 us, awake | 2.6 us | slow_cold, 85 C | array extracted | met |
+| overshoot while waking (project row) | at most 10% | 1.1% | typical, -40 C | array extracted | met |
 | coupling from every moving net onto vbn, worst code change (project row) | at most 10 fF | 0.44 fF | | extracted | met |
 | coupling from every moving net onto vcas, worst code change (project row) | at most 10 fF | 1.58 fF | | extracted | met |
 | DRC and LVS of sink_array | zero errors, match | 0 errors, 173 devices match | | drawn | met |
 | Verilog-A model against transistors on RMS phase error, predicted | within 0.3 deg | 0.0038 deg | fast_hot | model | met |
 | the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0035 deg | typical | model | met |
 | model against transistors, worst state, signed (project row) | within 0.05 deg | 0.011 deg | fast_hot | model | met |
-| model's full scale at the corner's temperature against the transistors' (project row) | within 1% | 0.13% | slow_cold | model | met |
-| model's full scale at 0 and 60 C against the transistors' (project row) | within 1% | 0.13% | fast_hot | model | met |
+| model's full scale at the corner's temperature against the transistors' (project row) | within 1% | 0.19% | fast_hot | model | met |
+| model's full scale at 0 and 60 C against the transistors' (project row) | within 1% | 0.16% | fast_hot | model | met |
 | model's own RMS phase error (project row) | at most 1.0 deg | 0.065 deg | fast_hot | model | met |
 | register testbench and reset test in Icarus | 0 failures | 0 of 2193 checks | | RTL | met |
 | register setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 12.57 ns, 0.30 ns | | routed | met |
@@ -85,8 +85,9 @@ level pairs, each read 3 us after its code change, full scale at -40, 27 and 85 
 0.5 and 0.8 V for the output resistance. In the same deck and mismatch draw it then judges the model
 on what the fit never sees: the 16 words into the VGA loads, where each output sits at its own
 voltage, and full scale into the loads at 0 and 60 C. The model predicts every state within 0.011
-deg and full scale within 0.13% at every corner, and over the 30 samples at every corner within 0.013
-deg and 0.30% (`make model-corners`, 2026-12-22, for slow_cold and fast_hot). A slip in array_bias
+deg and full scale within 0.19% at every corner, and over the 30 samples at every corner within 0.013
+deg and 0.30% (`make model-corners`, 2026-12-22, for slow_cold and fast_hot, on the tree before
+power-down was added). A slip in array_bias
 that feeds I segment 1's driver from seg_i2 moves the model's own RMS phase error to 10.1 deg or more,
 and a slip in the model that refers its PTAT law to 0 C moves its full scale at 0 and 60 C by 9.8%,
 each at every corner (the fault check of the same whole run). The 1000-draw yield and the split of
@@ -120,13 +121,14 @@ T/300. It also draws the settling waveform of doc/datasheet.rst, and `make yield
 With pd high the generator holds vbp at vdd, cuts the OTA's bias branch and the start-up's leaker,
 holds vbn and vcas at vss and opens both steering switches of every segment. The register keeps
 latching, and when pd falls the start-up brings the loop back at the word that it holds. Waking
-takes at most XX us at every corner and both temperature ends, after a supply ramp with pd high,
+takes at most 2.6 us at every corner and both temperature ends, after a supply ramp with pd high,
 after a 200 ns pulse and after 24 us with a strobe inside. Hot, the leakage of the units' switches,
-of the drivers and of the array through the dump leaves XX nA in each delivered current and XX nA
-from the supply at fast_hot, so those two rows are on signoff/pending. The datasheet gives the
+of the drivers and of the array through the dump leaves up to 22.6 nA in each delivered current and
+258 nA from the supply at fast_hot, so those two rows are on signoff/pending. The datasheet gives the
 supply current in power-down by block. A slip that leaves the start-up's leaker gated on vdd
-raises the cold power-down current to XX nA or more, and powerdown_supply_cold catches it at every
-corner (fault check of the same whole run).
+raises the cold power-down current to 182 nA or more (182, 282 and 426 nA at slow_cold, typical
+and fast_hot), and powerdown_supply_cold catches it at every corner (fault check of the run of
+.ci/run on commit ca3ef88).
 
 ![wake](doc/plots/powerdown.png)
 
@@ -152,9 +154,9 @@ The test command, which CI runs after building everything from source:
     make check
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/ (nenbias and
-sink_array), then prints signoff/pending. The whole of .ci/run took 549 s on an 8-core machine,
-in a fresh clone of commit 7274be7 on 2026-12-22, and gave the same figures as the whole runs
-quoted above.
+sink_array), then prints signoff/pending. The whole of .ci/run took 882 s on an 8-core machine
+shared with other simulation runs, in a fresh clone of commit ca3ef88 on 2026-12-22, and gave the
+figures quoted above.
 
 Longer runs are kept out of CI, and their results are recorded in doc/:
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
@@ -267,7 +269,7 @@ the OTA wakes up unbalanced and pulls vbp down by itself. Once the core runs, th
 within 60 mV of vdd and the injector leaks under 12 pA into va.
 
 The release bench holds the generator in that state with the supply up (vbp at vdd, va, vb and the
-OTA's first-stage output at 0 V) and lets go. It starts within 8.4 us at every corner at -40
+OTA's first-stage output at 0 V) and lets go. It starts within 8.6 us at every corner at -40
 and 85 C, and within 8.0 us at every crossing (doc/crossings.rst), where the first cut never
 started at -40 C. A DC operating point from that state gives no figure: with source stepping and the
 transient operating point turned off, which ramp the supplies, ngspice finds no solution from that
