@@ -16,6 +16,12 @@ DEVICES = {
         "stripe_cascode_nmos": ("nmos", {"w": "1u", "l": "3u", "ng": "1"}),
         "switch_nmos": ("nmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
     },
+    "startup": {
+        "sense_pmos": ("pmos", {"w": "4u", "l": "8u", "ng": "1"}),
+        "leaker_nmos": ("nmos", {"w": "0.15u", "l": "30u", "ng": "1"}),
+        "hold_pmos": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+        "injector_pmos": ("pmos", {"w": "0.15u", "l": "10u", "ng": "1"}),
+    },
 }
 KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds",
                        "sg13g2_pr.gds")
