@@ -34,16 +34,21 @@ SENSE_TOP = SENSE_Y + 4.0
 WELL_TOP = SENSE_TOP + 0.31
 TAP_X = SENSE_X + 8.68 + 0.21
 SIDE_X = TAP_X + 0.3 + 0.25
-HOLD_Y = SENSE_Y
 INJECTOR_Y = SENSE_Y + 0.95
 WELL_RIGHT = SIDE_X + 10.74 + 0.31
 
-# pdb contacts on the poly sheet, and the sense gate contacts, both 0.14 um clear of diffusion
+# contact rows 0.14 um clear of diffusion: pdb over the top leaker row, vbp over the sense PMOS
 PDB_CONTACT_Y = LEAKER_TOP + 0.225 + 0.14 + 0.085
 GATE_CONTACT_Y = SENSE_TOP + 0.14 + 0.08
 
+# hold above the injector, and the pdb contacts of the hold gate and the leaker sheet
+HOLD_Y = SENSE_TOP - 1.05
+HOLD_GATE_Y = HOLD_Y - 0.45
+SHEET_X = TAP_X - 0.1
+SHEET_VIA_Y = LEAKER_TOP - 0.13
+PDB_X = SIDE_X + 2.25
+
 SUBSTRATE_TAP_X = WELL_RIGHT + 0.4
-PDB_X = SUBSTRATE_TAP_X + 3.65
 
 
 def gate_boxes(cell, origin):
@@ -121,14 +126,12 @@ def build(devices_path, out_path):
     for y in tap_ys:
         square(top, CONT, TAP_X + 0.15, y, 0.16)
 
-    # one pSD over the hold and the injector, whose own pSD lie closer than pSD.b
-    box(top, PSD, SIDE_X - 0.18, HOLD_Y - 0.3, SIDE_X + 10.92, INJECTOR_Y + 0.525)
-
     # vdd: sense source, tap, hold and injector sources
     sense_right = SENSE_X + 8.53
     side_left = SIDE_X + 0.15
     box(top, METAL1, sense_right - 0.08, SENSE_Y, TAP_X + 0.23, SENSE_TOP)
-    box(top, METAL1, TAP_X + 0.23, SENSE_Y, side_left + 0.08, INJECTOR_Y + 0.3)
+    for y in (INJECTOR_Y, HOLD_Y):
+        box(top, METAL1, TAP_X + 0.23, y, side_left + 0.08, y + 0.3)
     via1(top, TAP_X - 0.05, SENSE_TOP - 0.25)
     box(top, METAL2, TAP_X - 0.2, SENSE_TOP - 0.55, TAP_X + 0.1, GATE_CONTACT_Y + 0.15)
     pin(top, METAL2, "vdd", TAP_X - 0.2, GATE_CONTACT_Y - 0.15, TAP_X + 0.1,
@@ -148,31 +151,41 @@ def build(devices_path, out_path):
     # sense: the sense drain joins the top leaker row's left end, and a Metal2 line takes it
     # across to the hold drain and the injector gate
     sense_left = SENSE_X + 0.15
-    row_top = LEAKER_TOP
-    box(top, METAL1, 0.07, row_top + 0.02, sense_left + 0.08, SENSE_Y + 0.05)
+    box(top, METAL1, 0.07, LEAKER_TOP + 0.02, sense_left + 0.08, SENSE_Y + 0.05)
     hold_drain = SIDE_X + 0.66
     line_y = PDB_CONTACT_Y + 0.08
     via1(top, 0.305, line_y)
     via1(top, hold_drain, line_y)
     box(top, METAL2, 0.155, line_y - 0.15, hold_drain + 0.145, line_y + 0.15)
     box(top, METAL1, hold_drain - 0.145, line_y - 0.145, hold_drain + 0.145, line_y + 0.145)
+    box(top, METAL1, hold_drain - 0.08, line_y, hold_drain + 0.08, HOLD_Y + 0.3)
     gate_x = SIDE_X + 1.25
     gate_y = INJECTOR_Y - 0.22
-    box(top, METAL1, hold_drain - 0.08, line_y, hold_drain + 0.08, gate_y + 0.13)
     box(top, METAL1, hold_drain - 0.08, gate_y - 0.13, gate_x + 0.13, gate_y + 0.13)
     box(top, GATPOLY, gate_x - 0.15, gate_y - 0.15, gate_x + 0.15, INJECTOR_Y)
     square(top, CONT, gate_x, gate_y, 0.16)
 
-    # pdb: the hold gate runs down into the leaker sheet, and the pin's contact sits above it
+    # pdb: the hold gate's contact to its left, and the leaker sheet's below the tap, joined on
+    # Metal2 and taken up to the top edge
     hold_gate = SIDE_X + 0.405
-    box(top, GATPOLY, hold_gate - 0.065, row_top + 0.37, hold_gate + 0.065, HOLD_Y)
-    box(top, GATPOLY, PDB_X - 0.15, row_top + 0.37, PDB_X + 0.15, PDB_CONTACT_Y + 0.15)
-    square(top, CONT, PDB_X, PDB_CONTACT_Y, 0.16)
-    box(top, METAL1, PDB_X - 0.15, PDB_CONTACT_Y - 0.13, PDB_X + 0.15, PDB_CONTACT_Y + 0.6)
-    via1(top, PDB_X, PDB_CONTACT_Y + 0.4)
-    box(top, METAL2, PDB_X - 0.15, PDB_CONTACT_Y + 0.25, LEAKER_LENGTH, PDB_CONTACT_Y + 0.55)
-    pin(top, METAL2, "pdb", LEAKER_LENGTH - 0.3, PDB_CONTACT_Y + 0.25, LEAKER_LENGTH,
-        PDB_CONTACT_Y + 0.55)
+    box(top, GATPOLY, side_left - 0.15, HOLD_GATE_Y - 0.15, hold_gate + 0.065,
+        HOLD_GATE_Y + 0.15)
+    box(top, GATPOLY, hold_gate - 0.065, HOLD_GATE_Y, hold_gate + 0.065, HOLD_Y)
+    square(top, CONT, side_left, HOLD_GATE_Y, 0.16)
+    box(top, METAL1, side_left - 0.14, HOLD_GATE_Y - 0.165, side_left + 0.14,
+        HOLD_GATE_Y + 0.165)
+    via1(top, side_left, HOLD_GATE_Y)
+    box(top, METAL2, side_left - 0.15, HOLD_GATE_Y - 0.15, PDB_X + 0.15, HOLD_GATE_Y + 0.15)
+
+    box(top, GATPOLY, SHEET_X - 0.15, LEAKER_TOP + 0.37, SHEET_X + 0.15, PDB_CONTACT_Y + 0.15)
+    square(top, CONT, SHEET_X, PDB_CONTACT_Y, 0.16)
+    box(top, METAL1, SHEET_X - 0.15, SHEET_VIA_Y - 0.15, SHEET_X + 0.15, PDB_CONTACT_Y + 0.13)
+    via1(top, SHEET_X, SHEET_VIA_Y)
+    box(top, METAL2, SHEET_X - 0.15, SHEET_VIA_Y - 0.15, PDB_X + 0.15, SHEET_VIA_Y + 0.15)
+
+    box(top, METAL2, PDB_X - 0.15, SHEET_VIA_Y - 0.15, PDB_X + 0.15, GATE_CONTACT_Y + 0.15)
+    pin(top, METAL2, "pdb", PDB_X - 0.15, GATE_CONTACT_Y - 0.15, PDB_X + 0.15,
+        GATE_CONTACT_Y + 0.15)
 
     # va: the injector drain up to the top edge
     drain_x = SIDE_X + 10.59
