@@ -18,7 +18,7 @@ xcore core_vdd 0 vbp va vb ptat_core
 xota vdd 0 vb va vbp pdh pdb ota
 xstart vdd 0 vbp va pdb startup
 
-* the other loads on vbp: array_bias's five copies of the core PMOS, drains near their levels
+* the other loads on vbp, array_bias's five copies of the core PMOS, with their drains on fixed levels
 xp_ref1 iref vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 xp_ref2 iref vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 xp_cas vcas vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1

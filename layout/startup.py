@@ -1,5 +1,4 @@
-"""Layout of startup: the sense PMOS in the core PMOS's orientation, the leaker chain, the hold and
-the injector, in one NWell band over the leakers."""
+"""Layout of startup: the sense PMOS, hold and injector in one NWell band over the leaker chain."""
 
 import sys
 
@@ -111,9 +110,9 @@ def build(devices_path, out_path):
         top.add(gdstk.Reference(devices[name], origin))
 
     # leaker row ends: straps between rows that share a net
-    ends = {0.15: [left for left, _ in LEAKER_ROWS], LEAKER_LENGTH - 0.15: [right for _, right in
-                                                                           LEAKER_ROWS]}
-    for x, nets in ends.items():
+    lefts = [left for left, _ in LEAKER_ROWS]
+    rights = [right for _, right in LEAKER_ROWS]
+    for x, nets in ((0.15, lefts), (LEAKER_LENGTH - 0.15, rights)):
         for row in range(len(nets) - 1):
             if nets[row] == nets[row + 1]:
                 y = row * LEAKER_PITCH
