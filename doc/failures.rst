@@ -240,3 +240,12 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
        the mismatch values, so the fit and the judged figures would no longer come from one sample.
      - The judged sweep runs first, from the deck's own operating point, and the held sweep runs
        outward from 0.65 V in two halves. The slow_cold row reads 0.094% again.
+   * - The first start-up layout failed DRC M1.d at the vss via of the bottom leaker row and at the
+       hold gate's via.
+     - Both Metal1 pads around the Via1 were under the 0.09 um2 minimum area.
+     - The pads were enlarged (0.315 um by 0.30 um, and 0.33 um tall at the hold gate).
+   * - The first start-up layout joined the hold gate to the leakers' gate sheet in poly, which left no
+       way to draw the ungated-leaker fault as a slip of the drawn cell.
+     - The hold gate must stay on pdb while the faulty leakers move to vdd, and one poly net cannot
+       do both.
+     - Each has its own contact, and the two join on Metal2.
