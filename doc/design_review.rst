@@ -248,9 +248,10 @@ and not found serious. Building the mode showed otherwise for both, and found on
        together at fast_hot 85 C, against the few nA that the review estimated.
      - serious
      - Both steering switches of every segment open in power-down, which brings delivered current to
-       4.9 nA (typical) and 22.7 nA (fast_hot) at 85 C and the supply to 63 and 303 nA. Open: the 1 nA
-       and 100 nA rows need the unit sources on their own rail behind a footer, so the array must be
-       redrawn, and the drivers' pull-ups gated.
+       4.9 nA (typical) and 22.6 nA (fast_hot) at 85 C. With the pull-ups at L 0.2 um and a footer under
+       the OTA's sinks the supply draws 52 and 258 nA. Open: the 1 nA and 100 nA rows need the unit
+       sources on their own rail behind a footer, so the array must be redrawn, and the drivers'
+       pull-down gates gated in power-down.
      - rows powerdown_delivered and powerdown_supply (on the pending list), powerdown_supply_cold and
        the fault that leaves the start-up's leaker on
    * - P2
