@@ -16,6 +16,11 @@ DEVICES = {
         "stripe_cascode_nmos": ("nmos", {"w": "1u", "l": "3u", "ng": "1"}),
         "switch_nmos": ("nmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
     },
+    "ptat_core": {
+        "npn": ("gds", {"cell": "npn13G2"}),
+        "leg": ("rppd", {"w": "0.5u", "l": "16.69u", "b": "0"}),
+        "finger": ("pmos", {"w": "4u", "l": "8u", "ng": "1"}),
+    },
 }
 KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds",
                        "sg13g2_pr.gds")
