@@ -1,5 +1,4 @@
-"""Layout of ptat_core: the npn 3 x 3 array with the 1x unit at its centre, the folded PTAT
-resistor beside it and the branch PMOS in one row above."""
+"""Layout of ptat_core: the npn 3 x 3 array, the folded PTAT resistor and the branch PMOS row."""
 
 import sys
 
@@ -66,10 +65,18 @@ def check_npn():
         raise SystemExit("the npn map must hold eight 8x units around one 1x unit")
     dx = sum(column for _, column in units) / 8 - 1
     dy = sum(row for row, _ in units) / 8 - 1
-    print(f"npn: 8x centroid offset from the 1x unit x {dx:+.3f} y {dy:+.3f} pitch, "
-          "all nine in one orientation")
+    print(f"npn: 8x centroid offset from the 1x unit x {dx:+.3f} y {dy:+.3f} pitch")
     if abs(dx) > 1e-9 or abs(dy) > 1e-9:
         raise SystemExit("the 8x units are not centred on the 1x unit")
+
+
+def check_orientation(top, npn):
+    placed = [reference for reference in top.references if reference.cell is npn]
+    turned = [reference for reference in placed
+              if reference.rotation or reference.x_reflection or reference.magnification != 1]
+    if len(placed) != 9 or turned:
+        raise SystemExit(f"{len(placed)} npn units placed, {len(turned)} of them turned")
+    print("npn: all nine units in the kit cell's own orientation")
 
 
 def check_fingers():
@@ -180,11 +187,12 @@ def draw_pmos_row(top, finger):
         # gate pad, below the row for the branches and above it for the dummies
         if token == "d":
             pad_y = ROW_Y + FINGER_WIDTH + 0.15
+            contact_y = pad_y + 0.3
         else:
             pad_y = ROW_Y - 0.6
+            contact_y = pad_y + 0.15
         box(top, GATPOLY, x + 0.34, pad_y, x + 8.34, pad_y + 0.45)
-        contacts(top, [x + 0.62 + step for step in range(8)], pad_y + 0.3 if token == "d"
-                 else pad_y + 0.15)
+        contacts(top, [x + 0.62 + step for step in range(8)], contact_y)
     strips.append(ROW_X + len(FINGERS) * FINGER_PITCH + 0.15)
     return strips
 
@@ -202,6 +210,7 @@ def build(devices_path, out_path):
     top = gdstk.Cell("ptat_core")
 
     draw_npn_array(top, devices["npn"])
+    check_orientation(top, devices["npn"])
 
     # the 1x unit's riser to Metal3, for va
     centre_x, centre_y = npn_centre(1, 1)
