@@ -8,9 +8,9 @@ xdut vdd 0 vbp va vb ptat_core
 
 * ideal amplifier in place of the OTA
 * vbp rises when vb rises above va, which is the loop's negative sign. The gain near the middle
-* is 5e4, which leaves an input error of a few uV against a delta-VBE of 55 mV. The output stays
-* within the supply, because an unbounded source let the extracted core (whose npn self-heat)
-* settle at 85 C with vbp near 8 kV and 9 mA in the core.
+* is 5e4, which leaves an input error of a few uV against a delta-VBE of 55 mV. The output is
+* held within the supply. With an unbounded source the extracted core, whose npn self-heat,
+* settled at 85 C with vbp near 8 kV and 9 mA through it.
 bamp vbp 0 v = {vdd} * (0.5 + 0.5 * tanh(1e5 * (v(vb) - v(va)) / {vdd}))
 
 * A high-gain source gives Newton no way out of a bad first guess, so we start it near the
