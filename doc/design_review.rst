@@ -4,7 +4,8 @@ Design review
 The plan of nenbias was reviewed before any circuit was drawn, by reading and by hand arithmetic on the
 kit's model cards. A second reading of the plan and the specification added findings 11 to 14, and a
 review of the first cut and of the remaining plan added findings 15 to 21. A review of the built
-specification added findings 22 to 25, and a review of the plan beyond it 26 to 29. Each finding is
+specification added findings 22 to 25, a review of the plan beyond it 26 to 29, and a review of
+the redrawn array and of the plan to draw the rest and to taper 30 to 36. Each finding is
 kept here with the case that breaks the plan, its severity, what we changed and the bench or run that
 now covers it. Findings marked open belong to work that has not been built yet.
 
@@ -215,14 +216,62 @@ now covers it. Findings marked open belong to work that has not been built yet.
      - Drawing the core brings back the self-heating stall, because signoff rebuilds an extracted npn13G2
        with its emitter count only and selft=1 returns.
      - serious
-     - Open. The core's layout key goes into the main configuration only after start-up, release and
-       wake have run on the extracted core at -40 C at every corner.
-     - not yet covered
+     - On the extracted core the ramped start-up, the release and the wake run at -40 and 85 C at every
+       corner without a stall. The tempco, compliance and model benches find no DC operating point at
+       slow_cold, and no solver setting we tried cures it, so the core is judged in its own
+       configuration and the whole generator keeps the schematic core. The core's own bench bounds its
+       ideal amplifier to the supply, because unbounded it found a self-heated solution.
+     - core_tracking of the core's own configuration at every corner, and the 'tool:' entry
+       ptat_core_in_generator on the pending list
    * - 29
      - With every block drawn, circuit faults in their schematics move no figure.
      - serious
-     - Open for the blocks still schematic. Today's circuit faults patch array_bias, which is simulated
-       from its schematic.
+     - The start-up faults (sense gate on vss, leakers ungated) and the core's slip (one 8x unit's
+       emitter open) patch the schematic and the floor plan alike and redraw the block before the run,
+       so the block's LVS stays clean and the extracted netlist carries the fault. The array_bias
+       fault stays on its schematic until array_bias is drawn.
+     - the faults check of the whole run (release_started, powerdown_supply_cold, fullscale_i_typical)
+   * - 30
+     - The level shift from iref to vbn closes a second loop (iref, vbn, the reference units, iref) with
+       its dominant pole on vbn, which no bench showed.
+     - serious
+     - A bench steps the reference current at iref by 16 nA (1% at typical) up and back down at word 0
+       and reads the delivered current's overshoot and its settling to 1% of the step.
+     - rows iref_step_overshoot (at most 20%) and iref_step_settle (at most 5 us) at every corner
+   * - 31
+     - The OTA's 2.6 MOhm bias resistor alone breaks its area budget, and the PTAT resistor (1 um wide)
+       forms a ratio with vr's divider (0.5 um wide), whose width bias no corner shows.
+     - serious
+     - The OTA's bias is a tenth of the resistor at ten times the current in a ten-finger diode, which
+       the tail and the output sinks copy finger for finger. The PTAT resistor is eight legs 0.5 um
+       wide with a dummy leg at each end. Each drawn block's area is a row of its own configuration.
+     - rows core_area, ota_area and startup_area, loop_phase_margin_60, and the full-scale and tracking
+       rows of the whole run
+   * - 32
+     - vr's two resistors (14 legs of 99 um and 4 legs of 64 um) cannot be drawn from one leg, and a
+       recut moves vr by a few mV against fast_hot margins of about 10 mV.
+     - serious
+     - Open, for the drawing of array_bias.
+     - not yet covered
+   * - 33
+     - The taper's gain decrease cannot settle: vbn's only pull-down is the W 1 um diode (26 nA).
+     - serious
+     - Open, for the taper mode.
+     - not yet covered
+   * - 34
+     - At -7 dB the fixed vcas branch takes about 30 mV off the cascode's margin.
+     - serious
+     - Open, for the taper mode.
+     - not yet covered
+   * - 35
+     - At low gain the coupling rows stop protecting the settling, and iref is not counted.
+     - serious
+     - Open, for the assembly and the taper mode.
+     - not yet covered
+   * - 36
+     - The taper's copies spend the step accuracy and break the equal-device rule on vbp.
+     - serious
+     - Open, for the taper mode.
      - not yet covered
 
 Found while building power-down

@@ -249,3 +249,29 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
      - The hold gate must stay on pdb while the faulty leakers move to vdd, and one poly net cannot
        do both.
      - Each has its own contact, and the two join on Metal2.
+   * - The core's branch PMOS split into two fingers of W 2 um (ABBA) took full scale to 9.38 uA,
+       under the 9.5 uA row.
+     - PSP's narrow-width effect: two W 2 um fingers carry 5.1% more than one W 4 um finger at the
+       same gate voltage, and every copy on vbp is one W 4 um finger.
+     - One W 4 um finger a branch, with an off dummy at each end of the row. A common-centroid pair
+       would need every vbp copy split the same way.
+   * - The first core layout failed DRC CntB.h1 (72) and nSDB.e (9) on the npn13G2 cells.
+     - The layout scripts drop every label of the kit devices, including the text layer (63/0)
+       labels "npn13G2" and "E" by which the rule deck recognises the device.
+     - The core's floor plan puts the two texts back on each npn. A leg pitch of 1.2 um also broke
+       EXTB.b and Sal.b, and a strap sat 0.20 um from the emitter metal (M1.e); the pitch is 1.4 um
+       and the strap moved.
+   * - The core bench's ideal amplifier, unbounded, let the extracted core solve at 85 C with vbp
+       near 7.8 kV.
+     - The extracted npn13G2 carry the kit's selft=1 again, and the bench's VCVS had no limit, so
+       Newton found a self-heated solution far outside the supply.
+     - The amplifier's output is a tanh bounded to the supply.
+   * - With the extracted core in the whole generator, the tempco, compliance and model benches found
+       no operating point at slow_cold ("temperature limiting function received NaN").
+     - Extraction brings back selft=1 on every npn13G2 of the core, and Newton on the thermal nodes
+       diverges from the zero start. gmin and source stepping and the transient operating point
+       fail; gminsteps=200, srcsteps=200, noopiter, itl1=2000 and a first point at 27 C or at
+       reltol 1e-4 did not help. A .nodeset of all nine thermal nodes at 0 V did, but eight of
+       them carry names that extraction gives (X14 to X21).
+     - Not fixed. The core is judged in its own configuration, and the whole generator keeps its
+       schematic core (signoff/pending).
