@@ -98,10 +98,10 @@ build/gds/%.gds: layout/%.py layout/shapes.py layout/kit_devices.py build/python
 	  -rd block=$* -rd out=build/gds/$*_devices.gds
 	$(PYTHON) layout/$*.py build/gds/$*_devices.gds $@
 
-# the README's plots, from the last whole run of signoff/nenbias.toml and the drawn array
+# the README's plots, from the last whole run of signoff/nenbias.toml and the drawn blocks
 plots: layout
 	$(PYTHON) -m nenbias.plots build/signoff/nenbias/spec doc/plots
-	$(PYTHON) layout/plot.py build/gds/sink_array.gds doc/plots/sink_array.png
+	for block in $(DRAWN); do $(PYTHON) layout/plot.py build/gds/$$block.gds doc/plots/$$block.png || exit 1; done
 
 test: python model
 	$(PYTHON) -m pytest -q tests

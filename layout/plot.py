@@ -1,4 +1,4 @@
-"""Generates doc/plots/sink_array.png from the sink_array GDS."""
+"""Draws a block's GDS as a small PNG for the README."""
 
 import sys
 from pathlib import Path
@@ -28,27 +28,32 @@ def main(gds_path, png_path):
     library = gdstk.read_gds(gds_path)
     top = library.top_level()[0]
     polygons = top.get_polygons()
+    (x0, y0), (x1, y1) = top.bounding_box()
 
-    figure, axes = plt.subplots(figsize=(12, 5.8), dpi=90)
+    # about 90 um of layout to 1 inch, with a floor for the small blocks
+    width = max(4.0, min(12.0, (x1 - x0) / 11))
+    height = max(2.5, width * (y1 - y0) / (x1 - x0) + 0.8)
+    figure, axes = plt.subplots(figsize=(width, height), dpi=90)
     for (layer, datatype), colour, alpha in STYLE:
         shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                            alpha=alpha))
 
-    # segment of each grid place
-    for row, cells in enumerate(ROWS):
-        for column, token in enumerate(cells):
-            axes.text(column * PITCH_X + 3.3, row * PITCH_Y + 3.0, token, fontsize=9,
-                      ha="center", va="center", weight="bold",
-                      color="darkred" if token == "rf" else "black")
+    title = f"{top.name}: Activ, GatPoly, Metal1 to Metal3"
+    if top.name == "sink_array":
+        for row, cells in enumerate(ROWS):
+            for column, token in enumerate(cells):
+                axes.text(column * PITCH_X + 3.3, row * PITCH_Y + 3.0, token, fontsize=9,
+                          ha="center", va="center", weight="bold",
+                          color="darkred" if token == "rf" else "black")
+        title += ", segment of each unit"
 
-    (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("sink_array: Activ, GatPoly, Metal1 to Metal3, segment of each unit")
+    axes.set_title(f"{title}, {(x1 - x0) * (y1 - y0):.0f} um2", fontsize=9)
     figure.tight_layout()
     figure.savefig(png_path)
     print(f"wrote {png_path}")
