@@ -2,15 +2,19 @@
 .subckt ota vdd vss inp inn out pdh pdb
 
 * bias branch
-* About 0.36 uA at typical. The branch is fed from vdd through rppd and never from vbp, because a
-* vbp-copied sink on out cancels the Miller conductance and can move a pole into the right half plane.
-xmcut rtop pdh vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xrbias rtop nbias vss rppd w=0.5u l=100u b=49
+* About 3.6 uA at typical in ten fingers of the tail's size, so the resistor is a tenth of the
+* 2.6 MOhm that one finger would need, and the tail and the sinks copy it by count. The branch is
+* fed from vdd through rppd and never from vbp, because a vbp-copied sink on out cancels the Miller
+* conductance and can move a pole into the right half plane.
+* W 2 um so that the cut drops under 10 mV at ten times the old current
+xmcut rtop pdh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* about 260 kOhm, ten legs of 0.5 um strip
+xrbias rtop nbias vss rppd w=0.5u l=49.7u b=9
 * L 8 um for output resistance of the copies below, gm/ID near 16
-xmbias nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+xmbias nbias nbias vss vss sg13_lv_nmos w=20u l=8u ng=10
 
 * tail
-* 1:1 copy of the bias diode, 0.38 uA
+* one finger of the bias diode, 0.38 uA
 xmtail tail nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
 
 * input pair
@@ -30,7 +34,7 @@ xmload x mir vdd vdd sg13_lv_pmos w=2u l=4u ng=2
 * 10.5 times the mirror current through channel-length modulation, so at equal density x sits
 * at mir and the systematic offset stays near 50 uV or less at every corner.
 xmout out x vdd vdd sg13_lv_pmos w=21u l=4u ng=21
-* five copies of the bias diode, 2.0 uA, so gm6 is near 34 uS against about 1.6 pF on vbp
+* five fingers of the bias diode's size, 2.0 uA, so gm6 is near 34 uS against about 1.6 pF on vbp
 xmsink1 out nbias sink_foot vss sg13_lv_nmos w=2u l=8u ng=1
 xmsink2 out nbias sink_foot vss sg13_lv_nmos w=2u l=8u ng=1
 xmsink3 out nbias sink_foot vss sg13_lv_nmos w=2u l=8u ng=1
@@ -55,7 +59,8 @@ xcc nz out cap_cmim w=25u l=25u
 xmhold_bias nbias pdh vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 xmhold_out out pdb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
 * wake kick
-* On wake nbias would rise through 2.6 MOhm alone, and the loop ran ahead of its output sinks
-* with up to 10% overshoot. About 0.3 pF from pdb lifts nbias near its level on the edge.
-xckick nbias pdb cap_cmim w=14u l=14u
+* nbias now reaches its level within 100 ns through 260 kOhm, so the kick no longer waits on it. It
+* pulls vbp down sooner, and at 85 C the wake overshoot is 1.7% with about 0.6 pF against 2.2%
+* without it.
+xckick nbias pdb cap_cmim w=20u l=20u
 .ends ota
