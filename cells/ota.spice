@@ -6,8 +6,9 @@
 * 2.6 MOhm that one finger would need, and the tail and the sinks copy it by count. The branch is
 * fed from vdd through rppd and never from vbp, because a vbp-copied sink on out cancels the Miller
 * conductance and can move a pole into the right half plane.
-* W 2 um so that the cut drops under 10 mV at ten times the old current
-xmcut rtop pdh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* W 3 um drops about 6 mV at ten times the old current. L 0.3 um, because at 0.13 um that width
+* leaked 7.5 nA in power-down at fast_hot 85 C, and at 0.3 um it leaks 1.3 nA.
+xmcut rtop pdh vdd vdd sg13_lv_pmos w=3u l=0.3u ng=2
 * about 260 kOhm, ten legs of 0.5 um strip
 xrbias rtop nbias vss rppd w=0.5u l=49.7u b=9
 * L 8 um for output resistance of the copies below, gm/ID near 16
@@ -20,14 +21,26 @@ xmtail tail nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
 * input pair
 * 0.025 uA/um puts the pair in weak inversion (gm/ID near 27) at the 0.575 to 0.75 V common mode.
 * Each 1 mV of offset moves full scale by 1.8%, so the pair is 64 um2 (sigma near 0.7 mV).
-xminp x inp tail vss sg13_lv_nmos w=8u l=8u ng=1
-xminn mir inn tail vss sg13_lv_nmos w=8u l=8u ng=1
+* Each side is two fingers of W 4 um in one row, dummy A B B A dummy, which share the tail.
+xminp1 x inp tail vss sg13_lv_nmos w=4u l=8u ng=1
+xminn1 mir inn tail vss sg13_lv_nmos w=4u l=8u ng=1
+xminn2 mir inn tail vss sg13_lv_nmos w=4u l=8u ng=1
+xminp2 x inp tail vss sg13_lv_nmos w=4u l=8u ng=1
+* End dummies, gate at vss and both sides on x. With their outer side at vss they leaked 30 nA
+* from x at fast_hot 85 C, which is 5 mV of input offset.
+xmdummy_in1 x vss x vss sg13_lv_nmos w=4u l=8u ng=1
+xmdummy_in2 x vss x vss sg13_lv_nmos w=4u l=8u ng=1
 
 * mirror load
 * L 4 um and gm/ID near 17 refer under 0.7 mV sigma to the input and keep the mirror pole
-* well above crossover.
-xmmir mir mir vdd vdd sg13_lv_pmos w=2u l=4u ng=2
-xmload x mir vdd vdd sg13_lv_pmos w=2u l=4u ng=2
+* well above crossover. One row, dummy M L L M dummy.
+xmmir1 mir mir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xmload1 x mir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xmload2 x mir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xmmir2 mir mir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+* end dummies, off, sharing mir with the outer fingers
+xmdummy_mir1 mir vdd vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xmdummy_mir2 mir vdd vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 
 * output stage
 * 21 fingers against the mirror's 2, all 1 um by 4 um. The sinks below sit at vbp and carry about
@@ -43,11 +56,12 @@ xmsink5 out nbias sink_foot vss sg13_lv_nmos w=2u l=8u ng=1
 * footer, open in power-down
 * With out held at vdd the five sinks leak 38 nA at fast_hot 85 C through nbias at vss alone. Open,
 * the footer lets their sources rise off vss. It drops under 1 mV at 2 uA when closed.
-xmfoot sink_foot pdb vss vss sg13_lv_nmos w=4u l=0.2u ng=1
+xmfoot sink_foot pdb vss vss sg13_lv_nmos w=4u l=0.2u ng=2
 
 * compensation
 * About 120 kOhm, four times 1/gm6, puts the zero in the left half plane near the vbp pole.
-xrzero x nz vss rppd w=0.5u l=120u b=1
+* Five legs of the bias resistor's length.
+xrzero x nz vss rppd w=0.5u l=47.56u b=4
 * About 0.94 pF, crossover near 0.43 MHz at typical. With the large input pair and mirror,
 * 15 um by 15 um left only 31 degrees at fast_hot.
 xcc nz out cap_cmim w=25u l=25u

@@ -16,6 +16,23 @@ DEVICES = {
         "stripe_cascode_nmos": ("nmos", {"w": "1u", "l": "3u", "ng": "1"}),
         "switch_nmos": ("nmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
     },
+    "ota": {
+        "input_row": ("nmos", {"w": "24u", "l": "8u", "ng": "6"}),
+        "mirror_row": ("pmos", {"w": "6u", "l": "4u", "ng": "6"}),
+        "output_row_long": ("pmos", {"w": "11u", "l": "4u", "ng": "11"}),
+        "output_row_short": ("pmos", {"w": "10u", "l": "4u", "ng": "10"}),
+        "diode_row": ("nmos", {"w": "10u", "l": "8u", "ng": "5"}),
+        "tail_row": ("nmos", {"w": "12u", "l": "8u", "ng": "6"}),
+        "sink_row": ("nmos", {"w": "10u", "l": "8u", "ng": "5"}),
+        "cut_pmos": ("pmos", {"w": "3u", "l": "0.3u", "ng": "2"}),
+        "foot_nmos": ("nmos", {"w": "4u", "l": "0.2u", "ng": "2"}),
+        "hold_nmos": ("nmos", {"w": "0.3u", "l": "1u", "ng": "1"}),
+        "hold_pmos": ("pmos", {"w": "0.3u", "l": "1u", "ng": "1"}),
+        "bias_rppd": ("rppd", {"w": "0.5u", "l": "49.7u", "b": "9"}),
+        "zero_rppd": ("rppd", {"w": "0.5u", "l": "47.56u", "b": "4"}),
+        "miller_cmim": ("cmim", {"w": "25u", "l": "25u"}),
+        "kick_cmim": ("cmim", {"w": "20u", "l": "20u"}),
+    },
 }
 KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds",
                        "sg13g2_pr.gds")
