@@ -2,14 +2,14 @@
 .subckt ota vdd vss inp inn out pdh pdb
 
 * bias branch
-* About 3.6 uA at typical in ten fingers of the tail's size, so the resistor is a tenth of the
-* 2.6 MOhm that one finger would need, and the tail and the sinks copy it by count. The branch is
-* fed from vdd through rppd and never from vbp, because a vbp-copied sink on out cancels the Miller
-* conductance and can move a pole into the right half plane.
-* W 3 um drops about 6 mV at ten times the old current. L 0.3 um, because at 0.13 um that width
-* leaked 7.5 nA in power-down at fast_hot 85 C, and at 0.3 um it leaks 1.3 nA.
+* About 3.6 uA at typical into ten fingers of the tail's size. The tail and the sinks copy it by
+* count, and the resistor is a tenth of the 2.6 MOhm (5 mm of strip) that a single finger needs.
+* The branch is fed from vdd through rppd and never from vbp, because a vbp-copied sink on out
+* cancels the Miller conductance and can move a pole into the right half plane.
+* W 3 um drops under 7 mV at 3.6 uA. L 0.3 um, because W 2 um at L 0.13 um leaked 7.5 nA in
+* power-down at fast_hot 85 C, where this one leaks 1.3 nA.
 xmcut rtop pdh vdd vdd sg13_lv_pmos w=3u l=0.3u ng=2
-* about 260 kOhm, ten legs of 0.5 um strip
+* about 260 kOhm, ten legs of 49.7 um
 xrbias rtop nbias vss rppd w=0.5u l=49.7u b=9
 * L 8 um for output resistance of the copies below, gm/ID near 16
 xmbias nbias nbias vss vss sg13_lv_nmos w=20u l=8u ng=10
@@ -38,7 +38,8 @@ xmmir1 mir mir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xmload1 x mir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xmload2 x mir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xmmir2 mir mir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-* end dummies, off, sharing mir with the outer fingers
+* End dummies, off, sharing mir with the outer fingers. On the diode side their leakage costs
+* under 20 uV of offset at fast_hot 85 C.
 xmdummy_mir1 mir vdd vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xmdummy_mir2 mir vdd vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 
@@ -60,7 +61,7 @@ xmfoot sink_foot pdb vss vss sg13_lv_nmos w=4u l=0.2u ng=2
 
 * compensation
 * About 120 kOhm, four times 1/gm6, puts the zero in the left half plane near the vbp pole.
-* Five legs of the bias resistor's length.
+* Five legs of 47.6 um, 0.5 um wide as the bias resistor.
 xrzero x nz vss rppd w=0.5u l=47.56u b=4
 * About 0.94 pF, crossover near 0.43 MHz at typical. With the large input pair and mirror,
 * 15 um by 15 um left only 31 degrees at fast_hot.
@@ -73,8 +74,8 @@ xcc nz out cap_cmim w=25u l=25u
 xmhold_bias nbias pdh vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 xmhold_out out pdb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
 * wake kick
-* nbias now reaches its level within 100 ns through 260 kOhm, so the kick no longer waits on it. It
-* pulls vbp down sooner, and at 85 C the wake overshoot is 1.7% with about 0.6 pF against 2.2%
-* without it.
-xckick nbias pdb cap_cmim w=20u l=20u
+* nbias reaches its level within 100 ns through 260 kOhm, so the kick does not wait on it. About
+* 1.1 pF from pdb pulls vbp down sooner on wake. With the OTA drawn, the overshoot at 85 C is 2.2 to
+* 2.7% over the corners, against 4.6% with 0.6 pF and 5.6% with no kick (typical).
+xckick nbias pdb cap_cmim w=30u l=25u
 .ends ota

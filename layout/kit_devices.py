@@ -31,7 +31,7 @@ DEVICES = {
         "bias_rppd": ("rppd", {"w": "0.5u", "l": "49.7u", "b": "9"}),
         "zero_rppd": ("rppd", {"w": "0.5u", "l": "47.56u", "b": "4"}),
         "miller_cmim": ("cmim", {"w": "25u", "l": "25u"}),
-        "kick_cmim": ("cmim", {"w": "20u", "l": "20u"}),
+        "kick_cmim": ("cmim", {"w": "30u", "l": "25u"}),
     },
 }
 KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds",

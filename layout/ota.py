@@ -1,11 +1,4 @@
-"""Layout of ota: the two-stage Miller OTA with its bias branch and power-down devices.
-
-The transistors sit in rows of shared diffusion, each row one kit device whose gates we join
-ourselves: the input pair as dummy A B B A dummy, the mirror as dummy M L L M dummy, the output
-PMOS in two rows and the bias diode, tail and sinks in three rows of the same finger. The two
-rppd resistors lie under the rows, and both MIM capacitors sit over the whole block on Metal5,
-each with its bottom plate on the low-impedance side.
-"""
+"""Layout of ota: matched rows of shared diffusion, the resistors below, both MIMs on top."""
 
 import sys
 
@@ -93,11 +86,11 @@ TAIL_TAP_Y = TAIL_Y + 1.0
 MILLER_AT = (0.6, 0.6)
 KICK_AT = (28.6, 0.6)
 MILLER_SIDE = 25.0
-KICK_SIDE = 20.0
+KICK_WIDTH = 30.0
 NZ_ISLAND = (26.72, 3.17)
-NBIAS_ISLAND = (49.72, TAIL_Y + 1.0)
+NBIAS_ISLAND = (59.72, TAIL_Y + 1.0)
 MILLER_TAP = (25.9, OUT_TRACK)
-KICK_TAP = (48.9, SINK_Y + 2.36)
+KICK_TAP = (58.9, SINK_Y + 2.36)
 
 
 def strip(x0, pitch, index):
@@ -453,7 +446,7 @@ def build(devices_path, out_path):
     place("miller_cmim", *MILLER_AT)
     place("kick_cmim", *KICK_AT)
     top_plate_exit(top, MILLER_AT[0] + MILLER_SIDE, NZ_ISLAND)
-    top_plate_exit(top, KICK_AT[0] + KICK_SIDE, NBIAS_ISLAND)
+    top_plate_exit(top, KICK_AT[0] + KICK_WIDTH, NBIAS_ISLAND)
     via2(top, *NBIAS_ISLAND)
     m2_track(top, NBIAS_ISLAND[0], nbias_column, NBIAS_ISLAND[1])
     via1_pad(top, nbias_column, NBIAS_ISLAND[1])
