@@ -275,3 +275,25 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
        them carry names that extraction gives (X14 to X21).
      - Not fixed. The core is judged in its own configuration, and the whole generator keeps its
        schematic core (signoff/pending).
+   * - With the OTA's input pair drawn between end dummies, the input offset reached -5.1 mV at
+       fast_hot (-252 uV at typical).
+     - The dummies shared diffusion with x and had their outer side at vss, so at fast_hot 85 C they
+       leaked 30 nA from x with their gates at 0 V.
+     - Both sides of each dummy are on x, with the gate at vss, so no voltage lies across it.
+   * - The OTA's cut switch, widened to W 2 um at L 0.13 um for the ten times larger bias current,
+       leaked 7.5 nA in power-down at fast_hot 85 C.
+     - A minimum-length PMOS with the full supply across it leaks nA hot.
+     - W 3 um L 0.3 um, which leaks 1.3 nA and drops under 7 mV when on.
+   * - Once the OTA was drawn, the wake overshoot at 85 C rose to 4.6 to 4.8% with the 0.6 pF kick,
+       against about 2% on the schematic.
+     - vbp undershoots on the wake and vb - va reaches 21 mV. We did not isolate which extracted
+       parasitic causes it. With ten times the bias current, nbias settles within 100 ns by itself, so
+       the kick only shapes how fast vbp comes down (5.6% with no kick, 2.2% at 784 um2).
+     - A kick of 30 um by 25 um (about 1.1 pF): 2.2 to 2.7% at 85 C, against the 10% row. It widened
+       the block from 1,688 to 1,900 um2.
+   * - The first OTA layout failed DRC on implant notches between the two resistors, on the substrate
+       rail's pSD too close to the NMOS gates, on off-grid contacts and on pSD notches between the
+       PMOS rows.
+     - Drawing slips of a first floor plan.
+     - 0.45 um more between the resistors, the rail's pSD pulled back, contacts on the 5 nm grid,
+       and one pSD over all PMOS rows.
