@@ -36,7 +36,7 @@ xp_off off segbuf vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1
 
 * power-down control, the generator's only pd inverters
 * pdh is pd buffered, for the holds to vss and the OTA's cut switch. pdb drives the start-up,
-* the OTA's output hold, the drivers' NAND gates and the OTA's wake kick (about 0.3 pF).
+* the OTA's output hold, the drivers' NAND gates and the OTA's wake kick (about 1.1 pF).
 xn_pdb pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp_pdb pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xn_pdh pdh pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -215,10 +215,13 @@ nulling resistor.
 Supply current
 --------------
 
-At typical the generator draws 28.3 uA, delivered currents included. The budget is 20 uA in the
+At typical the generator draws 31.5 uA, delivered currents included. The budget is 20 uA in the
 arrays, 1.6 uA into the array reference (of which 1.6% goes through the level shift), 0.8
-uA for vcas, 1.6 uA for the vr diode and its resistors, 1.6 uA in the core, 2.8 uA in the OTA and
-0.2 uA in the start-up, 28.6 uA in all. The units run at 0.394 uA at typical, a little under 0.4 uA,
+uA for vcas, 1.6 uA for the vr diode and its resistors, 1.6 uA in the core, 6.0 uA in the OTA and
+0.2 uA in the start-up, 31.8 uA in all. The OTA's share rose from 2.8 uA when its bias branch was
+redrawn: about 260 kOhm of rppd at 3.6 uA into a ten-finger diode, copied finger for finger into
+the tail (0.38 uA) and the output sinks, takes a tenth of the area of the 2.6 MOhm branch at 0.36
+uA that it replaced and costs 3.2 uA. The units run at 0.394 uA at typical, a little under 0.4 uA,
 because the level shift's sink takes its share of the reference current. The VGA's own mirror
 copies are fed from a separate bench supply and are not counted.
 
@@ -232,8 +235,9 @@ start-up's leaker chain is cut and its sense node held at vdd, so the injector c
 vbn and vcas are held at vss, and the drivers open both steering switches of every segment. The
 register still latches on strobe and is not reset, so the word that it holds when pd falls is the
 one that comes back. Waking is the release of the zero-current state, which the start-up handles.
-On the falling pd edge a 0.3 pF cap_cmim from pdb lifts the OTA's bias line, so that the output
-sinks hold vbp when the loop first reaches full current.
+On the falling pd edge a cap_cmim of about 1.1 pF from pdb lifts the OTA's bias line. With the ten
+times larger bias current nbias settles within 100 ns by itself, and the kick shapes how fast vbp
+comes down, which keeps the drawn OTA's wake overshoot near 2.7% hot instead of 5.6%.
 
 The powerdown bench runs the generator through three wakes at -40 and 85 C: after a 10 us supply
 ramp with pd high (word 1 latched in power-down), after a 200 ns pulse, and after 24 us with word 2

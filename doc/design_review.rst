@@ -307,7 +307,9 @@ and not found serious. Building the mode showed otherwise for both, and found on
      - On the wake the OTA's nbias rises through 2.6 MOhm alone, so the loop reaches full current before
        the output sinks hold vbp: 10.1% overshoot at typical -40 C.
      - serious
-     - A 0.3 pF cap_cmim from pdb to nbias lifts nbias on the edge. At most 1.1% at every corner.
+     - A cap_cmim from pdb to nbias lifts nbias on the edge, 0.3 pF on the first OTA and about 1.1 pF
+       since its bias branch carries ten times the current and the OTA is drawn. At most 2.7% at
+       every corner (85 C).
      - row powerdown_overshoot at -40 and 85 C at every corner
    * - P3
      - With both switches open the tails fall to vss, and closing them at the wake draws 1.2 to 2.3 pC

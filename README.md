@@ -223,9 +223,12 @@ example, k = 4 (101.25 deg) gives I 5 units with neg_i = 1 and Q 25 units.
 
 ## Design notes
 
-The core runs 0.8 uA a branch at 27 C through a 268 um by 1 um rppd (68.9 kOhm at typical) above the
-8x npn13G2 side. The OTA that forces va = vb takes its bias from its own rppd branch, never from vbp,
-and its Miller cap is a 25 um by 25 um cap_cmim with an rppd nulling resistor. Every PMOS on vbp
+The core runs 0.8 uA a branch at 27 C through eight rppd legs of 16.69 um by 0.5 um (about 68.9 kOhm
+at typical, the width of vr's divider) above the 8x npn13G2 side. The OTA that forces va = vb takes
+its bias from its own rppd branch, never from vbp: about 260 kOhm into a diode of ten fingers at 3.6
+uA, which the tail and the output sinks copy finger for finger, so the drawn resistor is a tenth of
+the 2.6 MOhm that one finger would need. Its Miller cap is a 25 um by 25 um cap_cmim with an rppd
+nulling resistor. Every PMOS on vbp
 (two in the core, two for the array reference, one for the vcas generator, two for the vr diode,
 and the start-up sense) is W 4 um, L 8 um with no cascode, so a supply step moves their drains
 alike. The segment drivers pull up fast and down slowly, so the steering switch that turns on
@@ -309,7 +312,8 @@ left, where nothing moves. The tail buses, the steering pairs, the outputs and v
 ### Mismatch
 
 `make mismatch-long` of 2026-12-22 ran the mismatch bench and the full-scale split over 300
-fixed-seed samples at typical, with the drawn array extracted. The worst-state phase error is
+fixed-seed samples at typical, with the drawn array extracted, before the core's resistor was redrawn
+at 0.5 um and before the OTA's bias branch changed. The worst-state phase error is
 0.39 deg mean + 3 sigma (0.35 deg over the 30 samples of CI, and 0.46 deg over 300 with the first
 drawing's unit), and the I full scale at word 0 has a mean of 9.88 uA and a sigma of 5.7%. The split
 bench (benches/fullscale_split.sp) prints, from one operating point a sample, the factors of full
