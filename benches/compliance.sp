@@ -37,7 +37,7 @@ xrep_cascode rep_tail xdut.xopen.vcas rep_mid 0 sg13_lv_nmos w=4.5u l=3u ng=1 m=
 xrep_sink rep_mid xdut.xopen.vbn 0 0 sg13_lv_nmos w=7u l=6u ng=1 m=9
 
 .control
-save i(vmeas_i) i(vmeas_q) rep_out rep_tail rep_mid xdut.xopen.xbias.vr xdut.xopen.vbn xdut.xopen.vcas xdut.xopen.iref
+save i(vmeas_i) i(vmeas_q) rep_out rep_tail rep_mid xdut.xopen.xbias.vr xdut.xopen.vbn xdut.xopen.vcas xdut.iref
 + @n.xrep_sink.nsg13_lv_nmos[vdss] @n.xrep_cascode.nsg13_lv_nmos[vdss]
 
 * saturation margins, VDS - VDSAT of the replica's sink and cascode at 0.4 V
@@ -56,7 +56,7 @@ echo "switch_drop_mv = $&switch_drop_mv"
 let vr_mv = v(xdut.xopen.xbias.vr) * 1e3
 let vbn_mv = v(xdut.xopen.vbn) * 1e3
 let vcas_mv = v(xdut.xopen.vcas) * 1e3
-let iref_mv = v(xdut.xopen.iref) * 1e3
+let iref_mv = v(xdut.iref) * 1e3
 echo "vr_mv = $&vr_mv"
 echo "vbn_mv = $&vbn_mv"
 echo "vcas_mv = $&vcas_mv"

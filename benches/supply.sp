@@ -5,7 +5,10 @@
 
 * supplies
 * The load diode sits on the swept vdd, as the VGA shares the rail. Its copy keeps its own supplies.
-vdd vdd 0 {vdd}
+* vdd steps from its nominal to 1.08 V and then ramps to 1.32 V at 1 mV/us, slow against the loops.
+* A DC sweep of vdd landed its first point at slow_cold on a false solution at 62% above full scale,
+* with va and vb equal, while the transient follows the circuit's own state.
+vdd vdd 0 dc {vdd} pwl 0 {vdd} 20u {vdd} 25u 1.08 45u 1.08 285u 1.32 300u 1.32
 vcopy vcopy 0 {vdd}
 vcopy_drain vcopy_drain 0 {vdd/2}
 
@@ -30,19 +33,18 @@ xload_q load_q vdd vcopy vcopy_drain vga_load
 .control
 save vmeas_i#branch
 
-* current at the nominal supply
-* It is taken from the op, because fast_hot's nominal is the end of the sweep, where a find
-* fails. A shell variable carries it, as vectors stay behind in the op plot.
+* current at the nominal supply, from the op
+* A shell variable carries it, as vectors stay behind in the op plot.
 op
 let i_op = i(vmeas_i)
 set i_nominal = $&i_op
 
-dc vdd 1.08 1.32 0.005
+tran 50n 300u
 
-* supply_shift_pct is (max - min) of the delivered I current over the sweep, divided by its
+* supply_shift_pct is (max - min) of the delivered I current over the ramp, divided by its
 * value at the corner's nominal supply, in percent.
-meas dc i_max max i(vmeas_i)
-meas dc i_min min i(vmeas_i)
+meas tran i_max max i(vmeas_i) from=45u to=285u
+meas tran i_min min i(vmeas_i) from=45u to=285u
 let supply_shift = (i_max - i_min) / $i_nominal * 100
 let fullscale_ua = $i_nominal * 1e6
 echo "fullscale_ua = $&fullscale_ua"

@@ -46,7 +46,8 @@ routed block seg_i[0] and seg_q[0] are tied high, because they are 1 in every wo
 
 The arrays, with their cascodes, switches and reference, are drawn as one 6 x 9 interleaved
 common-centroid grid inside a ring of dummy stripes (7,269 um2), with the tails that move on a code
-change shielded from vbn and vcas. The core, OTA, start-up and array_bias stay schematic.
+change shielded from vbn and vcas. The core, the OTA and the start-up are drawn too (see Layout),
+and array_bias stays schematic.
 
 Ports
 -----
@@ -224,6 +225,38 @@ the tail (0.38 uA) and the output sinks, takes a tenth of the area of the 2.6 MO
 uA that it replaced and costs 3.2 uA. The units run at 0.394 uA at typical, a little under 0.4 uA,
 because the level shift's sink takes its share of the reference current. The VGA's own mirror
 copies are fed from a separate bench supply and are not counted.
+
+Layout
+------
+
+Each drawn block is one floor-plan script under layout/ that places the kit's devices and wires them
+with straight tracks. The scripts share only layout/shapes.py (layers, boxes, vias, pins and the
+loading of the kit devices) and layout/kit_devices.py, which writes each block's kit PCells, and the
+kit's own npn13G2 cell, as plain cells. ``make layout`` draws them into build/gds, and each has a
+configuration of its own with DRC, LVS, extraction, one row on the block alone and its area:
+
+==========  ==========  ==========  ===========================================================
+Block       Area        Budget      Matching
+==========  ==========  ==========  ===========================================================
+sink_array  7,269 um2   7,269 um2   6 x 9 common-centroid grid, ring of dummy stripes
+ptat_core   930 um2     1,400 um2   1x npn at the centre of a 3 x 3 array, eight equal rppd legs
+                                    with a dummy leg at each end, branch PMOS with end dummies
+ota         1,901 um2   2,000 um2   input pair A B B A and mirror M L L M between dummies, Miller
+                                    cap's bottom plate on out
+startup     213 um2     250 um2     sense PMOS drawn as the core PMOS, unrotated
+drawn       10,313 um2  10,919 um2
+==========  ==========  ==========  ===========================================================
+
+The whole budget is 15,000 um2 (goal 12,000), with 2,300 um2 for array_bias, 600 um2 for the taper
+and 1,100 um2 for the assembly's wiring still to draw. The core's branch PMOS are one W 4 um finger
+each between off dummies, not a common-centroid pair: two W 2 um fingers carry 5.1% more than one
+W 4 um finger (PSP's narrow-width effect), and every copy on vbp is one W 4 um finger.
+
+Every bench of the whole generator simulates the drawn array, OTA and start-up as extracted. The
+drawn core is judged in its own configuration only. Extraction gives each npn13G2 back the kit's
+self-heating (selft=1), and with it ngspice finds no DC operating point at slow_cold in the tempco
+and model benches, while the start-up, release and wake run on the extracted core at
+every corner. Until that is solved the whole generator keeps the schematic core (signoff/pending).
 
 Power-down
 ----------

@@ -217,7 +217,7 @@ now covers it. Findings marked open belong to work that has not been built yet.
        with its emitter count only and selft=1 returns.
      - serious
      - On the extracted core the ramped start-up, the release and the wake run at -40 and 85 C at every
-       corner without a stall. The tempco, compliance and model benches find no DC operating point at
+       corner without a stall. The tempco and model benches find no DC operating point at
        slow_cold, and no solver setting we tried cures it, so the core is judged in its own
        configuration and the whole generator keeps the schematic core. The core's own bench bounds its
        ideal amplifier to the supply, because unbounded it found a self-heated solution.

@@ -266,7 +266,7 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
      - The extracted npn13G2 carry the kit's selft=1 again, and the bench's VCVS had no limit, so
        Newton found a self-heated solution far outside the supply.
      - The amplifier's output is a tanh bounded to the supply.
-   * - With the extracted core in the whole generator, the tempco, compliance and model benches found
+   * - With the extracted core in the whole generator, the tempco and model benches found
        no operating point at slow_cold ("temperature limiting function received NaN").
      - Extraction brings back selft=1 on every npn13G2 of the core, and Newton on the thermal nodes
        diverges from the zero start. gmin and source stepping and the transient operating point
@@ -297,3 +297,12 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
      - Drawing slips of a first floor plan.
      - 0.45 um more between the resistors, the rail's pSD pulled back, contacts on the 5 nm grid,
        and one pSD over all PMOS rows.
+   * - With the drawn OTA and its new bias branch, the supply bench read a 62% supply shift at
+       slow_cold.
+     - Its DC sweep of vdd solved the first point (1.08 V) on a false solution at 11.3 uA, with va and
+       vb equal, although the operating point just before it, at the same supply, read 6.98 uA.
+     - The bench ramps vdd in a transient from 1.08 to 1.32 V at 1 mV/us, from the operating point,
+       and reads the spread over the ramp: 0.18%, 0.31% and 0.30% at slow_cold, typical and fast_hot.
+   * - The compliance bench lost its iref reading once iref became a port of the top's wiring.
+     - The probe still named the net inside nenbias_open, which is now a net of nenbias.
+     - The bench reads xdut.iref.
