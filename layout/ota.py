@@ -4,16 +4,9 @@ import sys
 
 import gdstk
 
-from shapes import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, box, contacts,
-                    hline, load_devices, pin, square, via1, via2, vline, write)
-
-# upper layers, which only the capacitors use
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
+from shapes import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
+                    TOPMETAL1, TOPVIA1, VIA3, VIA4, box, contacts, hline, load_devices, pin,
+                    square, via1, via2, vline, write)
 
 DEVICES = ("input_row", "mirror_row", "output_row_long", "output_row_short", "diode_row",
            "tail_row", "sink_row", "cut_pmos", "foot_nmos", "hold_nmos", "hold_pmos",

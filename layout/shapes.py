@@ -14,6 +14,12 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 LINE = 0.3

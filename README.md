@@ -15,8 +15,9 @@ on a strobe and updates both magnitude codes and both sign bits on one edge.
                  vdd
                   |
    +--------------+----------------+
-   | ptat_core  (npn13G2 1:8, rppd) |<--- startup (feeds va at zero current)
+   | ptat_core  (npn13G2 1:8, rppd) |<--- startup (drawn; feeds va at zero current)
    |   va, vb ---> ota ---> vbp ----+---> PMOS copies of the core PMOS (W 4 um, L 8 um)
+   |   (core drawn, judged alone; ota drawn)
    +--------------------------------+         |
           ota has its own rppd bias branch    v
                        array_bias: 2 copies into iref, level shift iref -> vbn,
@@ -34,8 +35,11 @@ on a strobe and updates both magnitude codes and both sign bits on one edge.
 
 Every figure below comes from one whole `signoff run` of signoff/nenbias.toml and one of
 signoff/sink_array.toml, both in the run of .ci/run on commit ca3ef88 (2026-12-22). sink_array is drawn, and every bench of
-the whole generator simulates its extracted netlist (capacitance only), while the core, OTA,
-start-up and array_bias stay schematic. signoff therefore marks these rows "met on the schematic".
+the whole generator simulates its extracted netlist (capacitance only), and so do the OTA and the
+start-up, which are drawn too. The core is drawn but judged in its own configuration only, because
+with the kit's self-heating back in its extracted npn13G2 ngspice finds no DC operating point at
+slow_cold in two benches (see signoff/pending). The whole generator therefore keeps the schematic
+core and array_bias, and signoff marks these rows "met on the schematic".
 The worst value over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and
 fast_hot (ff, 1.32 V, 85 C, bcs) is given, with the corner where it occurred.
 
