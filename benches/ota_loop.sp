@@ -29,7 +29,7 @@ rsq3 seg_low seg_q3 1k
 
 * the top, with the OTA output apart from every vbp load
 xdut vdd 0 iout_i iout_q seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
-+ 0 ota_out vbp nenbias_open
++ 0 ota_out vbp iref nenbias_open
 
 * probe, ahead of every load on vbp
 * vprobe carries the injected voltage (v(vbp) - v(ota_out)), iprobe the injected current into ota_out.

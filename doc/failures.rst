@@ -306,3 +306,7 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
    * - The compliance bench lost its iref reading once iref became a port of the top's wiring.
      - The probe still named the net inside nenbias_open, which is now a net of nenbias.
      - The bench reads xdut.iref.
+   * - The OTA's own loop bench stopped on "too few parameters for subcircuit nenbias_open".
+     - iref became a port of the top's wiring for the reference step bench, and the OTA's bench, built
+       on a branch at the same time, kept the old port list.
+     - The OTA's bench passes iref like the generator's loop bench.

@@ -136,10 +136,28 @@ and fast_hot), and powerdown_supply_cold catches it at every corner (fault check
 
 ![wake](doc/plots/powerdown.png)
 
+### Layout
+
+Four blocks are drawn, each by one floor-plan script under layout/ that shares only the layers,
+boxes, vias and kit-device loading of layout/shapes.py and layout/kit_devices.py. Each has its own
+configuration with DRC, LVS, extraction, one row on the block alone and its area (the lvs figure
+BLOCK.area_um2 of that run):
+
+| Block | Area | Budget | Configuration |
+|---|---|---|---|
+| sink_array | 7,269 um2 | 7,269 um2 | signoff/sink_array.toml |
+| ptat_core | 930 um2 | 1,400 um2 | signoff/ptat_core.toml |
+| ota | 1,901 um2 | 2,000 um2 | signoff/ota.toml |
+| startup | 213 um2 | 250 um2 | signoff/startup.toml |
+| drawn so far | 10,313 um2 | 10,919 um2 | |
+
+array_bias (2,300 um2 with 600 more for the taper) and the assembly's wiring (1,100 um2) are still
+to draw, within 15,000 um2 in all. `make layout` draws the blocks and `make plots` these pictures
+(layout/plot.py).
+
 ![sink_array](doc/plots/sink_array.png)
 
-The drawn array (7,269 um2, sink_array.area_um2 of the sink_array run) is made by `make layout`,
-and `make plots` draws this picture of it (layout/plot.py).
+![ptat_core](doc/plots/ptat_core.png) ![ota](doc/plots/ota.png) ![startup](doc/plots/startup.png)
 
 ## Running it
 
@@ -148,10 +166,11 @@ The whole generator at typical, with the 16-state table:
     make states
 
 On a fresh machine this also installs the Python packages of requirements.txt, compiles the
-register and draws the array, because every bench of the whole generator simulates the extracted
-array. Another corner or bench: `make states CORNER=slow_cold`, `make bench BENCH=loop
-CORNER=fast_hot`. The drawn array alone is written to build/gds/sink_array.gds by `make layout`,
-which prints each segment's centroid offset and the ring check.
+register and draws the blocks, because every bench of the whole generator simulates the extracted
+array, OTA and start-up. Another corner or bench: `make states CORNER=slow_cold`, `make bench
+BENCH=loop CORNER=fast_hot`. `make layout` writes each drawn block to build/gds/BLOCK.gds and
+prints the checks of its matching (the array's centroid offsets and ring, the core's npn centroid
+and finger order, the OTA's quad and mirror order, the start-up's device sizes).
 
 The test command, which CI runs after building everything from source:
 
