@@ -110,51 +110,71 @@ Segment codes are written seg[3] first. Reset loads word 0.
 Results
 -------
 
-Every figure below comes from one whole ``signoff run`` of signoff/nenbias.toml (with
-signoff/sink_array.toml for the array alone), in the run of .ci/run on commit ca3ef88 (2026-12-22).
-In that run every bench of the whole generator simulates sink_array as extracted from its layout
-(capacitance only), and the core, OTA, start-up and array_bias from their schematics. signoff labels
-such rows "met on the schematic", because not every block is drawn. The corners are typical (tt, 1.2
-V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot (ff, 1.32 V, 85 C,
-bcs).
+Every figure below comes from the whole ``signoff run`` of signoff/nenbias.toml in the run of
+.ci/run on commit a11b0ac (2026-12-22), with signoff/sink_array.toml for the array alone. In that
+run every bench of the whole generator simulates sink_array, the OTA and the start-up as extracted
+from their layouts (capacitance only), and the core and array_bias from their schematics. signoff
+labels such rows "met on the schematic", because not every block is drawn into the whole generator.
+The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars)
+and fast_hot (ff, 1.32 V, 85 C, bcs).
 
-=========================================  ==========  =========  =========  =========  ==========
+=========================================  ==========  =========  =========  =========  ============
 Figure                                     Limit       typical    slow_cold  fast_hot   Source
-=========================================  ==========  =========  =========  =========  ==========
-RMS phase error, 16 states                 1.0 deg     0.061      0.061      0.061      array
+=========================================  ==========  =========  =========  =========  ============
+RMS phase error, 16 states                 1.0 deg     0.061      0.061      0.061      array, OTA,
+                                                                                        start-up
                                                                                         extracted
-worst-state phase error, register          5.625 deg   0.068      0.065      0.069      array
+worst-state phase error, register          5.625 deg   0.068      0.065      0.069      array, OTA,
+                                                                                        start-up
                                                                                         extracted
-peak-to-peak amplitude                     0.5 dB      0.087      0.087      0.087      array
+peak-to-peak amplitude                     0.5 dB      0.087      0.087      0.087      array, OTA,
+                                                                                        start-up
                                                                                         extracted
-full scale at 27 C (uA)                    7 to 13     9.86       8.95       10.94      array
+full scale at 27 C (uA)                    7 to 13     9.86       8.96       10.93      array, OTA,
+                                                                                        start-up
                                                                                         extracted
-full scale against T/300, -40 to 85 C      3% (1.5%)   0.35%      0.38%      0.39%      array
+full scale against T/300, -40 to 85 C      3% (1.5%)   0.26%      0.29%      0.32%      array, OTA,
+                                                                                        start-up
                                                                                         extracted
-full-scale shift, 1.08 to 1.32 V           2%          0.30%      0.18%      0.29%      array
+full-scale shift, 1.08 to 1.32 V           2%          0.31%      0.18%      0.30%      array, OTA,
+                                                                                        start-up
                                                                                         extracted
-full-scale shift, outputs 0.4 to 0.9 V     1%          0.48%      0.24%      0.61%      array
+full-scale shift, outputs 0.4 to 0.9 V     1%          0.48%      0.24%      0.61%      array, OTA,
+                                                                                        start-up
                                                                                         extracted
-sink VDS over VDSAT, output at 0.4 V       50 mV       76.5 mV    92.9 mV    61.2 mV    array
+sink VDS over VDSAT, output at 0.4 V       50 mV       76.5 mV    92.9 mV    60.7 mV    array, OTA,
+                                                                                        start-up
                                                                                         extracted
-cascode VDS over VDSAT, output at 0.4 V    50 mV       90.9 mV    122.9 mV   60.0 mV    array
+cascode VDS over VDSAT, output at 0.4 V    50 mV       90.9 mV    122.8 mV   60.6 mV    array, OTA,
+                                                                                        start-up
                                                                                         extracted
-settling to 1% after a strobe              500 ns      145 ns     145 ns     142 ns     array
+settling to 1% after a strobe              500 ns      145 ns     145 ns     142 ns     array, OTA,
+                                                                                        start-up
                                                                                         extracted
-supply current, delivered included         40 uA       28.3 uA                          array
+supply current, delivered included         40 uA       31.5 uA                          array, OTA,
+                                                                                        start-up
                                                                                         extracted
-OTA loop phase margin                      45 deg      75 deg     79 deg     71 deg     array
+OTA loop phase margin                      45 deg      74 deg     78 deg     70 deg     array, OTA,
+                                                                                        start-up
                                                                                         extracted
-start-up, 10 us ramp, worst of -40, 85 C   50 us       11.4 us    11.8 us    11.1 us    array
+reference step at iref, overshoot          20%         8.8%       0.5%       5.3%       array, OTA,
+                                                                                        start-up
                                                                                         extracted
-release from zero current, -40, 85 C       50 us       7.0 us     8.6 us     5.8 us     array
+reference step at iref, settled to 1%      5 us        1.5 us     0.9 us     1.5 us     array, OTA,
+                                                                                        start-up
                                                                                         extracted
-model against transistors, RMS             0.3 deg     0.0018     0.00001    0.0039     model
-model minus transistors, worst state       0.05 deg    0.0053     0.0015     0.0114     model
-model full scale, corner's temperature     1%          0.00%      0.13%      0.19%      model
+start-up, 10 us ramp, worst of -40, 85 C   50 us       10.9 us    10.8 us    10.3 us    array, OTA,
+                                                                                        start-up
+                                                                                        extracted
+release from zero current, -40, 85 C       50 us       6.8 us     8.6 us     5.7 us     array, OTA,
+                                                                                        start-up
+                                                                                        extracted
+model against transistors, RMS             0.3 deg     0.0017     0.0001     0.0040     model
+model minus transistors, worst state       0.05 deg    0.0052     0.0016     0.0115     model
+model full scale, corner's temperature     1%          0.00%      0.11%      0.19%      model
 model full scale, 0 and 60 C               1%          0.04%      0.09%      0.16%      model
 model's own RMS phase error                1.0 deg     0.063      0.061      0.065      model
-=========================================  ==========  =========  =========  =========  ==========
+=========================================  ==========  =========  =========  =========  ============
 
 The settling figure contains a 100 ns budget for the register's gate delay, which the RTL does
 not model. From the strobe edge, the delivered currents settle in 45 ns. Supply current does not
@@ -205,12 +225,12 @@ The loop has a second stable state at zero current. The startup bench ramps the 
 from zero at -40 and 85 C, and the release bench holds the generator in the zero-current state
 with the supply up (vbp at vdd, va, vb and the OTA's first-stage output at 0 V) and lets go. Both
 must reach full scale within 1% in 50 us, and both print started = 1 only when full scale ends
-within 0.8 to 1.2 of 10 uA x T/300 and flat. At every corner the ramp takes at most 11.8 us and
-the release at most 8.6 us (both slow_cold, 85 C). A DC operating point from the zero-current state
+within 0.8 to 1.2 of 10 uA x T/300 and flat. At every corner the ramp takes at most 10.9 us (typical,
+-40 C) and the release at most 8.6 us (slow_cold, 85 C). A DC operating point from the zero-current state
 gives no figure in ngspice (see signoff/pending), so start-up rests on these transient runs.
 
 The OTA loop is broken by Tian's probe at the OTA output, ahead of every load on vbp. The phase
-margin is at least 71 deg (fast_hot). The Miller cap is a 25 um by 25 um cap_cmim with an rppd
+margin is at least 70 deg (fast_hot). The Miller cap is a 25 um by 25 um cap_cmim with an rppd
 nulling resistor.
 
 Supply current
@@ -277,27 +297,27 @@ ramp with pd high (word 1 latched in power-down), after a 200 ns pulse, and afte
 strobed in the middle. Supply current is the vdd pin plus both delivered currents, read 21 to 24 us
 into the last power-down. Wake is pd falling to both currents within 1% of their final values, and
 overshoot is read from 100 ns after pd falls. Worst of -40 and 85 C (powerdown bench, in the run of
-.ci/run on commit ca3ef88, 2026-12-22):
+.ci/run on commit a11b0ac, 2026-12-22):
 
 ==========================================  ==========  =========  =========  =========
 Figure                                      Limit       typical    slow_cold  fast_hot
 ==========================================  ==========  =========  =========  =========
-supply current in power-down, 85 C          100 nA      51.8 nA    7.4 nA     257.6 nA
-supply current in power-down, -40 C         100 nA      5.8 nA     1.0 nA     33.0 nA
+supply current in power-down, 85 C          100 nA      51.8 nA    7.5 nA     256.9 nA
+supply current in power-down, -40 C         100 nA      5.9 nA     1.0 nA     33.1 nA
 each delivered current, 85 C                1 nA        4.94 nA    0.50 nA    22.6 nA
 each delivered current, -40 C               1 nA        0.03 nA    0.02 nA    0.05 nA
-sleep, to below 1% of full scale            2 us        0.018 us   0.018 us   0.019 us
-wake, 24 us power-down with a strobe        20 us       2.01 us    1.98 us    1.55 us
-wake after the supply ramp                  20 us       1.97 us    2.58 us    1.60 us
-wake after a 200 ns pulse                   20 us       2.02 us    1.96 us    1.54 us
-overshoot while waking                      10%         1.10%      0.73%      0.88%
-charge from the pins, first 100 ns          none        1.83 pC    1.42 pC    2.35 pC
-peak current from the pins, first 100 ns    none        2.40 mA    1.39 mA    3.73 mA
+sleep, to below 1% of full scale            2 us        0.020 us   0.021 us   0.020 us
+wake, 24 us power-down with a strobe        20 us       2.01 us    2.42 us    1.62 us
+wake after the supply ramp                  20 us       2.01 us    2.53 us    1.57 us
+wake after a 200 ns pulse                   20 us       2.03 us    2.43 us    1.70 us
+overshoot while waking                      10%         2.70%      2.46%      2.21%
+charge from the pins, first 100 ns          none        3.01 pC    2.33 pC    3.80 pC
+peak current from the pins, first 100 ns    none        1.92 mA    1.06 mA    3.05 mA
 ==========================================  ==========  =========  =========  =========
 
 Every wake comes back at the latched word with full scale within 0.8 to 1.2 of 10 uA x T/300
 (awake = 1 at every corner and both temperatures). Two rows are not met. Hot, each delivered
-current leaks 4.9 nA at typical and 22.6 nA at fast_hot against 1 nA, and the supply draws 258 nA at
+current leaks 4.9 nA at typical and 22.6 nA at fast_hot against 1 nA, and the supply draws 257 nA at
 fast_hot against 100 nA. A unit runs in weak inversion only 0.15 to 0.2 V above its off state, so
 vbn and vcas at vss lower its current only a few hundred times, and with both switches of a segment
 open the delivered current is the off current of its W 3 um L 0.13 um on switches. Meeting 1 nA
@@ -310,7 +330,8 @@ figure holds.
 
 Supply current in power-down by block, from the bench at 81 to 84 us with each block's vdd fed
 through its own 0 V source (copies of the run folders of ``signoff sim`` runs of the powerdown
-bench at typical and fast_hot, 2026-12-22, on this circuit):
+bench at typical and fast_hot, 2026-12-22, on the circuit of commit ca3ef88, before the OTA's bias
+branch was redrawn; the whole run of a11b0ac reads 256.9 nA at fast_hot):
 
 ==============================================  ==========  ==========
 Block, 85 C                                     typical     fast_hot

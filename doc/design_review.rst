@@ -312,8 +312,8 @@ and not found serious. Building the mode showed otherwise for both, and found on
        every corner (85 C).
      - row powerdown_overshoot at -40 and 85 C at every corner
    * - P3
-     - With both switches open the tails fall to vss, and closing them at the wake draws 1.2 to 2.3 pC
-       from the pins within 100 ns, with peaks of 1.1 to 3.7 mA.
+     - With both switches open the tails fall to vss, and closing them at the wake draws 2.1 to 3.8 pC
+       from the pins within 100 ns, with peaks of 0.8 to 3.1 mA (the whole run of a11b0ac).
      - remark
      - Overshoot is read from 100 ns after pd falls, the budget of the register and the drivers that the
        settle figure also holds. The charge and peak are printed and given in the datasheet.

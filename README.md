@@ -33,10 +33,11 @@ on a strobe and updates both magnitude codes and both sign bits on one edge.
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of signoff/nenbias.toml and one of
-signoff/sink_array.toml, both in the run of .ci/run on commit ca3ef88 (2026-12-22). sink_array is drawn, and every bench of
-the whole generator simulates its extracted netlist (capacitance only), and so do the OTA and the
-start-up, which are drawn too. The core is drawn but judged in its own configuration only, because
+Every figure below comes from the whole `signoff run` of signoff/nenbias.toml in the run of .ci/run
+on commit a11b0ac (2026-12-22), and from the runs of the block configurations (signoff/sink_array.toml,
+ptat_core.toml, ota.toml and startup.toml) on this tree of the same day. sink_array, the OTA and the
+start-up are drawn, and every bench of the whole generator simulates their extracted netlists
+(capacitance only). The core is drawn but judged in its own configuration only, because
 with the kit's self-heating back in its extracted npn13G2 ngspice finds no DC operating point at
 slow_cold in two benches (see signoff/pending). The whole generator therefore keeps the schematic
 core and array_bias, and signoff marks these rows "met on the schematic".
@@ -45,31 +46,39 @@ fast_hot (ff, 1.32 V, 85 C, bcs) is given, with the corner where it occurred.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| worst-state phase error, register and 16 words (function, function_typical) | at most 5.625 deg | 0.069 deg | fast_hot | array extracted | met |
-| RMS phase error over 16 states | at most 1.0 deg | 0.061 deg | fast_hot | array extracted | met |
+| worst-state phase error, register and 16 words (function, function_typical) | at most 5.625 deg | 0.069 deg | fast_hot | array, OTA, start-up extracted | met |
+| RMS phase error over 16 states | at most 1.0 deg | 0.061 deg | fast_hot | array, OTA, start-up extracted | met |
 | RMS phase error of the drawn array alone | at most 1.0 deg | 0.061 deg | fast_hot | extracted | met |
-| worst-state phase error, mean + 3 sigma of 30 fixed-seed samples | at most 2.0 deg (stretch 1.0) | 0.35 deg | typical | array extracted | met |
-| peak-to-peak vector amplitude | at most 0.5 dB | 0.087 dB | slow_cold | array extracted | met |
-| full scale against T/300, -40 to 85 C | at most 3% (stretch 1.5%) | 0.39% | fast_hot | array extracted | met |
-| full-scale shift, 1.08 to 1.32 V | at most 2% | 0.30% | typical | array extracted | met |
-| full-scale shift, outputs 0.4 to 0.9 V (max minus min) | at most 1% | 0.61% | fast_hot | array extracted | met |
-| sink and cascode VDS over VDSAT, output at 0.4 V (project rows) | at least 50 mV each | 61 mV, 60 mV | fast_hot | array extracted | met |
-| settling to 1% after a strobe | at most 500 ns | 145 ns | slow_cold | array extracted | met |
-| supply current, delivered currents included | at most 40 uA | 28.3 uA | typical | array extracted | met |
-| start-up from zero under a 10 us ramp, -40 and 85 C | at most 50 us | 11.8 us | slow_cold, 85 C | array extracted | met |
-| start-up released from the zero-current state at full supply, -40 and 85 C (project rows) | at most 50 us, started | 8.6 us | slow_cold, 85 C | array extracted | met |
-| OTA loop phase margin | at least 45 deg | 71 deg | fast_hot | array extracted | met |
-| I and Q full scale at 27 C (project rows) | 9.5 to 10.5 uA at typical, 7 to 13 uA at every corner | 9.86 uA | typical | array extracted | met |
-| power-down supply current, vdd pin and delivered, -40 and 85 C (project rows) | at most 100 nA | 258 nA | fast_hot, 85 C | array extracted | missed hot at fast_hot, pending |
-| each delivered current in power-down, -40 and 85 C (project row) | at most 1 nA | 22.6 nA | fast_hot, 85 C | array extracted | missed hot at typical and fast_hot, pending |
-| sleep, pd rising to both currents under 1% of full scale (project row) | at most 2 us | 0.019 us | fast_hot, 85 C | array extracted | met |
-| wake after a supply ramp, a 200 ns pulse and 24 us of power-down (project rows) | at most 20 us, awake | 2.6 us | slow_cold, 85 C | array extracted | met |
-| overshoot while waking (project row) | at most 10% | 1.1% | typical, -40 C | array extracted | met |
+| worst-state phase error, mean + 3 sigma of 30 fixed-seed samples | at most 2.0 deg (stretch 1.0) | 0.38 deg | typical | array, OTA, start-up extracted | met |
+| peak-to-peak vector amplitude | at most 0.5 dB | 0.087 dB | slow_cold | array, OTA, start-up extracted | met |
+| full scale against T/300, -40 to 85 C | at most 3% (stretch 1.5%) | 0.32% | fast_hot | array, OTA, start-up extracted | met |
+| full-scale shift, 1.08 to 1.32 V | at most 2% | 0.31% | typical | array, OTA, start-up extracted | met |
+| full-scale shift, outputs 0.4 to 0.9 V (max minus min) | at most 1% | 0.61% | fast_hot | array, OTA, start-up extracted | met |
+| sink and cascode VDS over VDSAT, output at 0.4 V (project rows) | at least 50 mV each | 61 mV, 61 mV | fast_hot | array, OTA, start-up extracted | met |
+| settling to 1% after a strobe | at most 500 ns | 145 ns | typical | array, OTA, start-up extracted | met |
+| supply current, delivered currents included | at most 40 uA | 31.5 uA | typical | array, OTA, start-up extracted | met |
+| start-up from zero under a 10 us ramp, -40 and 85 C | at most 50 us | 10.9 us | typical, -40 C | array, OTA, start-up extracted | met |
+| start-up released from the zero-current state at full supply, -40 and 85 C (project rows) | at most 50 us, started | 8.6 us | slow_cold, 85 C | array, OTA, start-up extracted | met |
+| OTA loop phase margin | at least 45 deg | 70 deg | fast_hot | array, OTA, start-up extracted | met |
+| OTA loop phase margin, beside the locked row (project row) | at least 60 deg | 70 deg | fast_hot | array, OTA, start-up extracted | met |
+| reference loop, 1% step of the reference current at iref: overshoot (project row) | at most 20% | 8.8% | typical | array, OTA, start-up extracted | met |
+| the same, settled within 1% of the step (project row) | at most 5 us | 1.5 us | typical | array, OTA, start-up extracted | met |
+| I and Q full scale at 27 C (project rows) | 9.5 to 10.5 uA at typical, 7 to 13 uA at every corner | 9.86 uA | typical | array, OTA, start-up extracted | met |
+| power-down supply current, vdd pin and delivered, -40 and 85 C (project rows) | at most 100 nA | 257 nA | fast_hot, 85 C | array, OTA, start-up extracted | missed hot at fast_hot, pending |
+| each delivered current in power-down, -40 and 85 C (project row) | at most 1 nA | 22.6 nA | fast_hot, 85 C | array, OTA, start-up extracted | missed hot at typical and fast_hot, pending |
+| sleep, pd rising to both currents under 1% of full scale (project row) | at most 2 us | 0.021 us | slow_cold, 85 C | array, OTA, start-up extracted | met |
+| wake after a supply ramp, a 200 ns pulse and 24 us of power-down (project rows) | at most 20 us, awake | 2.5 us | slow_cold, 85 C | array, OTA, start-up extracted | met |
+| overshoot while waking (project row) | at most 10% | 2.7% | typical, 85 C | array, OTA, start-up extracted | met |
 | coupling from every moving net onto vbn, worst code change (project row) | at most 10 fF | 0.44 fF | | extracted | met |
 | coupling from every moving net onto vcas, worst code change (project row) | at most 10 fF | 1.58 fF | | extracted | met |
 | DRC and LVS of sink_array | zero errors, match | 0 errors, 173 devices match | | drawn | met |
-| Verilog-A model against transistors on RMS phase error, predicted | within 0.3 deg | 0.0038 deg | fast_hot | model | met |
-| the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0035 deg | typical | model | met |
+| DRC and LVS of ptat_core, ota and startup (their own configurations) | zero errors, match | 0 errors, match | | drawn | met |
+| core branch current against I(27 C) x T/300, the core alone under an ideal amplifier (project row) | at most 3% | 0.29% | fast_hot | extracted | met |
+| OTA loop phase margin, the OTA alone around the schematic core (project row) | at least 60 deg | 70 deg | fast_hot | extracted | met |
+| start-up alone released from the zero-current state, -40 and 85 C (project rows) | at most 50 us, started | 8.4 us | slow_cold, 85 C | extracted | met |
+| areas of ptat_core, ota and startup (project rows) | at most 1,400, 2,000 and 250 um2 | 930, 1,901 and 213 um2 | | drawn | met |
+| Verilog-A model against transistors on RMS phase error, predicted | within 0.3 deg | 0.0040 deg | fast_hot | model | met |
+| the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0034 deg | typical | model | met |
 | model against transistors, worst state, signed (project row) | within 0.05 deg | 0.011 deg | fast_hot | model | met |
 | model's full scale at the corner's temperature against the transistors' (project row) | within 1% | 0.19% | fast_hot | model | met |
 | model's full scale at 0 and 60 C against the transistors' (project row) | within 1% | 0.16% | fast_hot | model | met |
@@ -125,10 +134,10 @@ T/300. It also draws the settling waveform of doc/datasheet.rst, and `make yield
 With pd high the generator holds vbp at vdd, cuts the OTA's bias branch and the start-up's leaker,
 holds vbn and vcas at vss and opens both steering switches of every segment. The register keeps
 latching, and when pd falls the start-up brings the loop back at the word that it holds. Waking
-takes at most 2.6 us at every corner and both temperature ends, after a supply ramp with pd high,
+takes at most 2.5 us at every corner and both temperature ends, after a supply ramp with pd high,
 after a 200 ns pulse and after 24 us with a strobe inside. Hot, the leakage of the units' switches,
 of the drivers and of the array through the dump leaves up to 22.6 nA in each delivered current and
-258 nA from the supply at fast_hot, so those two rows are on signoff/pending. The datasheet gives the
+257 nA from the supply at fast_hot, so those two rows are on signoff/pending. The datasheet gives the
 supply current in power-down by block. A slip that leaves the start-up's leaker gated on vdd
 raises the cold power-down current to 182 nA or more (182, 282 and 426 nA at slow_cold, typical
 and fast_hot), and powerdown_supply_cold catches it at every corner (fault check of the run of
