@@ -242,7 +242,21 @@ uA for vcas, 1.6 uA for the vr diode and its resistors, 1.6 uA in the core, 6.0 
 0.2 uA in the start-up, 31.8 uA in all. The OTA's share rose from 2.8 uA when its bias branch was
 redrawn: about 260 kOhm of rppd at 3.6 uA into a ten-finger diode, copied finger for finger into
 the tail (0.38 uA) and the output sinks, takes a tenth of the area of the 2.6 MOhm branch at 0.36
-uA that it replaced and costs 3.2 uA. The units run at 0.394 uA at typical, a little under 0.4 uA,
+uA that it replaced and costs 3.2 uA.
+
+The OTA's tail current, one finger of the bias diode, barely moved with the change (operating points
+of the whole generator with the schematic OTA, ``signoff sim`` of 2026-12-22):
+
+==========  ========================  ========================
+Corner      before, -40 / 27 / 85 C   after, -40 / 27 / 85 C
+==========  ========================  ========================
+typical     0.377 / 0.383 / 0.389 uA  0.374 / 0.380 / 0.386 uA
+slow_cold   0.285 / 0.293 / 0.301 uA  0.283 / 0.291 / 0.298 uA
+fast_hot    0.490 / 0.493 / 0.494 uA  0.487 / 0.490 / 0.493 uA
+==========  ========================  ========================
+
+The bias branch itself carries 2.69 to 4.65 uA over the corners and temperatures (3.60 uA at
+typical, 27 C). The units run at 0.394 uA at typical, a little under 0.4 uA,
 because the level shift's sink takes its share of the reference current. The VGA's own mirror
 copies are fed from a separate bench supply and are not counted.
 
@@ -266,6 +280,23 @@ ota         1,901 um2   2,000 um2   input pair A B B A and mirror M L L M betwee
 startup     213 um2     250 um2     sense PMOS drawn as the core PMOS, unrotated
 drawn       10,313 um2  10,919 um2
 ==========  ==========  ==========  ===========================================================
+
+The core's PTAT resistor is now drawn at 0.5 um, the width of vr's divider, so that the ratio that
+sets vr's PTAT share carries no width bias. Eight legs of 16.69 um keep the branch current within
+0.3% of the 1 um resistor's at every corner and both temperature ends (the core's own bench on the
+schematic, ``signoff sim`` of 2026-12-22):
+
+==========  ===========================  ===========================
+Corner      1 um wide, -40 / 27 / 85 C   0.5 um wide, -40 / 27 / 85 C
+==========  ===========================  ===========================
+typical     0.6196 / 0.7990 / 0.9521 uA  0.6189 / 0.7990 / 0.9530 uA
+slow_cold   0.5634 / 0.7265 / 0.8656 uA  0.5636 / 0.7275 / 0.8676 uA
+fast_hot    0.6884 / 0.8877 / 1.0577 uA  0.6864 / 0.8862 / 1.0571 uA
+==========  ===========================  ===========================
+
+In the whole generator at typical, full scale moved from 9.8556 to 9.8559 uA and tracking against
+T/300 from 0.35% to 0.26% (tempco bench, ``signoff sim`` of 2026-12-22, schematic OTA). On the drawn
+core alone the tracking row reads 0.28%, 0.27% and 0.29% at typical, slow_cold and fast_hot.
 
 The whole budget is 15,000 um2 (goal 12,000), with 2,300 um2 for array_bias, 600 um2 for the taper
 and 1,100 um2 for the assembly's wiring still to draw. The core's branch PMOS are one W 4 um finger
