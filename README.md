@@ -207,6 +207,10 @@ Longer runs are kept out of CI, and their results are recorded in doc/:
   draws to the model (nenbias/yield.py), splits the phase error by effect and sweeps full scale in
   1 C steps. Its results are recorded in doc/datasheet.rst.
 
+Every one of these was last run before power-down was added and before the core's resistor, the
+OTA's bias branch and the drawn OTA and start-up came in, so their recorded figures belong to that
+earlier tree and have not been re-run since.
+
 `make model` compiles the Verilog-A model into build/model/, and `make flow` takes the register
 through the OpenROAD flow alone.
 
