@@ -35,7 +35,7 @@ on a strobe and updates both magnitude codes and both sign bits on one edge.
 
 Every figure below comes from the whole `signoff run` of signoff/nenbias.toml in the run of .ci/run
 on commit a11b0ac (2026-12-22), and from the runs of the block configurations (signoff/sink_array.toml,
-ptat_core.toml, ota.toml and startup.toml) on this tree of the same day. sink_array, the OTA and the
+ptat_core.toml, ota.toml and startup.toml) in the run of .ci/run on commit 33f9fa7 of the same day. sink_array, the OTA and the
 start-up are drawn, and every bench of the whole generator simulates their extracted netlists
 (capacitance only). The core is drawn but judged in its own configuration only, because
 with the kit's self-heating back in its extracted npn13G2 ngspice finds no DC operating point at
@@ -186,9 +186,9 @@ The test command, which CI runs after building everything from source:
     make check
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/ (nenbias and
-sink_array), then prints signoff/pending. The whole of .ci/run took 882 s on an 8-core machine
-shared with other simulation runs, in a fresh clone of commit ca3ef88 on 2026-12-22, and gave the
-figures quoted above.
+sink_array, ptat_core, ota and startup), then prints signoff/pending. The whole of .ci/run took 946 s on an 8-core machine
+shared with other runs, in a fresh clone of commit 33f9fa7 on 2026-12-22, and gave the figures
+quoted above (every figure of its whole nenbias run equals that of a11b0ac).
 
 Longer runs are kept out of CI, and their results are recorded in doc/:
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
