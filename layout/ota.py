@@ -4,8 +4,8 @@ import sys
 
 import gdstk
 
-from shapes import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
-                    TOPMETAL1, TOPVIA1, VIA3, VIA4, box, contacts, hline, load_devices, pin,
+from shapes import (GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1,
+                    TOPVIA1, VIA3, VIA4, box, contact_rail, contacts, hline, load_devices, pin,
                     square, via1, via2, vline, write)
 
 DEVICES = ("input_row", "mirror_row", "output_row_long", "output_row_short", "diode_row",
@@ -134,27 +134,6 @@ def gate_contacts(cell, left, right, y, count):
     contacts(cell, [round(left + step * (index + 0.5), 2) for index in range(count)], y)
 
 
-def tap_rail(cell, x0, x1, y):
-    """Substrate contact rail: p+ diffusion, contacts and Metal1, centred on y."""
-    box(cell, ACTIV, x0, y - 0.18, x1, y + 0.18)
-    box(cell, PSD, x0 - 0.03, y - 0.21, x1 + 0.03, y + 0.21)
-    box(cell, METAL1, x0, y - 0.2, x1, y + 0.2)
-    x = x0 + 0.1
-    while x + 0.16 <= x1 - 0.1:
-        square(cell, CONT, x + 0.08, y, 0.16)
-        x += 0.5
-
-
-def well_rail(cell, x0, x1, y):
-    """N-well contact rail: n+ diffusion in the well, contacts and Metal1, centred on y."""
-    box(cell, ACTIV, x0, y - 0.18, x1, y + 0.18)
-    box(cell, METAL1, x0, y - 0.2, x1, y + 0.2)
-    x = x0 + 0.1
-    while x + 0.16 <= x1 - 0.1:
-        square(cell, CONT, x + 0.08, y, 0.16)
-        x += 0.5
-
-
 def top_plate_exit(cell, plate_edge, island):
     """TopMetal1 from a MIM's top plate out to a Metal5 island, and the stack down to Metal3."""
     x, y = island
@@ -199,9 +178,9 @@ def build(devices_path, out_path):
     bias_nbias_end = (51.33, BIAS_Y + 6.37)
 
     # substrate and well rails
-    tap_rail(top, -0.2, 51.7, LOW_RAIL_Y)
-    tap_rail(top, -0.2, 51.7, HIGH_RAIL_Y)
-    well_rail(top, 0.0, 51.3, NTAP_Y)
+    contact_rail(top, -0.2, 51.7, LOW_RAIL_Y, substrate=True)
+    contact_rail(top, -0.2, 51.7, HIGH_RAIL_Y, substrate=True)
+    contact_rail(top, 0.0, 51.3, NTAP_Y, substrate=False)
     box(top, NWELL, -0.35, NWELL_BOTTOM, 51.9, NWELL_TOP)
 
     # one pSD over the output and mirror rows, so that their implants leave no notch

@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from shapes import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, box, contacts, hline,
+from shapes import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, box, contacts, hline,
                     load_devices, pin, via1, via2, vline, write)
 
 DEVICES = ("npn", "leg", "finger")

@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-from shapes import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, PSD, box, contacts, hline,
+from shapes import (CONT, GATPOLY, METAL1, METAL2, METAL3, box, contact_rail, contacts, hline,
                     load_devices, pin, square, via1, via2, vline, write)
 
 # Grid map, top row first. i0..q3 are the segments of cells/sink_array.spice and rf the
@@ -284,13 +284,7 @@ def build(devices_path, out_path):
     # substrate rails, one under every row and one over the top, joined by the vss bus
     for row in range(ROW_COUNT + 1):
         base = row * PITCH_Y
-        box(top, ACTIV, vss_x - 0.2, base - 0.18, rail_right, base + 0.18)
-        box(top, PSD, vss_x - 0.23, base - 0.21, rail_right + 0.03, base + 0.21)
-        box(top, METAL1, vss_x - 0.2, base - 0.2, rail_right, base + 0.2)
-        x = vss_x - 0.1
-        while x + 0.16 <= rail_right - 0.07:
-            square(top, CONT, x + 0.08, base, 0.16)
-            x += 0.5
+        contact_rail(top, vss_x - 0.2, rail_right, base, substrate=True)
         via1(top, vss_x, base)
         box(top, METAL2, vss_x - 0.15, base - 0.25, vss_x + 0.15, base + 0.25)
         via2(top, vss_x, base)
