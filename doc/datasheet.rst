@@ -267,7 +267,8 @@ Each drawn block is one floor-plan script under layout/ that places the kit's de
 with straight tracks. The scripts share only layout/shapes.py (layers, boxes, vias, pins and the
 loading of the kit devices) and layout/kit_devices.py, which writes each block's kit PCells, and the
 kit's own npn13G2 cell, as plain cells. ``make layout`` draws them into build/gds, and each has a
-configuration of its own with DRC, LVS, extraction, one row on the block alone and its area:
+configuration of its own with DRC, LVS, extraction, one row on the block alone and its area
+(the lvs figures of the block configurations in the run of .ci/run on commit 33f9fa7):
 
 ==========  ==========  ==========  ===========================================================
 Block       Area        Budget      Matching
@@ -296,7 +297,8 @@ fast_hot    0.6884 / 0.8877 / 1.0577 uA  0.6864 / 0.8862 / 1.0571 uA
 
 In the whole generator at typical, full scale moved from 9.8556 to 9.8559 uA and tracking against
 T/300 from 0.35% to 0.26% (tempco bench, ``signoff sim`` of 2026-12-22, schematic OTA). On the drawn
-core alone the tracking row reads 0.28%, 0.27% and 0.29% at typical, slow_cold and fast_hot.
+core alone the tracking row reads 0.28%, 0.27% and 0.29% at typical, slow_cold and fast_hot (its
+own configuration in the run of .ci/run on commit 33f9fa7).
 
 The whole budget is 15,000 um2 (goal 12,000), with 2,300 um2 for array_bias, 600 um2 for the taper
 and 1,100 um2 for the assembly's wiring still to draw. The core's branch PMOS are one W 4 um finger

@@ -150,7 +150,7 @@ and fast_hot), and powerdown_supply_cold catches it at every corner (fault check
 Four blocks are drawn, each by one floor-plan script under layout/ that shares only the layers,
 boxes, vias and kit-device loading of layout/shapes.py and layout/kit_devices.py. Each has its own
 configuration with DRC, LVS, extraction, one row on the block alone and its area (the lvs figure
-BLOCK.area_um2 of that run):
+BLOCK.area_um2 of each configuration in the run of .ci/run on commit 33f9fa7):
 
 | Block | Area | Budget | Configuration |
 |---|---|---|---|
