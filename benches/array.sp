@@ -1,6 +1,7 @@
 * sink_array alone: the four level pairs into the VGA loads, written out for all 16 phase words
 
 .include cells/array_bias.spice
+.include cells/seg_drivers.spice
 .include benches/vga_load.spice
 
 * supplies
@@ -23,7 +24,7 @@ cw_vbn vbn 0 20f
 cw_vcas vcas 0 20f
 
 * static codes, level pairs (I, Q) = (0, 3) (1, 2) (2, 1) (3, 0), 1.5 us each, through the
-* segment drivers of array_bias
+* segment drivers
 * Level 0 is 25 units (segments 1111) and level 3 is 5 units (0001), so segment 0 is always on.
 .param tedge=0.2n
 vsi0 si0_src 0 {vdd}
@@ -45,12 +46,12 @@ rsq1 sq1_src seg_q1 200
 rsq2 sq2_src seg_q2 200
 rsq3 sq3_src seg_q3 200
 
-xbias vdd 0 vbp vbn vcas iref 0 pdh pdb
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
+xbias vdd 0 vbp vbn vcas iref 0 pdh pdb array_bias
+xdrv vdd 0 seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
-+ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 array_bias
++ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 seg_drivers
 
-xdut vdd 0 vbn vcas iref iout_i iout_q
+xdut vdd 0 vsrc pdb vbn vcas iref iout_i iout_q
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 sink_array
 

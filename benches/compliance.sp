@@ -30,20 +30,22 @@ vmeas_q wire_q iout_q 0
 * A copy of I segment 1, 9 units of the unit's sizes on one switch, hangs on the generator's own
 * vbn and vcas with its output at 0.4 V. The drawn array's devices lose their names in extraction,
 * and the replica's keep theirs, so the margins read the same from either netlist. Its gates add no
-* DC load.
+* DC load. Its sink's source follows vsrc through a buffer, so it sees the footer's drop without
+* adding its own current to it.
 vrep_out rep_out 0 0.4
+erep_src rep_src 0 xdut.xopen.vsrc 0 1
 xrep_switch rep_out vdd rep_tail 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xrep_cascode rep_tail xdut.xopen.vcas rep_mid 0 sg13_lv_nmos w=4.5u l=3u ng=1 m=9
-xrep_sink rep_mid xdut.xopen.vbn 0 0 sg13_lv_nmos w=7u l=6u ng=1 m=9
+xrep_sink rep_mid xdut.xopen.vbn rep_src 0 sg13_lv_nmos w=7u l=6u ng=1 m=9
 
 .control
-save i(vmeas_i) i(vmeas_q) rep_out rep_tail rep_mid xdut.xopen.xbias.vr xdut.xopen.vbn xdut.xopen.vcas xdut.iref
+save i(vmeas_i) i(vmeas_q) rep_out rep_tail rep_mid rep_src xdut.xopen.xbias.vr xdut.xopen.vbn xdut.xopen.vcas xdut.iref
 + @n.xrep_sink.nsg13_lv_nmos[vdss] @n.xrep_cascode.nsg13_lv_nmos[vdss]
 
 * saturation margins, VDS - VDSAT of the replica's sink and cascode at 0.4 V
 * The switch is meant to work in triode, so its drop is printed instead.
 op
-let margin_sink_mv = (v(rep_mid) - @n.xrep_sink.nsg13_lv_nmos[vdss]) * 1e3
+let margin_sink_mv = (v(rep_mid) - v(rep_src) - @n.xrep_sink.nsg13_lv_nmos[vdss]) * 1e3
 let margin_cascode_mv = (v(rep_tail) - v(rep_mid) - @n.xrep_cascode.nsg13_lv_nmos[vdss]) * 1e3
 let margin_mv = min(margin_sink_mv, margin_cascode_mv)
 let switch_drop_mv = (v(rep_out) - v(rep_tail)) * 1e3
@@ -57,10 +59,12 @@ let vr_mv = v(xdut.xopen.xbias.vr) * 1e3
 let vbn_mv = v(xdut.xopen.vbn) * 1e3
 let vcas_mv = v(xdut.xopen.vcas) * 1e3
 let iref_mv = v(xdut.iref) * 1e3
+let footer_mv = v(rep_src) * 1e3
 echo "vr_mv = $&vr_mv"
 echo "vbn_mv = $&vbn_mv"
 echo "vcas_mv = $&vcas_mv"
 echo "iref_mv = $&iref_mv"
+echo "footer_mv = $&footer_mv"
 
 dc vhold 0.4 0.9 0.005
 

@@ -1,11 +1,12 @@
 * ota loop gain: the drawn OTA in the generator's loop, Tian's probe between its output and vbp
 
-* Only the OTA is listed in its configuration. The core, start-up, array bias and array come
+* Only the OTA is listed in its configuration. The core, start-up, array bias, drivers and array come
 * from their schematics, so vbp carries the generator's own PMOS copies.
 .include cells/nenbias.spice
 .include cells/ptat_core.spice
 .include cells/startup.spice
 .include cells/array_bias.spice
+.include cells/seg_drivers.spice
 .include cells/sink_array.spice
 .include benches/vga_load.spice
 

@@ -1,42 +1,10 @@
-* array reference feed, cascode bias and segment drivers
-
-* one segment driver
-* Both outputs rise fast and fall slowly, so at every code change the switch that turns on
-* conducts before the other lets go. A segment's current must never have nowhere to go,
-* because its tail would collapse and the cascode and sink would then have to recover.
-.subckt seg_driver vdd vss seg pdb on off
-* input gates, a light load on the register
-* NAND with pdb, so in power-down both outputs fall and both steering switches open. A unit
-* with vbn and vcas at vss still leaks nA at 85 C, and an open switch is what keeps that leak
-* out of the outputs.
-* The pdb NMOS are L 0.2 um, as they are the ones off in power-down.
-xp_in segb seg vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xp_in_pd segb pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xn_in segb seg in_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xn_in_pd in_mid pdb vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1
-xp_buf segbuf segb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xp_buf_pd segbuf pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xn_buf segbuf segb buf_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xn_buf_pd buf_mid pdb vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1
-
-* output stages, strong pull-up and weak pull-down
-* The long NMOS sets a fall near 1 ns against a rise near 0.1 ns on the switch gate. The pull-ups
-* are off in power-down with the full supply across them. At L 0.2 um one leaks 1.5 nA at fast_hot
-* 85 C against 4.3 nA for W 1 um L 0.13 um, and W 1.5 um keeps the rise.
-xn_on on segb vss vss sg13_lv_nmos w=0.15u l=4u ng=1
-xp_on on segb vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1
-xn_off off segbuf vss vss sg13_lv_nmos w=0.15u l=4u ng=1
-xp_off off segbuf vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1
-.ends seg_driver
+* array reference feed, cascode bias and power-down control
 
 .subckt array_bias vdd vss vbp vbn vcas iref pd pdh pdb
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
-+ on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
-+ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3
 
 * power-down control, the generator's only pd inverters
 * pdh is pd buffered, for the holds to vss and the OTA's cut switch. pdb drives the start-up,
-* the OTA's output hold, the drivers' NAND gates and the OTA's wake kick (about 1.1 pF).
+* the OTA's output hold, the array's footer and the OTA's wake kick (about 1.1 pF).
 xn_pdb pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp_pdb pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xn_pdh pdh pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -81,13 +49,4 @@ xq_vbe vq vq vss vss npn13G2 Nx=1 selft=0
 xr_vr2 vq vr vss rppd w=0.5u l=99u b=13
 xr_vr1 vr vss vss rppd w=0.5u l=64u b=3
 
-* segment drivers
-xdrv_i0 vdd vss seg_i0 pdb on_i0 off_i0 seg_driver
-xdrv_i1 vdd vss seg_i1 pdb on_i1 off_i1 seg_driver
-xdrv_i2 vdd vss seg_i2 pdb on_i2 off_i2 seg_driver
-xdrv_i3 vdd vss seg_i3 pdb on_i3 off_i3 seg_driver
-xdrv_q0 vdd vss seg_q0 pdb on_q0 off_q0 seg_driver
-xdrv_q1 vdd vss seg_q1 pdb on_q1 off_q1 seg_driver
-xdrv_q2 vdd vss seg_q2 pdb on_q2 off_q2 seg_driver
-xdrv_q3 vdd vss seg_q3 pdb on_q3 off_q3 seg_driver
 .ends array_bias

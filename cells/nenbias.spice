@@ -15,14 +15,16 @@ xcore vdd vss vbp va vb ptat_core
 xota vdd vss vb va ota_out pdh pdb ota
 xstart vdd vss vbp va pdb startup
 
-* bias and drivers
-xbias vdd vss vbp vbn vcas iref pd pdh pdb
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
+* array bias and power-down control
+xbias vdd vss vbp vbn vcas iref pd pdh pdb array_bias
+
+* segment drivers
+xdrv vdd vss seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
-+ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 array_bias
++ on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 seg_drivers
 
 * unit sinks
-xarray vdd vss vbn vcas iref iout_i iout_q
+xarray vdd vss vsrc pdb vbn vcas iref iout_i iout_q
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 sink_array
 
@@ -34,7 +36,7 @@ cw_va va vss 10f
 cw_vb vb vss 10f
 cw_vbn vbn vss 20f
 cw_vcas vcas vss 20f
-* pdh and pdb run from array_bias to the OTA and the start-up
+* pdh and pdb run from array_bias to the OTA and the start-up, and pdb on to the array's footer
 cw_pdh pdh vss 20f
-cw_pdb pdb vss 20f
+cw_pdb pdb vss 40f
 .ends nenbias_open

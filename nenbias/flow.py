@@ -11,14 +11,13 @@ import sys
 from pathlib import Path
 
 from nenbias.coupling import NetlistError, subcircuits
-from nenbias.logic import segment_mismatches
+from nenbias.logic import CELL as SEGMENT_INPUTS, segment_mismatches
 
 DESIGN = "phase_register"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 PHASE_BITS = tuple(f"phase[{bit}]" for bit in range(4))
-ANALOG_TOP = "array_bias"
 FLOW_TIMEOUT_S = 1800
 STA_TIMEOUT_S = 300
 
@@ -159,7 +158,7 @@ def module_outputs(text, name):
 
 def interface_mismatches(register_outputs, top_ports):
     """Segment bits that the register drives and the analog top lacks, or the other way."""
-    return len(segment_mismatches(register_outputs, top_ports, ANALOG_TOP))
+    return len(segment_mismatches(register_outputs, top_ports, SEGMENT_INPUTS))
 
 
 # tools
@@ -231,7 +230,7 @@ def main(argv=None):
         print(f"flow: {error.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        top_ports = subckt_ports(read(netlist), ANALOG_TOP)
+        top_ports = subckt_ports(read(netlist), SEGMENT_INPUTS)
         figures = flow_figures(Path.cwd(), out / "flow", args.cores)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)

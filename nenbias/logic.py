@@ -1,4 +1,4 @@
-"""Register testbench on Icarus, and the register's segment outputs against array_bias's inputs."""
+"""Register testbench on Icarus, and the register's segment outputs against the segment drivers' inputs."""
 
 import os
 import re
@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "phase_register.sv"
 BENCH = ROOT / "rtl" / "phase_register_tb.sv"
 MODULE = "phase_register"
-CELL = "array_bias"
+CELL = "seg_drivers"
 SEGMENT = "seg_"
 TIMEOUT_S = 120
 SHOWN = 20

@@ -137,41 +137,41 @@ def test_register_matches_analog_top():
     outputs = flow.module_outputs(text("flow_register.v"), "phase_register")
     assert outputs == ["neg_i", "neg_q"] + [f"seg_i{bit}" for bit in range(4)] + \
         [f"seg_q{bit}" for bit in range(4)]
-    ports = flow.subckt_ports(text("flow_cells.spice"), "array_bias")
-    assert ports[:5] == ["vdd", "vss", "vbp", "vbn", "vcas"]
+    ports = flow.subckt_ports(text("flow_cells.spice"), "seg_drivers")
+    assert ports[:3] == ["vdd", "vss", "seg_i0"]
     assert flow.interface_mismatches(outputs, ports) == 0
 
 
 def test_one_line_subckt_with_parameters():
-    ports = flow.subckt_ports(text("flow_cells.spice"), "array_bias")
-    netlist = f".SUBCKT Array_Bias {' '.join(ports)} params: wn=1u\nxp_ref1 vbn vbp vdd vdd p\n.ends\n"
-    assert flow.subckt_ports(netlist, "array_bias") == ports
-    assert len(ports) == 29
+    ports = flow.subckt_ports(text("flow_cells.spice"), "seg_drivers")
+    netlist = f".SUBCKT Seg_Drivers {' '.join(ports)} params: wn=1u\nxn_in segb seg vss vss n\n.ends\n"
+    assert flow.subckt_ports(netlist, "seg_drivers") == ports
+    assert len(ports) == 26
 
 
 def test_renamed_segment_counts_both_sides():
     outputs = flow.module_outputs(text("flow_register.v"), "phase_register")
-    ports = flow.subckt_ports(text("flow_cells.spice").replace("seg_q3", "seg_q4"), "array_bias")
+    ports = flow.subckt_ports(text("flow_cells.spice").replace("seg_q3", "seg_q4"), "seg_drivers")
     assert flow.interface_mismatches(outputs, ports) == 2
 
 
 def test_narrow_bus_is_a_mismatch():
     verilog = text("flow_register.v").replace("output [3:0] seg_q;", "output [2:0] seg_q;")
     outputs = flow.module_outputs(verilog, "phase_register")
-    ports = flow.subckt_ports(text("flow_cells.spice"), "array_bias")
+    ports = flow.subckt_ports(text("flow_cells.spice"), "seg_drivers")
     assert flow.interface_mismatches(outputs, ports) == 1
 
 
 def test_segment_as_input_is_a_mismatch():
     verilog = text("flow_register.v").replace("output [3:0] seg_i;", "input [3:0] seg_i;")
     outputs = flow.module_outputs(verilog, "phase_register")
-    ports = flow.subckt_ports(text("flow_cells.spice"), "array_bias")
+    ports = flow.subckt_ports(text("flow_cells.spice"), "seg_drivers")
     assert flow.interface_mismatches(outputs, ports) == 4
 
 
 def test_missing_subckt_or_module_fails():
-    with pytest.raises(flow.FlowError, match="array_bias"):
-        flow.subckt_ports(text("flow_cells.spice").replace("array_bias", "sink_array"), "array_bias")
+    with pytest.raises(flow.FlowError, match="seg_drivers"):
+        flow.subckt_ports(text("flow_cells.spice").replace("seg_drivers", "sink_array"), "seg_drivers")
     with pytest.raises(flow.FlowError):
         flow.module_outputs(text("flow_register.v"), "nenbias")
     with pytest.raises(flow.FlowError):

@@ -94,24 +94,24 @@ def test_unread_port_list_fails(text):
 
 def test_interface_matches():
     rtl = logic.RTL.read_text()
-    assert logic.interface_mismatches(rtl, (CASES / "logic_array_bias.spice").read_text()) == []
-    assert logic.interface_mismatches(rtl, (ROOT / "cells" / "array_bias.spice").read_text()) == []
+    assert logic.interface_mismatches(rtl, (CASES / "logic_seg_drivers.spice").read_text()) == []
+    assert logic.interface_mismatches(rtl, (ROOT / "cells" / "seg_drivers.spice").read_text()) == []
 
 
 def test_missing_segment_input():
     found = logic.interface_mismatches(logic.RTL.read_text(), (CASES / "logic_no_seg_q2.spice").read_text())
-    assert found == ["interface: register output seg_q2 is no port of array_bias"]
+    assert found == ["interface: register output seg_q2 is no port of seg_drivers"]
 
 
 def test_extra_segment_input():
-    netlist = (CASES / "logic_array_bias.spice").read_text().replace("seg_q3", "seg_q3 seg_i4")
+    netlist = (CASES / "logic_seg_drivers.spice").read_text().replace("seg_q3", "seg_q3 seg_i4")
     found = logic.interface_mismatches(logic.RTL.read_text(), netlist)
-    assert found == ["interface: array_bias input seg_i4 has no register output"]
+    assert found == ["interface: seg_drivers input seg_i4 has no register output"]
 
 
-def test_netlist_without_array_bias_fails():
-    netlist = (CASES / "logic_array_bias.spice").read_text().replace("array_bias", "other_bias")
-    with pytest.raises(NetlistError, match="no subcircuit array_bias"):
+def test_netlist_without_seg_drivers_fails():
+    netlist = (CASES / "logic_seg_drivers.spice").read_text().replace("seg_drivers", "other_drivers")
+    with pytest.raises(NetlistError, match="no subcircuit seg_drivers"):
         logic.interface_mismatches(logic.RTL.read_text(), netlist)
 
 
@@ -156,7 +156,7 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 # the command
 
 def test_command_prints_zero_failures(tmp_path, monkeypatch, capsys):
-    assert command(monkeypatch, tmp_path, CASES / "logic_array_bias.spice") == 0
+    assert command(monkeypatch, tmp_path, CASES / "logic_seg_drivers.spice") == 0
     assert printed_figures(capsys) == {"interface_mismatches": 0.0, "failures": 0.0}
 
 
@@ -173,7 +173,7 @@ def test_command_without_netlist_fails(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("variable", ["SIGNOFF_DIR", "SIGNOFF_NETLIST"])
 def test_command_without_environment_fails(tmp_path, monkeypatch, capsys, variable):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "logic_array_bias.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "logic_seg_drivers.spice"))
     monkeypatch.delenv(variable)
     assert logic.main([]) == 1
     assert f"{variable} is not set" in capsys.readouterr().err
@@ -181,5 +181,5 @@ def test_command_without_environment_fails(tmp_path, monkeypatch, capsys, variab
 
 def test_command_without_simulator_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert command(monkeypatch, tmp_path, CASES / "logic_array_bias.spice") == 1
+    assert command(monkeypatch, tmp_path, CASES / "logic_seg_drivers.spice") == 1
     assert "not installed" in capsys.readouterr().err
