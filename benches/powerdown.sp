@@ -124,19 +124,12 @@ if (ratio_i >= 0.8) & (ratio_i <= 1.2) & (ratio_q >= 0.8) & (ratio_q <= 1.2)
 end
 
 * wake times, the last exit from the 1% band of either current, or the run's length without it
-* The first 100 ns after pd falls belong to the switches closing on tails that sat at vss.
 let woke = 108u
-let overshoot_pct = 100
 if awake
   let dev_i = abs(i(vmeas_i) / final_i - 1)
   let dev_q = abs(i(vmeas_q) / final_q - 1)
   let dev = (dev_i + dev_q + abs(dev_i - dev_q)) / 2
   meas tran woke when dev = 0.01 fall=last from=84u to=108u
-  meas tran peak_i max i(vmeas_i) from=84.1u to=108u
-  meas tran peak_q max i(vmeas_q) from=84.1u to=108u
-  let over_i = peak_i / final_i - 1
-  let over_q = peak_q / final_q - 1
-  let overshoot_pct = (over_i + over_q + abs(over_i - over_q)) / 2 * 100
 end
 let wake_us = (woke - 84u) * 1e6
 
@@ -163,13 +156,56 @@ if (pulse_ratio_i >= 0.8) & (pulse_ratio_i <= 1.2) & (pulse_ratio_q >= 0.8) & (p
 end
 let pulse_wake_us = (pulse_woke - 36.2u) * 1e6
 
-* charge drawn from the pins while the switches close, first 100 ns of the wake
-let wake_charge = 1
+* overshoot of each wake, counted from the edge of pd that starts it
+* The switches close as pd falls, so a tail that sat at vss shows here within the first ns.
+let overshoot_pct = 100
+let over_worst = -1
+let peak_i = 1
+let peak_q = 1
+let starts = vector(3)
+let levels_i = vector(3)
+let levels_q = vector(3)
+let starts[0] = 12u
+let starts[1] = 36.2u
+let starts[2] = 84u
+let levels_i[0] = ramp_i
+let levels_i[1] = pulse_i
+let levels_i[2] = final_i
+let levels_q[0] = ramp_q
+let levels_q[1] = pulse_q
+let levels_q[2] = final_q
+let wake = 0
+while wake < 3
+  let start = starts[wake]
+  let stop = start + 21u
+  meas tran peak_i max i(vmeas_i) from=$&start to=$&stop
+  meas tran peak_q max i(vmeas_q) from=$&start to=$&stop
+  let over_i = peak_i / levels_i[wake] - 1
+  let over_q = peak_q / levels_q[wake] - 1
+  let over = (over_i + over_q + abs(over_i - over_q)) / 2
+  let over_worst = (over + over_worst + abs(over - over_worst)) / 2
+  let wake = wake + 1
+end
+if awake
+  let overshoot_pct = over_worst * 100
+end
+
+* peak drawn while waking, vdd pin and both outputs together, over the three wakes
 let wake_peak = 1
-meas tran wake_charge integ total from=84u to=84.1u
-meas tran wake_peak max total from=84u to=84.1u
-let wake_charge_fc = wake_charge * 1e15
+let peak_ramp = 1
+let peak_pulse = 1
+let peak_final = 1
+meas tran peak_ramp max total from=12u to=33u
+meas tran peak_pulse max total from=36.2u to=57u
+meas tran peak_final max total from=84u to=105u
+let wake_peak = (peak_ramp + peak_pulse + abs(peak_ramp - peak_pulse)) / 2
+let wake_peak = (wake_peak + peak_final + abs(wake_peak - peak_final)) / 2
 let wake_peak_ua = wake_peak * 1e6
+
+* charge drawn from the pins in the first 100 ns of the last wake
+let wake_charge = 1
+meas tran wake_charge integ total from=84u to=84.1u
+let wake_charge_fc = wake_charge * 1e15
 
 echo "supply_pd_na = $&supply_pd_na"
 echo "delivered_pd_na = $&delivered_pd_na"
