@@ -24,12 +24,18 @@ xcas top vcas mid vss sg13_lv_nmos w=1u l=3u ng=1
 * Every unit source, the reference's too, sits on vsrc, and pdb opens the footer in power-down.
 * The footer carries the whole array's current in every state, so its drop is common to the
 * reference and the units and leaves every ratio alone.
-xfoot vsrc pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* W 6 um drops 3.0 mV at fast_hot (28 uA) and 3.8 mV at ff and 1.08 V, under the 5 mV budget.
+* Open at fast_hot 85 C it leaks about 4 nA, and that leak sets what the stacks draw in
+* power-down, so it is no wider. L stays 0.13 um, because in the kit's models a longer device
+* leaks more at the same width (L 0.5 um: 72 nA against 7.7 nA for W 10 um) and conducts less.
+xfoot vsrc pdb vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * reference, 4 units fed at iref
-* The switch replica is always on, so the reference stack has the same drops as an output segment.
-* array_bias closes the loop from iref to vbn.
-xsw_ref iref vdd tail_ref vss sg13_lv_nmos w=3u l=0.13u ng=1
+* The switch replica is on whenever the array runs, so the reference stack has the same drops as
+* an output segment. array_bias closes the loop from iref to vbn.
+* Its gate is pdb, not vdd, so that in power-down the reference stacks cannot leak backwards from
+* vsrc into iref, which sits below vsrc there (5 nA at fast_hot 85 C with the gate at vdd).
+xsw_ref iref pdb tail_ref vss sg13_lv_nmos w=3u l=0.13u ng=1
 xref1 tail_ref vbn vcas vsrc vss sink_unit
 xref2 tail_ref vbn vcas vsrc vss sink_unit
 xref3 tail_ref vbn vcas vsrc vss sink_unit

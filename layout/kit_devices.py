@@ -15,6 +15,7 @@ DEVICES = {
         "stripe_sink_nmos": ("nmos", {"w": "1u", "l": "6u", "ng": "1"}),
         "stripe_cascode_nmos": ("nmos", {"w": "1u", "l": "3u", "ng": "1"}),
         "switch_nmos": ("nmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
+        "footer_nmos": ("nmos", {"w": "6u", "l": "0.13u", "ng": "2"}),
     },
     "ptat_core": {
         "npn": ("gds", {"cell": "npn13G2"}),

@@ -55,13 +55,14 @@ def contacts(cell, xs, y):
         square(cell, CONT, x, y, 0.16)
 
 
-def contact_rail(cell, x0, x1, y, substrate):
+def contact_rail(cell, x0, x1, y, substrate, active_width=0.36, metal_width=0.4):
     """A tap rail from x0 to x1 centred on y: diffusion, Metal1 and a contact every 0.5 um. A
     substrate tap takes pSD over it, a well tap none."""
-    box(cell, ACTIV, x0, y - 0.18, x1, y + 0.18)
+    box(cell, ACTIV, x0, y - active_width / 2, x1, y + active_width / 2)
     if substrate:
-        box(cell, PSD, x0 - 0.03, y - 0.21, x1 + 0.03, y + 0.21)
-    box(cell, METAL1, x0, y - 0.2, x1, y + 0.2)
+        half = active_width / 2 + 0.03
+        box(cell, PSD, x0 - 0.03, y - half, x1 + 0.03, y + half)
+    box(cell, METAL1, x0, y - metal_width / 2, x1, y + metal_width / 2)
     x = x0 + 0.1
     while x + 0.16 <= x1 - 0.1:
         square(cell, CONT, x + 0.08, y, 0.16)

@@ -45,6 +45,14 @@ SHIELD_Y = 5.49
 VCAS_Y = 6.2
 VBN_Y = 8.1
 
+# Under every row the unit sources share a vsrc rail, and just below it a narrow substrate tap
+# keeps the bodies at vss. Both fit between the row's devices and the vbn line of the row below.
+TAP_Y = -0.16
+TAP_ACTIVE = 0.3
+TAP_METAL = 0.22
+VSRC_Y = 0.32
+VSRC_WIDTH = 0.22
+
 # unit pitch and the kit devices in a unit
 PITCH_X = 11.0
 PITCH_Y = 8.7
@@ -62,7 +70,13 @@ GATE_OFFSET = SWITCH_WIDTH / 2 + 0.33
 
 TRACK_WIDTH = 0.28
 BUS_PITCH = 0.6
-DEVICES = ("sink_nmos", "cascode_nmos", "stripe_sink_nmos", "stripe_cascode_nmos", "switch_nmos")
+DEVICES = ("sink_nmos", "cascode_nmos", "stripe_sink_nmos", "stripe_cascode_nmos", "switch_nmos",
+           "footer_nmos")
+
+# footer, in the free corner left of the buses below the reference's switch replica
+FOOTER_X = -9.6
+FOOTER_ROW = 3
+FOOTER_TAP_Y = 4.2
 
 
 def sink_gate_contacts(cell, top):
@@ -86,11 +100,12 @@ def make_unit(devices):
     sink_top = DEVICE_Y + SINK_WIDTH
     cascode_top = DEVICE_Y + CASCODE_WIDTH
 
-    # Metal1 plates at vss cover both gates, so that no track above sees vbn or vcas poly.
-    # The sink's plate is its own source strip widened. They keep 0.22 um from the strips
+    # Metal1 plates on the vsrc rail cover both gates, so that no track above sees vbn or vcas
+    # poly. The sink's plate is its own source strip widened. They keep 0.22 um from the strips
     # (wide Metal1 spacing).
-    box(unit, METAL1, 0.07, 0, 6.23, sink_top)
-    box(unit, METAL1, CASCODE_X + 0.45, 0, CASCODE_X + 3.23, cascode_top)
+    plate_bottom = VSRC_Y - VSRC_WIDTH / 2
+    box(unit, METAL1, 0.07, plate_bottom, 6.23, sink_top)
+    box(unit, METAL1, CASCODE_X + 0.45, plate_bottom, CASCODE_X + 3.23, cascode_top)
 
     # mid strap and cascode drain riser
     box(unit, METAL1, 6.45, DEVICE_Y, CASCODE_X + 0.23, cascode_top)
@@ -103,29 +118,36 @@ def make_unit(devices):
     neck_x = cascode_gate_neck(unit)
     box(unit, METAL1, neck_x + 0.05, VCAS_Y - 0.58, neck_x + 0.95, VCAS_Y + 0.15)
     via1(unit, neck_x + 0.5, VCAS_Y)
-
-    # the shield line drops onto the sink's plate
-    via1(unit, 3.0, SHIELD_Y)
     return unit
 
 
+def shield_drop(cell, strip_x):
+    """Via1 from the vss shield line down to a dummy's source strip at strip_x."""
+    box(cell, METAL1, strip_x - 0.125, SHIELD_Y - 0.15, strip_x + 0.125, SHIELD_Y + 0.15)
+    via1(cell, strip_x, SHIELD_Y)
+
+
 def make_left_dummy(devices):
-    """A cascode with gate and source at vss and a floating drain, where a unit's would be."""
+    """A cascode with gate and source at vss and a floating drain, where a unit's would be.
+    The vsrc rail passes under it, so it takes vss from the shield line above."""
     dummy = gdstk.Cell("dummy_left")
     x = CASCODE_X
     dummy.add(gdstk.Reference(devices["cascode_nmos"], (x, DEVICE_Y)))
-    box(dummy, METAL1, x + 0.07, 0, x + 0.23, VCAS_Y - 0.32)
+    box(dummy, METAL1, x + 0.07, DEVICE_Y, x + 0.23, VCAS_Y - 0.32)
+    shield_drop(dummy, x + 0.15)
     neck_x = cascode_gate_neck(dummy)
     box(dummy, METAL1, x + 0.07, VCAS_Y - 0.58, neck_x + 0.95, VCAS_Y - 0.32)
     return dummy
 
 
 def make_right_dummy(devices):
-    """A sink with gate and source at vss and a floating drain, where a unit's would be."""
+    """A sink with gate and source at vss and a floating drain, where a unit's would be. Its
+    source strip ties the row's tap rail to the shield line's end."""
     dummy = gdstk.Cell("dummy_right")
     top = DEVICE_Y + SINK_WIDTH
     dummy.add(gdstk.Reference(devices["sink_nmos"], (0, DEVICE_Y)))
-    box(dummy, METAL1, 0.07, 0, 0.23, VBN_Y + 0.13)
+    box(dummy, METAL1, 0.07, TAP_Y, 0.23, VBN_Y + 0.13)
+    shield_drop(dummy, 0.15)
     sink_gate_contacts(dummy, top + 0.18)
     box(dummy, METAL1, 0.07, VBN_Y - 0.13, 5.96, VBN_Y + 0.13)
     return dummy
@@ -282,14 +304,32 @@ def build(devices_path, out_path):
             top.add(gdstk.Reference(stripe, (column * PITCH_X, 0), x_reflection=True))
 
     # substrate rails, one under every row and one over the top, joined by the vss bus
-    for row in range(ROW_COUNT + 1):
-        base = row * PITCH_Y
-        contact_rail(top, vss_x - 0.2, rail_right, base, substrate=True)
-        via1(top, vss_x, base)
-        box(top, METAL2, vss_x - 0.15, base - 0.25, vss_x + 0.15, base + 0.25)
-        via2(top, vss_x, base)
-    vline(top, METAL3, vss_x, -0.15, grid_height + 0.15)
-    pin(top, METAL3, "vss", vss_x - 0.15, -0.15, vss_x + 0.15, 0.15)
+    # The top rail has no vsrc rail beside it and keeps the full width.
+    tap_ys = [row * PITCH_Y + TAP_Y for row in range(ROW_COUNT)] + [grid_height]
+    for row, y in enumerate(tap_ys):
+        if row < ROW_COUNT:
+            contact_rail(top, vss_x - 0.2, rail_right, y, substrate=True,
+                         active_width=TAP_ACTIVE, metal_width=TAP_METAL)
+        else:
+            contact_rail(top, vss_x - 0.2, rail_right, y, substrate=True)
+        via1(top, vss_x, y)
+        box(top, METAL2, vss_x - 0.15, y - 0.25, vss_x + 0.15, y + 0.25)
+        via2(top, vss_x, y)
+    vline(top, METAL3, vss_x, tap_ys[0] - 0.25, grid_height + 0.15)
+    pin(top, METAL3, "vss", vss_x - 0.15, tap_ys[0] - 0.25, vss_x + 0.15, tap_ys[0] + 0.05)
+
+    # vsrc rails under the unit sources, joined by the vsrc bus left of the other buses
+    # The rail stops short of the right dummies, whose sources are at vss.
+    vsrc_x = ref_x - 0.6
+    vsrc_right = last_unit + CASCODE_X + 3.23
+    vsrc_ys = [row * PITCH_Y + VSRC_Y for row in range(ROW_COUNT)]
+    for y in vsrc_ys:
+        hline(top, METAL1, vsrc_x - 0.2, vsrc_right, y, VSRC_WIDTH)
+        via1(top, vsrc_x, y)
+        box(top, METAL2, vsrc_x - 0.15, y - 0.25, vsrc_x + 0.15, y + 0.25)
+        via2(top, vsrc_x, y)
+    vline(top, METAL3, vsrc_x, vsrc_ys[0] - 0.25, vsrc_ys[-1] + 0.25)
+    pin(top, METAL3, "vsrc", vsrc_x - 0.15, vsrc_ys[0] - 0.25, vsrc_x + 0.15, vsrc_ys[0] + 0.05)
 
     # per row: vbn on Metal1 over the sinks, vcas and the vss shield on Metal2
     for row in range(ROW_COUNT):
@@ -300,8 +340,7 @@ def build(devices_path, out_path):
         via2(top, vbn_x, base + VBN_Y)
         hline(top, METAL2, vcas_x - 0.15, last_unit + CASCODE_X + 2.04, base + VCAS_Y)
         via2(top, vcas_x, base + VCAS_Y)
-        hline(top, METAL2, vss_x - 0.15, last_unit + CASCODE_X + 3.74, base + SHIELD_Y,
-              TRACK_WIDTH)
+        hline(top, METAL2, vss_x - 0.15, grid_width + 0.3, base + SHIELD_Y, TRACK_WIDTH)
         via2(top, vss_x, base + SHIELD_Y)
 
         # A vss cover over the vbn line and the next rail keeps the next row's lowest track
@@ -309,7 +348,7 @@ def build(devices_path, out_path):
         cover = base + PITCH_Y
         box(top, METAL2, vss_x - 0.15, cover - 0.95, last_unit + CASCODE_X + 3.74, cover + 0.14)
         for column in range(COLUMN_COUNT):
-            via1(top, column * PITCH_X + 3.0, cover)
+            via1(top, column * PITCH_X + 3.0, tap_ys[row + 1])
     vline(top, METAL3, vbn_x, VBN_Y - 0.15, (ROW_COUNT - 1) * PITCH_Y + VBN_Y + 0.15)
     vline(top, METAL3, vcas_x, VCAS_Y - 0.15, (ROW_COUNT - 1) * PITCH_Y + VCAS_Y + 0.15)
     pin(top, METAL3, "vbn", vbn_x - 0.15, VBN_Y - 0.15, vbn_x + 0.15, VBN_Y + 0.15)
@@ -388,14 +427,43 @@ def build(devices_path, out_path):
     pin(top, METAL2, "iref", left_supply_x - 0.6, replica_y - 0.75, left_supply_x - 0.3,
         replica_y - 0.45)
 
-    # vdd: the replica's gate, over the top stripe on Metal3, down to the off switches
-    supply_y = grid_height + 1.2
-    hline(top, METAL2, left_supply_x - 0.15, replica_x + 0.94, replica_y + GATE_OFFSET)
-    via2(top, left_supply_x, replica_y + GATE_OFFSET)
-    vline(top, METAL3, left_supply_x, replica_y + GATE_OFFSET - 0.15, supply_y + 0.15)
-    hline(top, METAL3, left_supply_x - 0.15, output_x["vdd"] + 0.15, supply_y)
-    vline(top, METAL3, output_x["vdd"], low, supply_y + 0.15)
+    # vdd to the off switches
+    vline(top, METAL3, output_x["vdd"], low, high)
     pin(top, METAL3, "vdd", output_x["vdd"] - 0.15, low, output_x["vdd"] + 0.15, low + 0.3)
+
+    # footer, two fingers with the drain in the middle, straight onto its row's vsrc rail
+    footer_base = FOOTER_ROW * PITCH_Y
+    top.add(gdstk.Reference(devices["footer_nmos"], (FOOTER_X, footer_base + DEVICE_Y)))
+    footer_top = footer_base + DEVICE_Y + 3.0
+    hline(top, METAL1, FOOTER_X + 0.5, vsrc_x, footer_base + VSRC_Y, VSRC_WIDTH)
+    box(top, METAL1, FOOTER_X + 0.58, footer_base + VSRC_Y, FOOTER_X + 0.74,
+        footer_base + DEVICE_Y)
+
+    # footer sources to a tap of their own, which runs to the vss bus
+    tap_y = footer_base + FOOTER_TAP_Y
+    contact_rail(top, FOOTER_X - 0.3, vss_x + 0.2, tap_y, substrate=True)
+    for strip_x in (FOOTER_X + 0.07, FOOTER_X + 1.09):
+        box(top, METAL1, strip_x, footer_top, strip_x + 0.16, tap_y)
+    via1(top, vss_x, tap_y)
+    box(top, METAL2, vss_x - 0.15, tap_y - 0.25, vss_x + 0.15, tap_y + 0.25)
+    via2(top, vss_x, tap_y)
+
+    # pdb: the footer's gates joined under the device, then the replica's gate and the pin
+    gate_y = footer_base + 0.33
+    pdb_x = left_supply_x
+    contact_x = pdb_x + 0.4
+    box(top, GATPOLY, contact_x - 0.15, gate_y - 0.15, FOOTER_X + 0.98,
+        footer_base + DEVICE_Y - 0.15)
+    square(top, CONT, contact_x, gate_y, 0.16)
+    box(top, METAL1, pdb_x - 0.15, gate_y - 0.15, contact_x + 0.15, gate_y + 0.15)
+    via1(top, pdb_x, gate_y)
+    hline(top, METAL2, left_supply_x - 0.6, pdb_x + 0.15, gate_y)
+    via2(top, pdb_x, gate_y)
+    vline(top, METAL3, pdb_x, gate_y - 0.15, replica_y + GATE_OFFSET + 0.15)
+    hline(top, METAL2, pdb_x - 0.15, replica_x + 0.94, replica_y + GATE_OFFSET)
+    via2(top, pdb_x, replica_y + GATE_OFFSET)
+    pin(top, METAL2, "pdb", left_supply_x - 0.6, gate_y - 0.15, left_supply_x - 0.3,
+        gate_y + 0.15)
 
     write(top, out_path)
 
