@@ -17,6 +17,7 @@ xn_hold_vcas vcas pdh vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 
 * reference feed, 2 x 0.8 uA into the reference stack at iref
 * Copies of the core PMOS, W 4 um L 8 um with no cascode, so they follow it on a supply step.
+* The five copies on vbp are drawn as one row, vq iref vcas iref vq, between two dummies.
 xp_ref1 iref vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 xp_ref2 iref vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 
@@ -46,7 +47,37 @@ xp_vbe1 vq vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 xp_vbe2 vq vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 * selft=0 as in the core
 xq_vbe vq vq vss vss npn13G2 Nx=1 selft=0
-xr_vr2 vq vr vss rppd w=0.5u l=99u b=13
-xr_vr1 vr vss vss rppd w=0.5u l=64u b=3
+
+* end dummies of the PMOS row, off
+xp_dum1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+xp_dum2 vdd vdd vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+
+* vr divider, 19 equal legs of 0.5 um rppd, the width of the core's PTAT resistor
+* R1 / (R1 + R2) = 3/19 sets the VBE share, and the leg length sets Rp against the core's resistor.
+* 85.9 um centres vr at fast_hot, where the sink and the cascode then keep equal margins at 0.4 V.
+* In the drawn row R1's legs sit at the centre and six legs to either side of it.
+xr2_1 vq r2_1 vss rppd w=0.5u l=85.9u b=0
+xr2_2 r2_1 r2_2 vss rppd w=0.5u l=85.9u b=0
+xr2_3 r2_2 r2_3 vss rppd w=0.5u l=85.9u b=0
+xr2_4 r2_3 r2_4 vss rppd w=0.5u l=85.9u b=0
+xr2_5 r2_4 r2_5 vss rppd w=0.5u l=85.9u b=0
+xr2_6 r2_5 r2_6 vss rppd w=0.5u l=85.9u b=0
+xr2_7 r2_6 r2_7 vss rppd w=0.5u l=85.9u b=0
+xr2_8 r2_7 r2_8 vss rppd w=0.5u l=85.9u b=0
+xr2_9 r2_8 r2_9 vss rppd w=0.5u l=85.9u b=0
+xr2_10 r2_9 r2_10 vss rppd w=0.5u l=85.9u b=0
+xr2_11 r2_10 r2_11 vss rppd w=0.5u l=85.9u b=0
+xr2_12 r2_11 r2_12 vss rppd w=0.5u l=85.9u b=0
+xr2_13 r2_12 r2_13 vss rppd w=0.5u l=85.9u b=0
+xr2_14 r2_13 r2_14 vss rppd w=0.5u l=85.9u b=0
+xr2_15 r2_14 r2_15 vss rppd w=0.5u l=85.9u b=0
+xr2_16 r2_15 vr vss rppd w=0.5u l=85.9u b=0
+xr1_1 vr r1_1 vss rppd w=0.5u l=85.9u b=0
+xr1_2 r1_1 r1_2 vss rppd w=0.5u l=85.9u b=0
+xr1_3 r1_2 vss vss rppd w=0.5u l=85.9u b=0
+
+* end dummy legs, at vss
+xrdum1 vss vss vss rppd w=0.5u l=85.9u b=0
+xrdum2 vss vss vss rppd w=0.5u l=85.9u b=0
 
 .ends array_bias

@@ -27,6 +27,17 @@ DEVICES = {
         "hold_pmos": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
         "injector_pmos": ("pmos", {"w": "0.15u", "l": "10u", "ng": "1"}),
     },
+    "array_bias": {
+        "npn": ("gds", {"cell": "npn13G2"}),
+        "leg": ("rppd", {"w": "0.5u", "l": "85.9u", "b": "0"}),
+        "finger": ("pmos", {"w": "4u", "l": "8u", "ng": "1"}),
+        "cascode_nmos": ("nmos", {"w": "4.5u", "l": "3u", "ng": "1"}),
+        "shift_nmos": ("nmos", {"w": "0.3u", "l": "10u", "ng": "1"}),
+        "pull_nmos": ("nmos", {"w": "1u", "l": "6u", "ng": "1"}),
+        "hold_nmos": ("nmos", {"w": "0.3u", "l": "1u", "ng": "1"}),
+        "inverter_nmos": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+        "inverter_pmos": ("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
+    },
     "ota": {
         "input_row": ("nmos", {"w": "24u", "l": "8u", "ng": "6"}),
         "mirror_row": ("pmos", {"w": "6u", "l": "4u", "ng": "6"}),

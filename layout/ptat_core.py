@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 from shapes import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, box, contacts, hline,
-                    load_devices, pin, via1, via2, vline, write)
+                    kit_npn, load_devices, pin, via1, via2, vline, write)
 
 DEVICES = ("npn", "leg", "finger")
 
@@ -19,7 +19,6 @@ NPN_ROWS = [line.split() for line in NPN_MAP.strip().splitlines()][::-1]
 NPN_PITCH_X = 5.8
 NPN_PITCH_Y = 6.21
 NPN_ORIGIN = (3.35, 3.33)
-EMITTER = (0.07, 0.90)
 STRAP_X = 0.73
 RISER_Y = 2.0
 
@@ -42,18 +41,6 @@ ROW_Y = 21.3
 
 def npn_centre(row, column):
     return NPN_ORIGIN[0] + column * NPN_PITCH_X, NPN_ORIGIN[1] + row * NPN_PITCH_Y
-
-
-def check_emitter(npn):
-    """The copied kit cell must hold one emitter window of the fixed npn13G2 size."""
-    # The kit cell repeats its window in a subcell, so count places, not polygons.
-    windows = {tuple(round(value, 3) for corner in polygon.bounding_box() for value in corner)
-               for polygon in npn.get_polygons(layer=33, datatype=0)}
-    sizes = [tuple(sorted((round(x1 - x0, 3), round(y1 - y0, 3))))
-             for x0, y0, x1, y1 in windows]
-    if sizes != [EMITTER]:
-        raise SystemExit(f"npn cell emitter windows {sizes}, not one of {EMITTER} um")
-    print(f"npn: one emitter window of {EMITTER[0]} x {EMITTER[1]} um in every unit (Nx=1)")
 
 
 def check_npn():
@@ -202,10 +189,7 @@ def build(devices_path, out_path):
     check_fingers()
     devices = load_devices(devices_path, DEVICES)
 
-    # The rule deck knows an npn13G2 and its emitter by the kit's texts, which loading removed.
-    devices["npn"].add(gdstk.Label("npn13G2", (0.015, -2.31), layer=63, texttype=0),
-                       gdstk.Label("E", (0, -0.005), layer=63, texttype=0))
-    check_emitter(devices["npn"])
+    kit_npn(devices["npn"])
     check_legs(devices["leg"])
     top = gdstk.Cell("ptat_core")
 

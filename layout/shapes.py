@@ -24,6 +24,9 @@ PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 LINE = 0.3
 
+# emitter window of the kit's npn13G2 cell with Nx=1
+NPN_EMITTER = (0.07, 0.90)
+
 
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4)),
@@ -89,6 +92,22 @@ def load_devices(path, names):
     if missing:
         raise SystemExit(f"{path} has no cell {', '.join(missing)}")
     return devices
+
+
+def kit_npn(npn):
+    """Ready a copied kit npn13G2 cell: give back the texts by which the rule deck knows the device
+    and its emitter, which loading removed, and check that it holds one emitter window."""
+    npn.add(gdstk.Label("npn13G2", (0.015, -2.31), layer=63, texttype=0),
+            gdstk.Label("E", (0, -0.005), layer=63, texttype=0))
+
+    # The kit cell repeats its window in a subcell, so count places, not polygons.
+    windows = {tuple(round(value, 3) for corner in polygon.bounding_box() for value in corner)
+               for polygon in npn.get_polygons(layer=33, datatype=0)}
+    sizes = [tuple(sorted((round(x1 - x0, 3), round(y1 - y0, 3))))
+             for x0, y0, x1, y1 in windows]
+    if sizes != [NPN_EMITTER]:
+        raise SystemExit(f"npn cell emitter windows {sizes}, not one of {NPN_EMITTER} um")
+    print(f"npn: one emitter window of {NPN_EMITTER[0]} x {NPN_EMITTER[1]} um in every unit (Nx=1)")
 
 
 def write(top, out_path):
