@@ -38,7 +38,7 @@ LEFT_HEAD_X = LEG_X - HEAD
 RIGHT_HEAD_X = LEG_X + LEG_LENGTH + HEAD
 RIGHT_X = RIGHT_HEAD_X + 0.75
 
-# substrate rail between the divider and the devices, level with the bottom of the npn's ring
+# substrate rail between the divider and the devices, tied to the bottom of the npn's ring
 RAIL_Y = 15.64
 NPN_AT = (3.4, 18.55)
 STRAP_X = 0.73
@@ -167,7 +167,7 @@ def check_orientation(top, devices):
 
 
 def draw_divider(top, leg):
-    """The legs, their series links and the dummies; returns the end points of vq, vr and vss."""
+    """The legs, their series links and the dummies; returns the y of the vq, vr and vss ends."""
     quarter = -1.5707963267948966
     for index in range(len(LEGS)):
         top.add(gdstk.Reference(leg, (LEG_X, LEG_Y + index * LEG_PITCH + LEG_WIDTH),
@@ -193,7 +193,7 @@ def draw_divider(top, leg):
             vline(top, METAL2, x, min(y0, y1) - 0.15, max(y0, y1) + 0.15)
 
     def series(legs, first_side):
-        """Links along a chain that enters its first leg on first_side; returns the last exit."""
+        """The links of a chain that enters its first leg on first_side, with the side of each."""
         side = 1 - first_side
         for first, second in zip(legs, legs[1:]):
             yield first, second, side
