@@ -1,26 +1,52 @@
 * segment drivers, a strip along the array's gate edge
 
 * one segment driver
-* Both outputs rise fast and fall slowly, so at every code change the switch that turns on
+* Both outputs rise fast and fall late, so at every code change the switch that turns on
 * conducts before the other lets go. A segment's current must never have nowhere to go,
 * because its tail would collapse and the cascode and sink would then have to recover.
 * In power-down the drivers keep their levels, because the footer under the array already
 * stops every unit and the tails then stay at their outputs' voltage.
+*
+* Each output stage is fed by its own complement of seg whose rise is slow and whose fall is
+* fast, so an output falls only well after its input edge and rises at once. Every stage holds
+* one device off with the supply across it in either state, and in power-down too. Those are
+* pairs of minimum NMOS in series (0.16 nA at fast_hot 85 C, against 0.53 nA for one) and PMOS
+* of 0.3 um or longer. No NMOS is long: here a long NMOS leaks more than a short one when off
+* (5.5 nA at W 0.15 um L 0.5 um) and draws through its oxide when on (4.9 nA at L 4 um).
 .subckt seg_driver vdd vss seg on off
-* input inverters, a light load on the register
-xp_in segb seg vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xn_in segb seg vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xp_buf segbuf segb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xn_buf segbuf segb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* output stages, strong pull-up and weak pull-down
-* In each driver one pull-down gate sits at vdd and one pull-up is off with the supply across it,
-* in power-down too. The pull-down is L 0.5 um, not longer, because its gate oxide is what leaks
-* there. The narrower pull-up keeps the fall slower than the rise.
-xn_on on segb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-xp_on on segb vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
-xn_off off segbuf vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-xp_off off segbuf vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
+* on_b: slow rise, so on falls late
+* W 0.15 um L 2 um, a weak rise (3.5 uA at fast_hot) that sets the break's delay. At L 1 um
+* the overlap at fast_hot fell from 0.48 to 0.06 ns.
+xp_on_b on_b seg vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+* minimum series pair for the fast fall, so on rises at once
+xn_on_b1 on_b seg on_b_stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xn_on_b2 on_b_stack seg vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* seg_b: fast rise, so off rises at once
+* W 0.3 um L 0.3 um, eleven times the weak PMOS's current and 0.26 nA when off
+xp_seg_b seg_b seg vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
+* minimum series pair, whose slower fall only adds to off's delay
+xn_seg_b1 seg_b seg seg_b_stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xn_seg_b2 seg_b_stack seg vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* off_b: slow rise, so off falls late
+* the same weak PMOS as on_b's, for the same delay on the other edge
+xp_off_b off_b seg_b vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+* minimum series pair
+xn_off_b1 off_b seg_b off_b_stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xn_off_b2 off_b_stack seg_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* output stages
+* W 0.6 um L 0.4 um charges a W 3 um switch gate in a few hundred ps and leaks 0.28 nA when
+* off (0.38 nA at L 0.3 um). Against the minimum series pair the stage switches near vdd/2,
+* so the delay of each fall comes from its slow input alone.
+xp_on on on_b vdd vdd sg13_lv_pmos w=0.6u l=0.4u ng=1
+xn_on1 on on_b on_stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xn_on2 on_stack on_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xp_off off off_b vdd vdd sg13_lv_pmos w=0.6u l=0.4u ng=1
+xn_off1 off off_b off_stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xn_off2 off_stack off_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends seg_driver
 
 .subckt seg_drivers vdd vss
