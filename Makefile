@@ -89,7 +89,7 @@ yield: python rtl model layout
 	  build/yield/split --draws 1000 --seed 2026
 
 # the drawn blocks: each block's kit devices through KLayout, then its floor plan
-DRAWN := sink_array ptat_core ota startup
+DRAWN := sink_array ptat_core ota startup seg_drivers
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/shapes.py layout/kit_devices.py build/python.stamp

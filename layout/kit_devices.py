@@ -27,6 +27,12 @@ DEVICES = {
         "hold_pmos": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
         "injector_pmos": ("pmos", {"w": "0.15u", "l": "10u", "ng": "1"}),
     },
+    "seg_drivers": {
+        "weak_pmos": ("pmos", {"w": "0.15u", "l": "2u", "ng": "1"}),
+        "fast_pmos": ("pmos", {"w": "0.3u", "l": "0.3u", "ng": "1"}),
+        "pull_up_pmos": ("pmos", {"w": "0.6u", "l": "0.4u", "ng": "1"}),
+        "stack_nmos": ("nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}),
+    },
     "ota": {
         "input_row": ("nmos", {"w": "24u", "l": "8u", "ng": "6"}),
         "mirror_row": ("pmos", {"w": "6u", "l": "4u", "ng": "6"}),
