@@ -192,9 +192,11 @@ def build(devices_path, out_path):
             square(top, METAL2, x, y + rail, 0.4)
             via2(top, x, y + rail)
 
+        # outputs at the pair's gate heights on the left edge
         pin(top, METAL2, f"on_{segment}", 0, y + GATE_OFFSET - 0.1, 0.3, y + GATE_OFFSET + 0.1)
         pin(top, METAL2, f"off_{segment}", 0, y - GATE_OFFSET - 0.1, 0.3,
             y - GATE_OFFSET + 0.1)
+
         # seg: from the row's gate contact to the right edge
         m2_path(top, [(SEG_X, y + GATE_Y), (RIGHT_X, y + GATE_Y)])
         pin(top, METAL2, f"seg_{segment}", RIGHT_X - 0.3, y + GATE_Y - 0.1, RIGHT_X,
