@@ -116,7 +116,7 @@ tran 10p 620n 0 20p
 * counts within 50 mV of vdd.
 let half = v(vdd)[0] / 2
 let ceiling = v(vdd)[0] - 0.05
-let overlap_worst = 1
+let overlap_worst = 50
 let delay_worst = 0
 foreach segment i0 i1 i2 i3 q0 q1 q2 q3
   let level = v(thr_$segment)
