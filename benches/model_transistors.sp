@@ -66,9 +66,9 @@ save i(vmeas_i) i(vmeas_q) v(iout_i) v(iout_q) v(tkelvin)
 * temperature sweep runs down from 85 C at reltol 1e-6. The judged sweep is the first analysis:
 * started from the held sweeps' last solution (-40 C, outputs held) it settled 2.5% low at
 * slow_cold, with va and vb equal and a few nA in the npn substrate nodes, while a sweep that
-* starts the deck finds the loop's own state. The hold sweeps start at 0.65 V, next to the fit
-* sweep's last solution, and run outward: at slow_cold a jump to 0.49 V failed Newton with a
-* segment driver miswired.
+* starts the deck finds the loop's own state. With the extracted core, the model command loads
+* the settled start-up's node voltages as .nodeset, so each sweep's first point, solved afresh,
+* lands on the running loop.
 option reltol=1e-6
 
 * judged: full scale into the VGA loads at 60 and 0 C, which the fit never sees
@@ -110,39 +110,17 @@ foreach celsius 85 27 -40
 end
 
 * fit: full scale at three held voltages, at the corner's temperature, for the output resistance
-* The sweep takes 10 mV steps, because at slow_cold a 0.15 V step failed Newton, gmin and source
-* stepping, and the transient operating point that ngspice then falls back to opens the hold.
+* Each voltage is a sweep of its own, whose single point is solved afresh from the settled start-up.
+* In one sweep from 0.5 to 0.8 V, Newton failed at every step at slow_cold with the extracted core,
+* and ngspice's transient fallback ran the codes' waveforms.
 echo "hold_v temp_k i_ua q_ua v_i v_q" > fit_hold.dat
-dc vhold 0.65 0.49 -0.01
-foreach volts 0.5 0.65
-  let i_h = 0
-  let q_h = 0
-  let vi_h = -1
-  let vq_h = -1
-  let kelvin_h = 0
-  meas dc i_h find i(vmeas_i) at=$volts
-  meas dc q_h find i(vmeas_q) at=$volts
-  meas dc vi_h find v(iout_i) at=$volts
-  meas dc vq_h find v(iout_q) at=$volts
-  meas dc kelvin_h find v(tkelvin) at=$volts
-  let i_ua = i_h * 1e6
-  let q_ua = q_h * 1e6
-  echo "$volts $&kelvin_h $&i_ua $&q_ua $&vi_h $&vq_h" >> fit_hold.dat
-end
-dc vhold 0.65 0.81 0.01
-foreach volts 0.8
-  let i_h = 0
-  let q_h = 0
-  let vi_h = -1
-  let vq_h = -1
-  let kelvin_h = 0
-  meas dc i_h find i(vmeas_i) at=$volts
-  meas dc q_h find i(vmeas_q) at=$volts
-  meas dc vi_h find v(iout_i) at=$volts
-  meas dc vq_h find v(iout_q) at=$volts
-  meas dc kelvin_h find v(tkelvin) at=$volts
-  let i_ua = i_h * 1e6
-  let q_ua = q_h * 1e6
+foreach volts 0.5 0.65 0.8
+  dc vhold $volts $volts 0.1
+  let i_ua = i(vmeas_i) * 1e6
+  let q_ua = i(vmeas_q) * 1e6
+  let vi_h = v(iout_i)
+  let vq_h = v(iout_q)
+  let kelvin_h = v(tkelvin)
   echo "$volts $&kelvin_h $&i_ua $&q_ua $&vi_h $&vq_h" >> fit_hold.dat
 end
 

@@ -3,11 +3,10 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from nenbias import phase
+from nenbias import phase, settled, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSISTOR_DECK = ROOT / "benches" / "model_transistors.sp"
@@ -280,49 +279,6 @@ def compare_temperatures(transistors, model):
     }
 
 
-def run_deck(template, folder, name, includes):
-    """Write a bench deck into the run folder and run ngspice on it.
-
-    Paths that exist under the project root are made absolute, as signoff does for its own decks,
-    and the corner's header and netlist go in after the title line.
-    """
-    lines = template.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        line = line.replace("$ROOT", str(ROOT))
-        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and (ROOT / match.group(1)).is_file():
-            line = f".include {ROOT / match.group(1)}"
-        body.append(line)
-    header = [lines[0]] + [f".include {path}" for path in includes]
-    (folder / f"{name}.sp").write_text("\n".join(header + body) + "\n")
-    ngspice(folder, name)
-
-
-def ngspice(folder, name):
-    """ngspice on NAME.sp in the run folder, failing on a non-zero exit or an error in NAME.log."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
-                                env=environment, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RuntimeError("ngspice is not on the path") from None
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    if result.returncode != 0 or re.search(r"^\s*error|aborted", text, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-
-
-def prepare(folder):
-    """The kit's ngspice start-up file, with the compiled model added, in the run folder."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not OSDI.is_file():
-        raise RuntimeError(f"{OSDI} is missing: run make model")
-    init = kit.read_text() + f"\nset num_threads=1\nosdi '{OSDI}'\n"
-    (folder / ".spiceinit").write_text(init)
-
-
 def write_parameters(folder, parameters):
     names = ("iunit", "slope", "rout", "vref") + tuple(f"err_{c}{s}" for c in "iq" for s in range(4))
     text = "* model parameters from the transistor run in this folder\n"
@@ -337,8 +293,9 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        prepare(folder)
-        run_deck(TRANSISTOR_DECK, folder, "transistors", (header, netlist))
+        spice.prepare(folder, OSDI)
+        nodeset = settled.settle(TRANSISTOR_DECK, folder, (header, netlist))
+        spice.run_deck(TRANSISTOR_DECK, folder, "transistors", (header, netlist, nodeset))
         windows = windows_from(read_rows(folder / "windows.dat", ("window",) + POINT))
         points = temperatures_from(read_rows(folder / "fit_temperature.dat", ("temp_k",) + POINT),
                                    FIT_KELVIN, HOLD_V[1])
@@ -350,7 +307,7 @@ def main():
         write_parameters(folder, parameters)
 
         (folder / "model_codes.spice").write_text(code_sources())
-        run_deck(MODEL_DECK, folder, "model", (header,))
+        spice.run_deck(MODEL_DECK, folder, "model", (header,))
         model = phase.states_from(phase.read_table(folder / "model.dat"), vdd)
         model_judged = temperatures_from(read_rows(folder / "model_temperature.dat", ("temp_k",) + POINT),
                                          JUDGED_KELVIN)

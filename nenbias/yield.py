@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nenbias import model, phase
+from nenbias import model, phase, spice
 
 ROOT = model.ROOT
 VGA_LOAD = ROOT / "benches" / "vga_load.spice"
@@ -311,7 +311,7 @@ def sweep_deck(name, header, parameters):
 def run_ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     try:
-        model.ngspice(folder, name)
+        spice.ngspice(folder, name)
     except RuntimeError as error:
         raise YieldError(str(error)) from None
 
@@ -350,7 +350,7 @@ def prepare(folder):
     if "PDK_ROOT" not in os.environ:
         raise YieldError("PDK_ROOT is not set")
     try:
-        model.prepare(folder)
+        spice.prepare(folder, model.OSDI)
     except (RuntimeError, OSError) as error:
         raise YieldError(str(error)) from None
 
