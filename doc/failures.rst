@@ -310,3 +310,49 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
      - iref became a port of the top's wiring for the reference step bench, and the OTA's bench, built
        on a branch at the same time, kept the old port list.
      - The OTA's bench passes iref like the generator's loop bench.
+   * - With the unit sources on vsrc behind a W 10 um footer, the arrays drew 14.6 nA in power-down at
+       fast_hot 85 C, against their 10 nA budget.
+     - The footer's own off current, and the four reference stacks leaking backwards from vsrc into
+       iref, which falls below vsrc in power-down while the reference switch replica stayed on.
+     - A footer of W 6 um at minimum length (here a longer NMOS leaks more when off), and the replica's
+       gate on pdb. The arrays draw 6.5 nA, and the footer drops at most 3.8 mV.
+   * - The first segment drivers of seg_drivers drew 88 nA at fast_hot and left a 0.11 ns gap in which
+       both switches of a segment were open.
+     - Their W 0.15 um L 0.5 um pull-downs leak 5.5 nA when off (a long NMOS leaks more than a short one
+       here), and the minimum-length inverters gave no delay between the two edges.
+     - Each output is driven by its own complement of seg, slow to rise and fast to fall, with pairs of
+       minimum NMOS in series: 9.8 nA at fast_hot and at least 0.36 ns of overlap at every corner and
+       crossing.
+   * - A crossing link of vr's divider in the drawn array_bias came out short, and LVS counted five rppd
+       where the schematic has two.
+     - The track was drawn from y0 - 0.15 to y1 + 0.15 with y0 above y1.
+     - Every track is drawn from its lower to its higher end.
+   * - With the footer in place, each delivered current still carried 2.8 nA in power-down at fast_hot
+       85 C against 1 nA, while the drivers kept the word's levels.
+     - The on switches stay closed onto tails near the outputs' 1.2 V, and each footed stack still
+       passes about 130 pA there: 100 pA through the cascode's channel, whose gate is held at vss, and
+       29 pA of gate-drain tunnelling across the same 1.2 V.
+     - In power-down every driver steers its segment to the dump (seg_drivers takes pdb), which leaves
+       0.12 nA in each output in a DC check. The tails then sit at the dump's level, not at vss, so the
+       switches still close onto no empty tail when pd falls.
+   * - ngspice found no DC operating point at slow_cold with the extracted core, whose npn13G2 have
+       self-heating back, and the transient operating point with a supply ramp and Newton skipped
+       (optran 0 0 0) then failed at fast_hot, where Newton with gmin stepping succeeds.
+     - Newton from zero meets "temperature limiting function received NaN" in the self-heating model
+       at slow_cold, and the ramped start-up does the same at 85 C.
+     - The ramped start-up (20 us ramp, 200 us run) is ngspice's last resort after Newton, gmin and
+       source stepping, for every bench of the whole generator.
+   * - After an operating point from the ramped start-up, the tempco sweep at slow_cold either ran a
+       start-up of 17 s at each of its 126 points, or, with the defaults restored, settled on the
+       loop's zero-current state (full scale 1e-19 uA).
+     - A DC sweep solves its first point afresh, and its points after a ramped start-up fall back to it
+       again. Without the ramp, Newton from zero finds the state with no current.
+     - nenbias.settled runs the bench twice: the start-up writes every node voltage, and the bench
+       itself loads them as .nodeset, so the sweep's first point lands on the running loop and the
+       others follow by Newton (tempco at slow_cold 0.31% in 2 minutes).
+   * - The model bench's hold sweep at slow_cold read 0.5149 and 0.6054 V at its 0.65 and 0.8 V points,
+       with the hold open and Q at level 3.
+     - With the extracted core, Newton failed at each step of the sweep, and ngspice's transient
+       fallback runs the sources' waveforms, which open the hold and change the code at 13.2 us.
+     - Each held voltage is a sweep of a single point, solved afresh from the settled start-up's
+       node voltages, which converges without the fallback.
