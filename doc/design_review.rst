@@ -216,13 +216,12 @@ now covers it. Findings marked open belong to work that has not been built yet.
      - Drawing the core brings back the self-heating stall, because signoff rebuilds an extracted npn13G2
        with its emitter count only and selft=1 returns.
      - serious
-     - On the extracted core the ramped start-up, the release and the wake run at -40 and 85 C at every
-       corner without a stall. The tempco and model benches find no DC operating point at
-       slow_cold, and no solver setting we tried cures it, so the core is judged in its own
-       configuration and the whole generator keeps the schematic core. The core's own bench bounds its
-       ideal amplifier to the supply, because unbounded it found a self-heated solution.
-     - core_tracking of the core's own configuration at every corner, and the 'tool:' entry
-       ptat_core_in_generator on the pending list
+     - Self-heating stays. Where Newton, gmin and source stepping fail, a bench reaches its operating
+       point as the silicon does, through ngspice's transient operating point with a 20 us supply
+       ramp and a 200 us run (the optran setting of the whole generator's configuration). The sweeping
+       benches start from that settled state as a .nodeset (finding 41). Every whole-generator bench
+       simulates the extracted core.
+     - every row of the whole run, at slow_cold in particular tempco, model and loop_phase_margin
    * - 29
      - With every block drawn, circuit faults in their schematics move no figure.
      - serious
@@ -251,8 +250,11 @@ now covers it. Findings marked open belong to work that has not been built yet.
      - vr's two resistors (14 legs of 99 um and 4 legs of 64 um) cannot be drawn from one leg, and a
        recut moves vr by a few mV against fast_hot margins of about 10 mV.
      - serious
-     - Open, for the drawing of array_bias.
-     - not yet covered
+     - R1 and R2 are cut from one leg of W 0.5 um L 85.9 um, 3 legs against 16, interleaved in one row
+       with R1 at its centre and a dummy leg at each end. The leg length puts vr where the sink and
+       cascode margins are equal at fast_hot.
+     - rows margin_sink and margin_cascode with array_bias extracted, array_bias_margin of its own
+       configuration, and the fault that straps one of R1's legs
    * - 33
      - The taper's gain decrease cannot settle: vbn's only pull-down is the W 1 um diode (26 nA).
      - serious
@@ -273,6 +275,47 @@ now covers it. Findings marked open belong to work that has not been built yet.
      - serious
      - Open, for the taper mode.
      - not yet covered
+   * - 37
+     - Neither driver state fits the drivers' 20 nA power-down budget, and the both-open state
+       glitches the wake: W 0.15 um L 4 um pull-downs pass 4.9 nA through their oxide with the gate at
+       vdd.
+     - serious
+     - The stacks are footed, and every driver is rebuilt from minimum NMOS pairs in series with slow
+       and fast complements of seg, so no long NMOS holds vdd on its gate. In power-down the drivers
+       steer every segment to the dump, because with the word's levels kept the closed switches still
+       passed 2.8 nA of stack and gate-tunnelling current into each output at fast_hot 85 C. The tails
+       then sit at the dump's level, not at vss.
+     - drivers_leakage of seg_drivers' configuration, rows powerdown_supply and powerdown_delivered at
+       -40 and 85 C, powerdown_overshoot and powerdown_wake_peak counted from pd falling, and the fault
+       that ties the footer's gate to vdd
+   * - 38
+     - A gain-scaled vcas branch pulls vr down and takes the sink's margin at low gain.
+     - serious
+     - Open, for the taper mode.
+     - not yet covered
+   * - 39
+     - The drivers belonged to array_bias in the netlist but to the array's gate edge in the floor
+       plan.
+     - serious
+     - seg_drivers is a block of its own, drawn as a strip whose rows sit at the heights of the steering
+       pairs they drive, in the same order, with their own configuration.
+     - seg_drivers' configuration (drivers_overlap, drivers_leakage, drivers_area); the coupling rows
+       of the assembly are still to come
+   * - 40
+     - The one-finger rule would make every vbp device minimum width.
+     - serious
+     - Open, for the taper mode. array_bias keeps W 4 um L 8 um for its five copies.
+     - not yet covered
+   * - 41
+     - A supply-ramp transient gives the loop's AC analysis, a DC sweep and .noise no operating point.
+     - serious
+     - ngspice's own transient operating point is an operating point: the loop's AC runs and .noise
+       linearise there. A DC sweep solves its first point afresh and then lands on the zero-current
+       state, so nenbias.settled runs such a bench twice: the settled start-up writes its node voltages
+       to a file at run time, and the bench loads them as .nodeset. No source names an extracted
+       instance.
+     - loop_phase_margin at slow_cold, tempco, compliance and model at every corner, all on the
+       extracted blocks
 
 Found while building power-down
 -------------------------------
