@@ -4,11 +4,14 @@
 
 * power-down control, the generator's only pd inverters
 * pdh is pd buffered, for the holds to vss and the OTA's cut switch. pdb drives the start-up,
-* the OTA's output hold, the array's footer and the OTA's wake kick (about 1.1 pF).
+* the OTA's output hold, the array's footer, the segment drivers and the OTA's wake kick (about
+* 1.1 pF).
 xn_pdb pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xp_pdb pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* W 0.3 um, because pdb's rise is the wake's largest draw from vdd: about 320 uA in all at fast_hot
+* -40 C with W 0.6 um, about 210 uA with this one. The slower edge costs the wake nothing.
+xp_pdb pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xn_pdh pdh pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xp_pdh pdh pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xp_pdh pdh pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * power-down holds on the unit gates
 * L 1 um keeps their leakage into vbn and vcas well below the pull's current when running.

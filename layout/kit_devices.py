@@ -37,7 +37,7 @@ DEVICES = {
         "pull_nmos": ("nmos", {"w": "1u", "l": "6u", "ng": "1"}),
         "hold_nmos": ("nmos", {"w": "0.3u", "l": "1u", "ng": "1"}),
         "inverter_nmos": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
-        "inverter_pmos": ("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
+        "inverter_pmos": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     },
     "seg_drivers": {
         "weak_pmos": ("pmos", {"w": "0.15u", "l": "2u", "ng": "1"}),
