@@ -19,7 +19,8 @@ cw_vbp vbp 0 40f
 cw_vbn vbn 0 20f
 cw_vcas vcas 0 20f
 
-* pd high through the controller's 1 kOhm, word 2 (I 14 units, Q 21 units) held by the drivers
+* pd high through the controller's 1 kOhm, and word 2 (I 14 units, Q 21 units) on the segment
+* lines, which the drivers steer to the dump in power-down
 vpd pd_src 0 {vdd}
 rpd pd_src pd 1k
 vseg_on seg_on 0 {vdd}
@@ -33,7 +34,7 @@ rsq2 seg_on seg_q2 200
 rsq3 0 seg_q3 200
 
 xbias vdd 0 vbp vbn vcas iref pd pdh pdb array_bias
-xdrv vdd 0 seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
+xdrv vdd 0 pdb seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 seg_drivers
 

@@ -28,25 +28,27 @@ bthr 0 thr i = {units * 0.4u} * (temper + 273.15) / 300
 * Register drive, 0.2 ns edges behind 200 Ohm. Every driver switches both ways with neither
 * channel empty: at 20 ns I goes from 25 units to 5 and Q from 5 to 25, at 120 ns I returns
 * to 25, at 220 ns both segments 0 turn off and at 320 ns they return with Q back at 5. The
-* last two steps hold every segment high (from 420 ns), then every segment low (from 520 ns),
-* for the static current of each driver state.
+* next two steps hold every segment high (from 420 ns), then every segment low (from 520 ns),
+* for the static current of each driver state. Power-down follows at 620 ns with every segment
+* low, every segment rises inside it at 720 ns, the wake at 820 ns turns every segment on, and
+* power-down comes back at 870 ns with every segment on.
 .param edge = 0.2n
 vseg_i0 seg_src_i0 0 pwl 0 {vdd} 220n {vdd} {220n + edge} 0 320n 0 {320n + edge} {vdd}
-+ 520n {vdd} {520n + edge} 0
++ 520n {vdd} {520n + edge} 0 720n 0 {720n + edge} {vdd}
 vseg_i1 seg_src_i1 0 pwl 0 {vdd} 20n {vdd} {20n + edge} 0 120n 0 {120n + edge} {vdd}
-+ 520n {vdd} {520n + edge} 0
++ 520n {vdd} {520n + edge} 0 720n 0 {720n + edge} {vdd}
 vseg_i2 seg_src_i2 0 pwl 0 {vdd} 20n {vdd} {20n + edge} 0 120n 0 {120n + edge} {vdd}
-+ 520n {vdd} {520n + edge} 0
++ 520n {vdd} {520n + edge} 0 720n 0 {720n + edge} {vdd}
 vseg_i3 seg_src_i3 0 pwl 0 {vdd} 20n {vdd} {20n + edge} 0 120n 0 {120n + edge} {vdd}
-+ 520n {vdd} {520n + edge} 0
++ 520n {vdd} {520n + edge} 0 720n 0 {720n + edge} {vdd}
 vseg_q0 seg_src_q0 0 pwl 0 {vdd} 220n {vdd} {220n + edge} 0 320n 0 {320n + edge} {vdd}
-+ 520n {vdd} {520n + edge} 0
++ 520n {vdd} {520n + edge} 0 720n 0 {720n + edge} {vdd}
 vseg_q1 seg_src_q1 0 pwl 0 0 20n 0 {20n + edge} {vdd} 320n {vdd} {320n + edge} 0
-+ 420n 0 {420n + edge} {vdd} 520n {vdd} {520n + edge} 0
++ 420n 0 {420n + edge} {vdd} 520n {vdd} {520n + edge} 0 720n 0 {720n + edge} {vdd}
 vseg_q2 seg_src_q2 0 pwl 0 0 20n 0 {20n + edge} {vdd} 320n {vdd} {320n + edge} 0
-+ 420n 0 {420n + edge} {vdd} 520n {vdd} {520n + edge} 0
++ 420n 0 {420n + edge} {vdd} 520n {vdd} {520n + edge} 0 720n 0 {720n + edge} {vdd}
 vseg_q3 seg_src_q3 0 pwl 0 0 20n 0 {20n + edge} {vdd} 320n {vdd} {320n + edge} 0
-+ 420n 0 {420n + edge} {vdd} 520n {vdd} {520n + edge} 0
++ 420n 0 {420n + edge} {vdd} 520n {vdd} {520n + edge} 0 720n 0 {720n + edge} {vdd}
 rseg_i0 seg_src_i0 seg_i0 200
 rseg_i1 seg_src_i1 seg_i1 200
 rseg_i2 seg_src_i2 seg_i2 200
@@ -56,7 +58,17 @@ rseg_q1 seg_src_q1 seg_q1 200
 rseg_q2 seg_src_q2 seg_q2 200
 rseg_q3 seg_src_q3 seg_q3 200
 
-xdut vdd 0 seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
+* pd from the chip's control behind 1 kOhm, inverted as array_bias does it on its own supply so
+* that its current stays out of the figure, with the rest of pdb's run as wire
+vpd_supply pd_supply 0 {vdd}
+vpd pd_src 0 pwl 0 0 620n 0 {620n + edge} {vdd} 820n {vdd} {820n + edge} 0 870n 0 {870n + edge} {vdd}
+rpd pd_src pd 1k
+xn_pdb pdb_drive pd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp_pdb pdb_drive pd pd_supply pd_supply sg13_lv_pmos w=0.6u l=0.13u ng=1
+cw_pdb pdb_drive 0 40f
+vm_pdb pdb_drive pdb 0
+
+xdut vdd 0 pdb seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
 + on_q0 off_q0 on_q1 off_q1 on_q2 off_q2 on_q3 off_q3 seg_drivers
 
@@ -100,7 +112,7 @@ vm_off_q3 off_q3 gate_off_q3 0
 xpair_q3 out_q dump gate_on_q3 gate_off_q3 level_q thr_q3 steering_pair units=4
 
 .control
-save vdd i(vdd)
+save vdd pdb i(vdd) i(vm_pdb)
 + i(vseg_i0) i(vseg_i1) i(vseg_i2) i(vseg_i3) i(vseg_q0) i(vseg_q1) i(vseg_q2) i(vseg_q3)
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_q0 seg_q1 seg_q2 seg_q3
 + on_i0 off_i0 on_i1 off_i1 on_i2 off_i2 on_i3 off_i3
@@ -109,7 +121,7 @@ save vdd i(vdd)
 + i(vm_on_i0) i(vm_on_i1) i(vm_on_i2) i(vm_on_i3) i(vm_on_q0) i(vm_on_q1) i(vm_on_q2) i(vm_on_q3)
 + i(vm_off_i0) i(vm_off_i1) i(vm_off_i2) i(vm_off_i3)
 + i(vm_off_q0) i(vm_off_q1) i(vm_off_q2) i(vm_off_q3)
-tran 10p 620n 0 20p
+tran 10p 920n 0 20p
 
 * A gate counts as conducting above thr. Where the output sits so high that thr is out of
 * reach, the tail rests at vdd less the switch's VGS whichever switch is on, and a gate then
@@ -118,6 +130,14 @@ let half = v(vdd)[0] / 2
 let ceiling = v(vdd)[0] - 0.05
 let overlap_worst = 50
 let delay_worst = 0
+
+* the wake turns every segment on, and the entry into power-down turns it off again
+let pd_side = v(pdb) - half
+let wake = 1
+let sleep = 1
+meas tran wake when pd_side=0 rise=1
+meas tran sleep when pd_side=0 fall=2
+
 foreach segment i0 i1 i2 i3 q0 q1 q2 q3
   let level = v(thr_$segment)
   let reach = level - (level - ceiling) * (level gt ceiling)
@@ -136,7 +156,7 @@ foreach segment i0 i1 i2 i3 q0 q1 q2 q3
   let both_off = (on_side lt 0) * (off_side lt 0)
   let on_low = on_side lt 0
   let off_low = off_side lt 0
-  foreach edge up down
+  foreach edge up down wake sleep
     let start = $edge
     let stop = start + 50n
     let overlap = 0
@@ -144,11 +164,14 @@ foreach segment i0 i1 i2 i3 q0 q1 q2 q3
     let delay = 1
     meas tran overlap integ both_on from=$&start to=$&stop
     meas tran gap integ both_off from=$&start to=$&stop
-    if $edge eq up
-      meas tran delay integ on_low from=$&start to=$&stop
-    else
-      meas tran delay integ off_low from=$&start to=$&stop
+    let rising = on_low
+    if $edge eq down
+      let rising = off_low
     end
+    if $edge eq sleep
+      let rising = off_low
+    end
+    meas tran delay integ rising from=$&start to=$&stop
     let overlap_ns = (overlap - gap) * 1e9
     let delay_ns = delay * 1e9
     echo "$segment $edge: overlap $&overlap_ns ns, delay $&delay_ns ns"
@@ -159,12 +182,37 @@ end
 echo "overlap_min_ns = $&overlap_worst"
 echo "delay_max_ns = $&delay_worst"
 
-* Static current from vdd and from the segment lines that feed the block, less what the
-* switch gates that are high take through their own oxide. Every driver is high in the first
-* window and low in the second, so the larger is the worst word's. At slow_cold the nodes
-* between series NMOS, kicked below vss by their falling gates, are still recovering in the
-* second window, and the schematic reads 1.5 nA there against 0.06 nA of leakage.
-let block = -i(vdd)
+* In power-down every segment must sit on the dump, with every segment low (from 680 ns) and
+* every segment high (from 780 ns): on below a tenth of vdd and off above nine tenths. A level
+* that cannot be measured counts as a miss.
+let on_worst = 0
+let off_worst = v(vdd)[0]
+foreach window 680n 780n
+  let start = $window
+  let stop = start + 40n
+  foreach segment i0 i1 i2 i3 q0 q1 q2 q3
+    let on_top = v(vdd)[0]
+    let off_bottom = 0
+    meas tran on_top max v(on_$segment) from=$&start to=$&stop
+    meas tran off_bottom min v(off_$segment) from=$&start to=$&stop
+    let on_worst = max(on_worst, on_top)
+    let off_worst = min(off_worst, off_bottom)
+  end
+end
+let powerdown_dump = (on_worst lt 0.1 * v(vdd)[0]) * (off_worst gt 0.9 * v(vdd)[0])
+let powerdown_on_max_mv = on_worst * 1e3
+let powerdown_off_min_mv = off_worst * 1e3
+echo "powerdown_on_max_mv = $&powerdown_on_max_mv"
+echo "powerdown_off_min_mv = $&powerdown_off_min_mv"
+echo "powerdown_dump = $&powerdown_dump"
+
+* Static current from vdd and from the segment lines and pdb that feed the block, less what
+* the switch gates that are high take through their own oxide. Every driver is high in the
+* first window, low in the second, and in power-down with every segment low, then high, so the
+* largest is the worst word's. At slow_cold the nodes between series NMOS, kicked below vss by
+* their falling gates, are still recovering in the second window, and the schematic reads
+* 1.5 nA there against 0.06 nA of leakage.
+let block = -i(vdd) + i(vm_pdb) * (i(vm_pdb) gt 0)
 foreach segment i0 i1 i2 i3 q0 q1 q2 q3
   let from_line = -i(vseg_$segment)
   let block = block + from_line * (from_line gt 0)
@@ -173,13 +221,21 @@ foreach segment i0 i1 i2 i3 q0 q1 q2 q3
 end
 let high = 1
 let low = 1
+let pd_low = 1
+let pd_high = 1
 meas tran high avg block from=480n to=520n
 meas tran low avg block from=580n to=620n
+meas tran pd_low avg block from=680n to=720n
+meas tran pd_high avg block from=780n to=820n
 let high_na = high * 1e9
 let low_na = low * 1e9
+let pd_low_na = pd_low * 1e9
+let pd_high_na = pd_high * 1e9
 echo "leakage_high_na = $&high_na"
 echo "leakage_low_na = $&low_na"
-let leakage_na = max(high_na, low_na)
+echo "leakage_pd_low_na = $&pd_low_na"
+echo "leakage_pd_high_na = $&pd_high_na"
+let leakage_na = max(max(high_na, low_na), max(pd_low_na, pd_high_na))
 echo "leakage_na = $&leakage_na"
 .endc
 .end

@@ -34,17 +34,35 @@ ON_B_Y = 1.45
 # device shares the last one's diffusion strip.
 NMOS_STEP = 0.57
 WEAK_STEP = 2.44
+FAST_STEP = 0.68
 
-# Stage origins, left to right: on, off, off_b, then on_b and seg_b on shared diffusion
+# Stage origins, left to right: on, off, off_b, then the on_b and seg_b NANDs
 JOG_X = 0.5
 ON_X = 1.2
 OFF_X = 3.14
 OFF_B_X = 5.08
-INPUT_X = 8.32
-SEG_X = INPUT_X + 3.9
-VSS_X = 12.9
-VDD_X = 13.5
-RIGHT_X = 13.8
+
+# NAND PMOS row on shared diffusion: seg's weak PMOS on off_b's vdd strip, then pdb's weak and
+# fast PMOS, then seg's fast PMOS. seg's two gates are joined above the row, pdb's below it.
+WEAK_X = OFF_B_X + WEAK_STEP
+WEAK_PD_X = WEAK_X + WEAK_STEP
+FAST_PD_X = WEAK_PD_X + WEAK_STEP
+FAST_X = FAST_PD_X + FAST_STEP
+P_END = FAST_X + 0.98
+
+# NAND NMOS pairs, each seg gate under its seg PMOS gate and each pdb gate under a pdb one
+ON_B_CHAIN = WEAK_PD_X - NMOS_STEP
+SEG_B_CHAIN = FAST_X - 0.6
+PDB_X = (ON_B_CHAIN + 2 * NMOS_STEP + 0.3 + SEG_B_CHAIN) / 2
+PDB_Y = -1.3
+SEG_X = P_END + 0.24
+VSS_X = SEG_X + 0.68
+VDD_X = VSS_X + 0.6
+RIGHT_X = VDD_X + 0.3
+
+# seg's poly above the PMOS row, and on_b's Metal1 jog between the rows
+SEG_BAR_Y = (0.22, 0.35)
+JOG_Y = -0.8
 
 TRACK = 0.2
 
@@ -118,26 +136,49 @@ def make_driver(devices):
     gate_contact(cell, strip(OFF_B_X, 1))
     stack_node(cell, strip(OFF_B_X, 1))
 
-    # on_b and seg_b inverters on seg: two series pairs either side of one vss strip, and the
-    # weak and the fast PMOS either side of one vdd strip
-    for index in range(4):
-        place("stack_nmos", INPUT_X + index * NMOS_STEP, N_Y)
-    place("weak_pmos", INPUT_X, P_Y)
-    place("fast_pmos", INPUT_X + WEAK_STEP, P_Y)
-    rail_strap(cell, strip(INPUT_X, 0), N_Y + 0.02, P_Y + 0.28)
-    rail_strap(cell, strip(INPUT_X, 2), VSS_Y, N_Y + 0.28)
-    rail_strap(cell, INPUT_X + 2.59, P_Y + 0.28, VDD_Y)
-    box(cell, GATPOLY, INPUT_X + 0.37, -1.03, SEG_X + 0.15, -0.52)
+    # on_b and seg_b NANDs: seg's PMOS at both ends of the row, pdb's between them
+    place("weak_pmos", WEAK_X, P_Y)
+    place("weak_pmos", WEAK_PD_X, P_Y)
+    place("fast_pmos", FAST_PD_X, P_Y)
+    place("fast_pmos", FAST_X, P_Y)
+    rail_strap(cell, FAST_PD_X + 0.15, P_Y + 0.28, VDD_Y)
+    rail_strap(cell, FAST_X + 0.83, P_Y + 0.28, VDD_Y)
+
+    # series pairs, seg next to the output and pdb at the vss strip
+    for chain in (ON_B_CHAIN, SEG_B_CHAIN):
+        place("stack_nmos", chain, N_Y)
+        place("stack_nmos", chain + NMOS_STEP, N_Y)
+    rail_strap(cell, strip(ON_B_CHAIN, 2), VSS_Y, N_Y + 0.28)
+    rail_strap(cell, strip(SEG_B_CHAIN, 0), VSS_Y, N_Y + 0.28)
+    stack_node(cell, strip(ON_B_CHAIN, 1))
+    stack_node(cell, strip(SEG_B_CHAIN, 1))
+
+    # seg: each NMOS gate up into its PMOS gate, both PMOS gates joined over the row, and the
+    # contact beyond the seg_b pair
+    seg_left = ON_B_CHAIN + 0.37
+    seg_right = SEG_B_CHAIN + NMOS_STEP + 0.37
+    box(cell, GATPOLY, seg_left, -1.03, seg_left + 0.13, -0.52)
+    box(cell, GATPOLY, seg_right, -1.03, seg_right + 0.13, -0.52)
+    box(cell, GATPOLY, seg_right, GATE_Y - 0.15, SEG_X + 0.15, GATE_Y + 0.15)
+    box(cell, GATPOLY, WEAK_X + 0.37, -0.1, WEAK_X + 0.67, SEG_BAR_Y[1])
+    box(cell, GATPOLY, FAST_X + 0.34, -0.03, FAST_X + 0.64, SEG_BAR_Y[1])
+    box(cell, GATPOLY, WEAK_X + 0.37, SEG_BAR_Y[0], FAST_X + 0.64, SEG_BAR_Y[1])
     gate_contact(cell, SEG_X)
-    stack_node(cell, strip(INPUT_X, 1))
-    stack_node(cell, strip(INPUT_X, 3))
+
+    # pdb: one poly plate between the rows under both pdb PMOS gates and over both pdb NMOS
+    # gates, taken down to Metal2 between the pairs
+    box(cell, GATPOLY, WEAK_PD_X + 0.37, -1.03, FAST_PD_X + 0.64, -0.52)
+    gate_contact(cell, PDB_X)
+    box(cell, METAL1, PDB_X - 0.105, PDB_Y - 0.145, PDB_X + 0.105, GATE_Y)
+    via1(cell, PDB_X, PDB_Y)
+    square(cell, METAL2, PDB_X, PDB_Y, 0.4)
 
     # One pSD over every PMOS of the row, so that the implants of neighbours leave no notch.
-    box(cell, PSD, ON_X - 0.18, P_Y - 0.3, INPUT_X + 3.6, P_Y + 0.9)
+    box(cell, PSD, ON_X - 0.18, P_Y - 0.3, P_END + 0.18, P_Y + 0.9)
 
     # well and its rail
-    box(cell, NWELL, ON_X - 0.4, WELL_BOTTOM, INPUT_X + 3.82, WELL_TOP)
-    contact_rail(cell, ON_X - 0.1, INPUT_X + 3.52, VDD_Y, substrate=False)
+    box(cell, NWELL, ON_X - 0.4, WELL_BOTTOM, P_END + 0.4, WELL_TOP)
+    contact_rail(cell, ON_X - 0.1, P_END + 0.1, VDD_Y, substrate=False)
 
     # on: over the on stage to the jog, up to the pin's height
     pad_via(cell, strip(ON_X, 0), -0.15)
@@ -149,20 +190,26 @@ def make_driver(devices):
     m2_path(cell, [(strip(OFF_X, 0), -1.25), (JOG_X, -1.25), (JOG_X, -GATE_OFFSET),
                    (0, -GATE_OFFSET)])
 
-    # on_b: above the row, from the on_b strip to the on stage's gate
-    pad_via(cell, strip(INPUT_X, 0), P_Y + 0.15)
+    # on_b: the NMOS drain jogs on Metal1 to the PMOS strip, then above the row to the on
+    # stage's gate
+    on_b_n = strip(ON_B_CHAIN, 0)
+    on_b_p = WEAK_PD_X + 0.15
+    rail_strap(cell, on_b_n, N_Y + 0.02, JOG_Y + 0.08)
+    box(cell, METAL1, on_b_n - 0.08, JOG_Y - 0.08, on_b_p + 0.08, JOG_Y + 0.08)
+    rail_strap(cell, on_b_p, JOG_Y - 0.08, P_Y + 0.28)
+    pad_via(cell, on_b_p, P_Y + 0.15)
     m2_via(cell, strip(ON_X, 1), GATE_Y)
-    m2_path(cell, [(strip(INPUT_X, 0), P_Y + 0.15), (strip(INPUT_X, 0), ON_B_Y),
-                   (strip(ON_X, 1), ON_B_Y), (strip(ON_X, 1), GATE_Y)])
+    m2_path(cell, [(on_b_p, P_Y + 0.15), (on_b_p, ON_B_Y), (strip(ON_X, 1), ON_B_Y),
+                   (strip(ON_X, 1), GATE_Y)])
 
     # off_b: from its strip to the off stage's gate
     pad_via(cell, strip(OFF_B_X, 0), GATE_Y)
     m2_via(cell, strip(OFF_X, 1), GATE_Y)
     m2_path(cell, [(strip(OFF_X, 1), GATE_Y), (strip(OFF_B_X, 0), GATE_Y)])
 
-    # seg_b: both drains of its inverter, then the off_b inverter's gate
-    seg_b_n = strip(INPUT_X, 4)
-    seg_b_p = INPUT_X + WEAK_STEP + 0.83
+    # seg_b: both drains of its NAND, then the off_b inverter's gate
+    seg_b_n = strip(SEG_B_CHAIN, 2)
+    seg_b_p = FAST_X + 0.15
     pad_via(cell, seg_b_n, N_Y + 0.15)
     pad_via(cell, seg_b_p, P_Y + 0.15)
     stack_node(cell, seg_b_n)
@@ -186,7 +233,8 @@ def build(devices_path, out_path):
 
         # substrate rail under the row, both rails out to their trunks
         contact_rail(top, ON_X - 0.2, VSS_X + 0.2, y + VSS_Y, substrate=True)
-        hline(top, METAL1, INPUT_X + 3.5, VDD_X + 0.2, y + VDD_Y, 0.4)
+        hline(top, METAL1, P_END, VDD_X + 0.2, y + VDD_Y, 0.4)
+        via2(top, PDB_X, y + PDB_Y)
         for x, rail in ((VSS_X, VSS_Y), (VDD_X, VDD_Y)):
             via1(top, x, y + rail)
             square(top, METAL2, x, y + rail, 0.4)
@@ -207,6 +255,12 @@ def build(devices_path, out_path):
         low = centres[0] + rail
         vline(top, METAL3, x, low - 0.2, centres[-1] + rail + 0.2)
         pin(top, METAL3, name, x - 0.15, low - 0.15, x + 0.15, low + 0.15)
+
+    # pdb trunk through every row, out to the array's edge at the lowest row's vdd rail
+    vline(top, METAL3, PDB_X, centres[0] + PDB_Y - 0.2, centres[-1] + PDB_Y + 0.2)
+    pdb_y = centres[0] + VDD_Y
+    hline(top, METAL3, 0, PDB_X, pdb_y)
+    pin(top, METAL3, "pdb", 0, pdb_y - 0.15, 0.3, pdb_y + 0.15)
 
     write(top, out_path)
 

@@ -138,7 +138,7 @@ def test_register_matches_analog_top():
     assert outputs == ["neg_i", "neg_q"] + [f"seg_i{bit}" for bit in range(4)] + \
         [f"seg_q{bit}" for bit in range(4)]
     ports = flow.subckt_ports(text("flow_cells.spice"), "seg_drivers")
-    assert ports[:3] == ["vdd", "vss", "seg_i0"]
+    assert ports[:4] == ["vdd", "vss", "pdb", "seg_i0"]
     assert flow.interface_mismatches(outputs, ports) == 0
 
 
@@ -146,7 +146,7 @@ def test_one_line_subckt_with_parameters():
     ports = flow.subckt_ports(text("flow_cells.spice"), "seg_drivers")
     netlist = f".SUBCKT Seg_Drivers {' '.join(ports)} params: wn=1u\nxn_in segb seg vss vss n\n.ends\n"
     assert flow.subckt_ports(netlist, "seg_drivers") == ports
-    assert len(ports) == 26
+    assert len(ports) == 27
 
 
 def test_renamed_segment_counts_both_sides():
