@@ -318,71 +318,64 @@ With pd high the generator turns itself off and keeps the phase word. One invert
 array_bias makes pdb and pdh. The OTA's output is held at vdd, so vbp turns off the core and every
 PMOS copy, and its bias branch is cut at the top of its resistor with nbias held at vss. The
 start-up's leaker chain is cut and its sense node held at vdd, so the injector cannot feed va.
-vbn and vcas are held at vss, and the drivers open both steering switches of every segment. The
-register still latches on strobe and is not reset, so the word that it holds when pd falls is the
-one that comes back. Waking is the release of the zero-current state, which the start-up handles.
-On the falling pd edge a cap_cmim of about 1.1 pF from pdb lifts the OTA's bias line. With the ten
-times larger bias current nbias settles within 100 ns by itself, and the kick shapes how fast vbp
-comes down, which keeps the drawn OTA's wake overshoot near 2.7% hot instead of 5.6%.
+vbn and vcas are held at vss. The sources of all 50 units and the 4 reference units sit on their
+own rail, vsrc, whose one footer (W 6 um, L 0.13 um) pdb opens, and every segment driver steers
+its segment to the dump, so the outputs see only open switches and the tails stay at the dump's
+level. The register still latches on strobe and is not reset, so the word that it holds when pd
+falls is the one that comes back. Waking is the release of the zero-current state, which the
+start-up handles. On the falling pd edge a cap_cmim of about 1.1 pF from pdb lifts the OTA's bias
+line. pdb's pull-up is W 0.3 um, because pdb's rise is the wake's largest draw from vdd.
+
+Running, the footer carries every unit's current, 21.6 uA at 27 C, and drops at most 3.8 mV (ff,
+1.08 V, 85 C). The headroom rows count that drop, because the compliance bench's replica sits on
+the same rail.
 
 The powerdown bench runs the generator through three wakes at -40 and 85 C: after a 10 us supply
 ramp with pd high (word 1 latched in power-down), after a 200 ns pulse, and after 24 us with word 2
 strobed in the middle. Supply current is the vdd pin plus both delivered currents, read 21 to 24 us
-into the last power-down. Wake is pd falling to both currents within 1% of their final values, and
-overshoot is read from 100 ns after pd falls. Worst of -40 and 85 C (powerdown bench, in the run of
-.ci/run on commit a11b0ac, 2026-12-22):
+into the last power-down. Wake is pd falling to both currents within 1% of their final values.
+Overshoot and the peak drawn from vdd and both outputs together are counted from the edge of pd
+that starts each wake, worst of the three. Worst of -40 and 85 C (``signoff sim`` runs of the
+powerdown bench at each corner on commit ea37c57, 2026-12-23, all six blocks extracted):
 
 ==========================================  ==========  =========  =========  =========
 Figure                                      Limit       typical    slow_cold  fast_hot
 ==========================================  ==========  =========  =========  =========
-supply current in power-down, 85 C          100 nA      51.8 nA    7.5 nA     256.9 nA
-supply current in power-down, -40 C         100 nA      5.9 nA     1.0 nA     33.1 nA
-each delivered current, 85 C                1 nA        4.94 nA    0.50 nA    22.6 nA
-each delivered current, -40 C               1 nA        0.03 nA    0.02 nA    0.05 nA
-sleep, to below 1% of full scale            2 us        0.020 us   0.021 us   0.020 us
-wake, 24 us power-down with a strobe        20 us       2.01 us    2.42 us    1.62 us
-wake after the supply ramp                  20 us       2.01 us    2.53 us    1.57 us
-wake after a 200 ns pulse                   20 us       2.03 us    2.43 us    1.70 us
-overshoot while waking                      10%         2.70%      2.46%      2.21%
-charge from the pins, first 100 ns          none        3.01 pC    2.33 pC    3.80 pC
-peak current from the pins, first 100 ns    none        1.92 mA    1.06 mA    3.05 mA
+supply current in power-down, 85 C          100 nA      10.6 nA    4.5 nA     39.8 nA
+supply current in power-down, -40 C         100 nA      2.6 nA     1.9 nA     5.5 nA
+each delivered current, 85 C                1 nA        0.040 nA   0.032 nA   0.098 nA
+each delivered current, -40 C               1 nA        0.021 nA   0.020 nA   0.033 nA
+sleep, to below 1% of full scale            2 us        0.012 us   0.015 us   0.011 us
+wake, 24 us power-down with a strobe        20 us       2.17 us    2.55 us    1.85 us
+wake after the supply ramp                  20 us       2.19 us    2.47 us    1.80 us
+wake after a 200 ns pulse                   20 us       2.15 us    2.52 us    1.82 us
+overshoot while waking                      10%         5.28%      5.28%      3.25%
+peak from vdd and both outputs, waking      300 uA      132 uA     73 uA      227 uA
+charge from the pins, first 100 ns          none        2.28 pC    1.80 pC    2.80 pC
 ==========================================  ==========  =========  =========  =========
 
 Every wake comes back at the latched word with full scale within 0.8 to 1.2 of 10 uA x T/300
-(awake = 1 at every corner and both temperatures). Two rows are not met. Hot, each delivered
-current leaks 4.9 nA at typical and 22.6 nA at fast_hot against 1 nA, and the supply draws 257 nA at
-fast_hot against 100 nA. A unit runs in weak inversion only 0.15 to 0.2 V above its off state, so
-vbn and vcas at vss lower its current only a few hundred times, and with both switches of a segment
-open the delivered current is the off current of its W 3 um L 0.13 um on switches. Meeting 1 nA
-needs the unit sources on their own rail behind a footer that power-down opens, which means the
-array is redrawn. Both rows stand on the pending list with these figures.
+(awake = 1 at every corner and both temperatures). The worst overshoot is at 85 C. The charge in
+the first 100 ns of the last wake is mostly pdb's rise into the OTA's kick capacitor and the
+gates it drives.
 
-Closing the switches at the wake onto tails that sat at vss draws the charge and peak in the table
-above within 100 ns. This is the same 100 ns budget of the register and drivers that the settling
-figure holds.
+Supply current in power-down by block at 85 C, from a DC operating point with pd high and each
+block's vdd fed through its own 0 V source, on the extracted netlists of the fast_hot and typical
+runs above. The budget is the architecture's split of the 100 nA row:
 
-Supply current in power-down by block, from the bench at 81 to 84 us with each block's vdd fed
-through its own 0 V source (copies of the run folders of ``signoff sim`` runs of the powerdown
-bench at typical and fast_hot, 2026-12-22, on the circuit of commit ca3ef88, before the OTA's bias
-branch was redrawn; the whole run of a11b0ac reads 256.9 nA at fast_hot):
+==============================================  ==========  ==========  ====================
+Block, 85 C                                     typical     fast_hot    budget
+==============================================  ==========  ==========  ====================
+segment drivers                                 2.07 nA     12.16 nA    20 nA
+arrays and footer, into the dump                1.41 nA     6.38 nA     10 nA
+OTA                                             3.76 nA     11.86 nA    15 nA
+array_bias, start-up and core, holds included   1.62 nA     8.88 nA     20 nA
+delivered, I and Q                              0.03 nA     0.17 nA
+total                                           8.9 nA      39.5 nA     100 nA
+==============================================  ==========  ==========  ====================
 
-==============================================  ==========  ==========
-Block, 85 C                                     typical     fast_hot
-==============================================  ==========  ==========
-segment drivers                                 25.5 nA     140.0 nA
-rest of array_bias                              1.6 nA      9.6 nA
-OTA (output sinks behind their open footer)     3.9 nA      12.9 nA
-core and start-up                               0.1 nA      0.4 nA
-arrays into the dump                            10.8 nA     49.6 nA
-delivered, I and Q                              9.9 nA      45.1 nA
-total                                           51.8 nA     257.6 nA
-==============================================  ==========  ==========
-
-In the drivers, most of it is gate current. Each driver's two pull-down NMOS (W 0.15 um L 4 um) hold
-their gates at vdd in power-down, and the kit's thin oxide passes about 4.9 nA through each at
-fast_hot 85 C (8 nA/um2). The pull-ups (W 1.5 um L 0.2 um) add about 1.5 nA each.
-
-At -40 C every block leaks far less, and the whole generator draws at most 33 nA (fast_hot).
+The DC split reads 8.9 nA at typical where the bench reads 10.6 nA, 21 to 24 us into its
+power-down. At fast_hot the two agree within 0.4 nA.
 
 The model
 ---------
@@ -590,17 +583,18 @@ Noise
 
 The noise bench runs .noise on the whole generator at word 1 (I 21 units, Q 14 units) into the VGA
 loads, from 1 Hz to 10 MHz. The part common to I and Q only scales the vector. The part between
-them moves the phase by sin(phi) cos(phi) (dQ/Q - dI/I), at phi = 33.75 deg. ``make noise`` of
-2026-12-22 printed:
+them moves the phase by sin(phi) cos(phi) (dQ/Q - dI/I), at phi = 33.75 deg. The bench starts
+from the settled start-up's node voltages (nenbias.settled). ``make noise`` of 2026-12-23 on commit
+d841c33, with all six blocks extracted, printed:
 
 ===============================  ==========  ==========  ==========
 Figure, rms over 1 Hz to 10 MHz  typical     slow_cold   fast_hot
 ===============================  ==========  ==========  ==========
-I current                        0.192%      0.219%      0.172%
-Q current                        0.195%      0.224%      0.174%
-common to I and Q                0.184%      0.209%      0.165%
+I current                        0.189%      0.215%      0.171%
+Q current                        0.193%      0.220%      0.173%
+common to I and Q                0.181%      0.205%      0.164%
 between I and Q                  0.086%      0.104%      0.074%
-phase                            0.023 deg   0.027 deg   0.020 deg
+phase                            0.023 deg   0.028 deg   0.020 deg
 ===============================  ==========  ==========  ==========
 
 At typical the OTA gives 66% of the noise power of I, the core 18.5%, the array 11% and array_bias
@@ -608,7 +602,7 @@ At typical the OTA gives 66% of the noise power of I, the core 18.5%, the array 
 33.80 nV per root hertz, 4kTR of its 68.9 kOhm), and the PTAT resistor is 6% of the noise power of
 I. The VGA load's own diode adds about 0.004% of I, because the cascoded sinks keep its noise out of
 the delivered current. These splits come from noise runs with a summary point, made while the bench
-was written, and are not repeated by ``make noise``.
+was written on the schematic blocks, and are not repeated by ``make noise``.
 
 Plots
 -----

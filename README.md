@@ -15,21 +15,25 @@ on a strobe and updates both magnitude codes and both sign bits on one edge.
                  vdd
                   |
    +--------------+----------------+
-   | ptat_core  (npn13G2 1:8, rppd) |<--- startup (drawn; feeds va at zero current)
+   | ptat_core  (npn13G2 1:8, rppd) |<--- startup (feeds va at zero current)
    |   va, vb ---> ota ---> vbp ----+---> PMOS copies of the core PMOS (W 4 um, L 8 um)
-   |   (core drawn, judged alone; ota drawn)
    +--------------------------------+         |
           ota has its own rppd bias branch    v
                        array_bias: 2 copies into iref, level shift iref -> vbn,
-                                   vcas one cascode VGS over a flat vr, segment drivers
-                                              | iref, vbn, vcas, on/off gate pairs
-   pd ---> array_bias makes pdb, pdh ---> holds and cuts in the OTA, start-up, array_bias and drivers
+                                   vcas one cascode VGS over a flat vr, pd inverters
+                                              | iref, vbn, vcas, pdb
+   pd ---> array_bias makes pdb, pdh ---> holds and cuts in the OTA, start-up, array_bias,
+                                          the array's footer and seg_drivers
    phase[3:0], strobe, rst_n                  v
-   ---> phase_register ---> seg_i[3:0] ---> sink_array  (drawn) reference of 4 units fed at iref
-                       ---> seg_q[3:0] --->             I: 25 units in 5+9+7+4 ---> iout_i
-                                                        Q: 25 units in 5+9+7+4 ---> iout_q
-                       ---> neg_i, neg_q (to the VGA quadrant switches)
+   ---> phase_register ---> seg_i[3:0] ---> seg_drivers ---> sink_array  reference of 4 units at iref
+                       ---> seg_q[3:0] --->  (on/off gate     I: 25 units in 5+9+7+4 ---> iout_i
+                                              pairs)          Q: 25 units in 5+9+7+4 ---> iout_q
+                       ---> neg_i, neg_q (to the VGA quadrant switches)    unit sources on vsrc,
+                                                                           one footer to vss
 ```
+
+Every block is drawn, and every bench of the whole generator simulates the six extracted netlists;
+only the top's own wiring is still an estimate (cells/nenbias.spice) until the blocks are assembled.
 
 ## Results
 
@@ -147,10 +151,10 @@ and fast_hot), and powerdown_supply_cold catches it at every corner (fault check
 
 ### Layout
 
-Four blocks are drawn, each by one floor-plan script under layout/ that shares only the layers,
+All six blocks are drawn, each by one floor-plan script under layout/ that shares only the layers,
 boxes, vias and kit-device loading of layout/shapes.py and layout/kit_devices.py. Each has its own
 configuration with DRC, LVS, extraction, one row on the block alone and its area (the lvs figure
-BLOCK.area_um2 of each configuration in the run of .ci/run on commit 33f9fa7):
+BLOCK.area_um2 of each configuration in the run of .ci/run named under Results):
 
 | Block | Area | Budget | Configuration |
 |---|---|---|---|
@@ -158,15 +162,20 @@ BLOCK.area_um2 of each configuration in the run of .ci/run on commit 33f9fa7):
 | ptat_core | 930 um2 | 1,400 um2 | signoff/ptat_core.toml |
 | ota | 1,901 um2 | 2,000 um2 | signoff/ota.toml |
 | startup | 213 um2 | 250 um2 | signoff/startup.toml |
-| drawn so far | 10,313 um2 | 10,919 um2 | |
+| array_bias | 2,045 um2 | 2,300 um2 | signoff/array_bias.toml |
+| seg_drivers | 555 um2 | 600 um2 | signoff/seg_drivers.toml |
+| all blocks | 12,913 um2 | 13,819 um2 | |
 
-array_bias (2,300 um2 with 600 more for the taper) and the assembly's wiring (1,100 um2) are still
-to draw, within 15,000 um2 in all. `make layout` draws the blocks and `make plots` these pictures
-(layout/plot.py).
+The assembly's wiring (1,100 um2) and the taper's 600 um2 are still to come, within 15,000 um2 in
+all. `make layout` draws the blocks and `make plots` these pictures (layout/plot.py).
 
 ![sink_array](doc/plots/sink_array.png)
 
 ![ptat_core](doc/plots/ptat_core.png) ![ota](doc/plots/ota.png) ![startup](doc/plots/startup.png)
+
+![array_bias](doc/plots/array_bias.png)
+
+![seg_drivers](doc/plots/seg_drivers.png)
 
 ## Running it
 
