@@ -339,13 +339,12 @@ and not found serious. Building the mode showed otherwise for both, and found on
        were 123 nA (typical) and 302 nA (fast_hot) at 85 C. The drivers' W 1 um pull-ups leak 161 nA
        together at fast_hot 85 C, against the few nA that the review estimated.
      - serious
-     - Both steering switches of every segment open in power-down, which brings delivered current to
-       4.9 nA (typical) and 22.6 nA (fast_hot) at 85 C. With the pull-ups at L 0.2 um and a footer under
-       the OTA's sinks the supply draws 52 and 258 nA. Open: the 1 nA and 100 nA rows need the unit
-       sources on their own rail behind a footer, so the array must be redrawn, and the drivers'
-       pull-down gates gated in power-down.
-     - rows powerdown_delivered and powerdown_supply (on the pending list), powerdown_supply_cold and
-       the fault that leaves the start-up's leaker on
+     - The unit sources sit on vsrc behind one footer that pdb opens, the drivers are rebuilt from
+       minimum NMOS pairs (finding 37), and in power-down every segment is steered to the dump. At
+       fast_hot 85 C the generator draws 39.8 nA and each output 0.098 nA.
+     - rows powerdown_supply and powerdown_delivered at -40 and 85 C at every corner,
+       array_powerdown_supply of sink_array's configuration with the fault that ties the footer's
+       gate to vdd, powerdown_supply_cold with the fault that leaves the start-up's leaker on
    * - P2
      - On the wake the OTA's nbias rises through 2.6 MOhm alone, so the loop reaches full current before
        the output sinks hold vbp: 10.1% overshoot at typical -40 C.
@@ -356,11 +355,15 @@ and not found serious. Building the mode showed otherwise for both, and found on
      - row powerdown_overshoot at -40 and 85 C at every corner
    * - P3
      - With both switches open the tails fall to vss, and closing them at the wake draws 2.1 to 3.8 pC
-       from the pins within 100 ns, with peaks of 0.8 to 3.1 mA (the whole run of a11b0ac).
-     - remark
-     - Overshoot is read from 100 ns after pd falls, the budget of the register and the drivers that the
-       settle figure also holds. The charge and peak are printed and given in the datasheet.
-     - powerdown bench (wake_charge_fc, wake_peak_ua)
+       from the pins within 100 ns, with peaks of 0.8 to 3.1 mA (the whole run of a11b0ac). Reading the
+       overshoot from 100 ns after pd falls hid it.
+     - serious
+     - No tail sits at vss any more: in power-down every segment goes to the dump. Overshoot and the
+       peak drawn from vdd and both outputs are counted from the edge of pd that starts each wake. The
+       peak then came from pdb's rise and the drivers switching together (about 320 uA at fast_hot
+       -40 C), so pdb's pull-up is W 0.3 um: 227 uA at worst.
+     - rows powerdown_overshoot and powerdown_wake_peak (at most 300 uA), both at -40 and 85 C at every
+       corner
 
 Lesser remarks
 --------------

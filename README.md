@@ -136,16 +136,14 @@ delivered I/Q vectors with their phase errors at the three corners, and the I fu
 T/300. It also draws the settling waveform of doc/datasheet.rst, and `make yield` its histogram.
 
 With pd high the generator holds vbp at vdd, cuts the OTA's bias branch and the start-up's leaker,
-holds vbn and vcas at vss and opens both steering switches of every segment. The register keeps
-latching, and when pd falls the start-up brings the loop back at the word that it holds. Waking
-takes at most 2.5 us at every corner and both temperature ends, after a supply ramp with pd high,
-after a 200 ns pulse and after 24 us with a strobe inside. Hot, the leakage of the units' switches,
-of the drivers and of the array through the dump leaves up to 22.6 nA in each delivered current and
-257 nA from the supply at fast_hot, so those two rows are on signoff/pending. The datasheet gives the
-supply current in power-down by block. A slip that leaves the start-up's leaker gated on vdd
-raises the cold power-down current to 182 nA or more (182, 282 and 426 nA at slow_cold, typical
-and fast_hot), and powerdown_supply_cold catches it at every corner (fault check of the run of
-.ci/run on commit ca3ef88).
+holds vbn and vcas at vss, opens the footer under every unit's source and steers every segment to
+the dump. The register keeps latching, and when pd falls the start-up brings the loop back at the
+word that it holds. At fast_hot 85 C the generator then draws 39.8 nA and each output 0.098 nA, and
+the datasheet splits that by block. Overshoot and the peak drawn while waking are counted from the
+edge of pd that starts each wake. A slip that ties the footer's gate to vdd makes the arrays alone
+draw far more than their 10 nA share in power-down, which array_powerdown_supply catches, and a slip
+that leaves the start-up's leaker gated on vdd is caught by powerdown_supply_cold at every corner
+(fault checks of the run named above).
 
 ![wake](doc/plots/powerdown.png)
 
