@@ -29,6 +29,7 @@ xload_i load_i vload vcopy vcopy_drain vga_load
 xload_q load_q vload vcopy vcopy_drain vga_load
 
 .control
+* At slow_cold the operating point is the ramped start-up of the configuration's optran.
 op
 
 * Full scale is the product of three ratios: the core current, the two reference copies against

@@ -41,6 +41,7 @@ save i(vmeas_i)
 * The settling band is 1% of a step of about 100 nA, so 1 nA, which reltol 1e-4 on 10 uA
 * would blur.
 option reltol=1e-6
+* At slow_cold the operating point is the ramped start-up of the configuration's optran.
 tran 5n 25u 0 10n
 let current = i(vmeas_i)
 

@@ -65,6 +65,7 @@ xload_q load_q vload vcopy_q vcopy_drain vga_load
 
 .control
 save i(vmeas_i) i(vmeas_q) i(vcopy_i) i(vcopy_q)
+* At slow_cold the operating point is the ramped start-up of the configuration's optran.
 tran 1n 22.001u 0 2n
 set wr_vecnames
 wrdata settle.dat i(vmeas_i) i(vmeas_q) i(vcopy_i) i(vcopy_q)

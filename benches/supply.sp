@@ -33,6 +33,7 @@ xload_q load_q vdd vcopy vcopy_drain vga_load
 .control
 save vmeas_i#branch
 
+* At slow_cold the operating point is the ramped start-up of the configuration's optran.
 * current at the nominal supply, from the op
 * A shell variable carries it, as vectors stay behind in the op plot.
 op
