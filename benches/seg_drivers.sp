@@ -209,9 +209,9 @@ echo "powerdown_dump = $&powerdown_dump"
 * Static current from vdd and from the segment lines and pdb that feed the block, less what
 * the switch gates that are high take through their own oxide. Every driver is high in the
 * first window, low in the second, and in power-down with every segment low, then high, so the
-* largest is the worst word's. At slow_cold the nodes between series NMOS, kicked below vss by
-* their falling gates, are still recovering in the second window, and the schematic reads
-* 1.5 nA there against 0.06 nA of leakage.
+* largest is the worst word's. At slow_cold the nodes between series NMOS, kicked by their
+* gates' edges, are still recovering 60 ns after every segment has moved, so those windows read
+* more than the leakage (1.9 nA in power-down with every segment high, 0.2 nA in the others).
 let block = -i(vdd) + i(vm_pdb) * (i(vm_pdb) gt 0)
 foreach segment i0 i1 i2 i3 q0 q1 q2 q3
   let from_line = -i(vseg_$segment)
