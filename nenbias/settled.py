@@ -11,16 +11,10 @@ from pathlib import Path
 from nenbias import spice
 
 # Where Newton and stepping fail, the supplies ramp over 20 us and the circuit runs to 200 us, as
-# the generator starts in silicon.
-SETTLE = [
-    ".control",
-    "optran 1 1 1 100n 200u 20u",
-    "op",
-    "set filetype=ascii",
-    "write settled.raw",
-    ".endc",
-    ".end",
-]
+# the generator starts in silicon. At ss, 1.32 V and -40 C that start-up stopped on "timestep too
+# small" with 100 ns steps, so a second try takes 20 ns steps and a 50 us ramp.
+STARTUPS = ("optran 1 1 1 100n 200u 20u", "optran 1 1 1 20n 200u 50u")
+SETTLE = [".control", "{startup}", "op", "set filetype=ascii", "write settled.raw", ".endc", ".end"]
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -32,8 +26,17 @@ def settle(template, folder, includes):
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     circuit = lines[:starts[0]] if starts else [line for line in lines if line.strip().lower() != ".end"]
     title = template.read_text().splitlines()[0]
-    spice.write_deck(folder, "settle", title, includes, circuit + SETTLE)
-    spice.ngspice(folder, "settle")
+    failures = []
+    for startup in STARTUPS:
+        control = [line.format(startup=startup) for line in SETTLE]
+        spice.write_deck(folder, "settle", title, includes, circuit + control)
+        try:
+            spice.ngspice(folder, "settle")
+            break
+        except RuntimeError as error:
+            failures.append(f"{startup}: {error}")
+    else:
+        raise RuntimeError("no start-up settled: " + "; ".join(failures))
     path = folder / "nodeset.spice"
     path.write_text(nodesets(folder / "settled.raw"))
     return path
