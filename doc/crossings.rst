@@ -51,16 +51,20 @@ the cold and hot entries of a passives crossing give the same figures for those 
 Run
 ---
 
-* Date: 2026-12-22.
+* Date: 2026-12-23.
 * Command: ``make crossings``, which is ``signoff sim extra/crossings.toml release loop
-  compliance tempco states -j 8 --out build/crossings`` after ``make layout``.
-* Tree: this one, with sink_array drawn and extracted in every bench. The core, OTA, start-up and
-  array_bias are schematic.
+  compliance tempco states -j 5 --out build/crossings`` after ``make layout``.
+* Tree: commit 05e574f, with all six blocks drawn and extracted in every bench.
+* At ss_cold_high the settled start-up of tempco and compliance stopped on "timestep too small"
+  with 100 ns steps. Those two benches were run again there (``signoff sim extra/crossings.toml
+  tempco compliance --corner ss_cold_high``) with the second start-up of 20 ns steps that
+  nenbias.settled now tries (commit 7118f4b), and their figures below come from that run.
 
-Every row held at every corner, the two margin rows of the output stack among them. The margins are
-tightest at ss_bcs_hot (57.9 mV for the sink, 57.6 mV for the cascode), where slow MOS at the low
-supply drops the most across the steering switch. The first drawing, with the sink at W 1 um L 8 um
-and a PTAT vr, had left the sink 4.0 mV there.
+Every row held at every corner. The margins of the output stack are tightest at ss_bcs_hot (54.5 mV
+for the sink, 56.9 mV for the cascode), where slow MOS at the low supply drops the most across the
+steering switch and the footer drops 4.2 mV, its most at any corner. Before the footer the sink kept
+57.9 mV there, and the first drawing, with the sink at W 1 um L 8 um and a PTAT vr, had left it
+4.0 mV. The footer's drop stays within its 5 mV budget everywhere.
 
 Results
 -------
@@ -68,25 +72,25 @@ Results
 =============================  ==================  ============  ===========  ===========  ===========  ===========  ===========
 Figure                         Limit               ss_cold_high  ff_hot_low   ss_bcs_cold  ss_bcs_hot   ff_wcs_cold  ff_wcs_hot
 =============================  ==================  ============  ===========  ===========  ===========  ===========  ===========
-release start_us, -40 / 85 C   at most 50 us       7.96 / 7.71   5.76 / 5.95  6.04 / 6.38  6.04 / 6.38  7.29 / 7.05  7.29 / 7.05
+release start_us, -40 / 85 C   at most 50 us       8.04 / 7.78   5.79 / 6.16  6.16 / 6.48  6.16 / 6.48  7.33 / 7.08  7.33 / 7.08
 release started, -40 / 85 C    at least 1          1 / 1         1 / 1        1 / 1        1 / 1        1 / 1        1 / 1
-phase margin (deg)             at least 45         79.6          71.0         71.3         72.5         78.1         78.3
-compliance shift (%)           at most 1           0.523         0.417        0.236        0.330        0.559        0.636
-sink margin at 0.4 V (mV)      at least 50         92.9          61.1         90.5         57.9         94.9         65.2
-cascode margin at 0.4 V (mV)   at least 50         126.8         58.1         122.0        57.6         124.9        60.2
-switch drop at 0.4 V (mV)                          1.2           3.7          6.2          6.8          0.9          1.5
-vr (mV)                                            184.7         198.7        183.7        198.6        184.8        200.4
-tracking (%)                   at most 3           0.310         0.314        0.405        0.405        0.179        0.179
-full scale at 27 C (uA)        7 to 13             8.984         10.93        10.92        10.92        8.977        8.977
+phase margin (deg)             at least 45         78.2          69.8         69.9         71.3         76.6         77.1
+compliance shift (%)           at most 1           0.521         0.419        0.231        0.332        0.560        0.638
+sink margin at 0.4 V (mV)      at least 50         92.6          57.7         89.1         54.5         94.7         63.1
+cascode margin at 0.4 V (mV)   at least 50         125.8         57.9         121.2        56.9         123.8        59.8
+switch drop at 0.4 V (mV)                          1.2           3.7          6.2          6.7          0.9          1.5
+footer drop (mV)               5, its budget       1.31          3.77         2.30         4.17         1.29         2.50
+vr (mV)                                            185.7         198.9        184.6        199.2        185.8        200.8
+tracking (%)                   at most 3           0.263         0.430        0.352        0.352        0.352        0.352
+full scale at 27 C (uA)        7 to 13             8.984         10.876       10.872       10.872       8.971        8.971
 worst-state phase error (deg)  at most 5.625       0.0630        0.0731       0.0662       0.0759       0.0628       0.0677
-RMS phase error (deg)          at most 1           0.0608        0.0624       0.0612       0.0631       0.0607       0.0613
-amplitude peak to peak (dB)    at most 0.5         0.0877        0.0863       0.0867       0.0856       0.0876       0.0874
-supply current (uA)            40 at typical only  20.96         36.53        24.45        36.03        21.36        30.93
+RMS phase error (deg)          at most 1           0.0608        0.0625       0.0612       0.0631       0.0607       0.0613
+amplitude peak to peak (dB)    at most 0.5         0.0891        0.0863       0.0868       0.0857       0.0876       0.0874
+supply current (uA)            40 at typical only  24.08         39.59        27.24        38.98        24.67        34.23
 =============================  ==================  ============  ===========  ===========  ===========  ===========  ===========
 
-The same run at the sign-off corners gave the same figures as the whole sign-off run in the README,
-and release start times (-40 / 85 C) of 6.82 / 6.57 us at typical, 7.73 / 8.42 us at slow_cold and
-5.57 / 5.69 us at fast_hot.
+The same run at the sign-off corners gave release start times (-40 / 85 C) of 6.89 / 6.63 us at
+typical, 7.79 / 8.52 us at slow_cold and 5.63 / 5.83 us at fast_hot.
 
 The first start-up cell at the crossings
 ----------------------------------------
@@ -107,4 +111,4 @@ ff_wcs        100 (never started)    15.9
 ============  =====================  =====================
 
 The cell now feeds the 1x diode instead, which the OTA cannot oppose, and the results above show
-every crossing started within 8.0 us.
+every crossing started within 8.1 us.
