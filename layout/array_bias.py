@@ -5,8 +5,9 @@ import sys
 
 import gdstk
 
-from shapes import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, box, contact_rail, contacts,
-                    hline, kit_npn, load_devices, pin, square, via1, via2, vline, write)
+from shapes import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, box, check_leg_body,
+                    contact_rail, contacts, hline, kit_npn, load_devices, pin, square, via1, via2,
+                    vline, write)
 
 DEVICES = ("npn", "leg", "finger", "cascode_nmos", "shift_nmos", "pull_nmos", "hold_nmos",
            "inverter_nmos", "inverter_pmos")
@@ -119,13 +120,7 @@ def leg_y(index):
 
 
 def check_legs(leg):
-    bodies = leg.get_polygons(layer=128, datatype=0)
-    if len(bodies) != 1:
-        raise SystemExit("the leg cell must hold one resistor body")
-    (x0, y0), (x1, y1) = bodies[0].bounding_box()
-    if abs(x1 - x0 - LEG_WIDTH) > 1e-6 or abs(y1 - y0 - LEG_LENGTH) > 1e-6:
-        raise SystemExit(f"leg body {x1 - x0:.3f} x {y1 - y0:.3f} um, not "
-                         f"{LEG_WIDTH} x {LEG_LENGTH} um")
+    check_leg_body(leg, LEG_WIDTH, LEG_LENGTH)
     if LEGS[0] != "d" or LEGS[-1] != "d" or "d" in LEGS[1:-1]:
         raise SystemExit("the divider needs one dummy leg at each end and none inside")
     active = LEGS[1:-1]

@@ -4,8 +4,8 @@ import sys
 
 import gdstk
 
-from shapes import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, box, contacts, hline,
-                    kit_npn, load_devices, pin, via1, via2, vline, write)
+from shapes import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, box, check_leg_body, contacts,
+                    hline, kit_npn, load_devices, pin, via1, via2, vline, write)
 
 DEVICES = ("npn", "leg", "finger")
 
@@ -81,13 +81,7 @@ def check_fingers():
 
 
 def check_legs(leg):
-    bodies = leg.get_polygons(layer=128, datatype=0)
-    if len(bodies) != 1:
-        raise SystemExit("the leg cell must hold one resistor body")
-    (x0, y0), (x1, y1) = bodies[0].bounding_box()
-    if abs(x1 - x0 - LEG_WIDTH) > 1e-6 or abs(y1 - y0 - LEG_LENGTH) > 1e-6:
-        raise SystemExit(f"leg body {x1 - x0:.3f} x {y1 - y0:.3f} um, not "
-                         f"{LEG_WIDTH} x {LEG_LENGTH} um")
+    check_leg_body(leg, LEG_WIDTH, LEG_LENGTH)
     active = [token for token in LEGS if token != "d"]
     if active != [str(index) for index in range(1, 9)] or LEGS[0] != "d" or LEGS[-1] != "d":
         raise SystemExit("legs must run 1 to 8 with a dummy at each end")

@@ -111,6 +111,16 @@ def kit_npn(npn):
     print(f"npn: one emitter window of {NPN_EMITTER[0]} x {NPN_EMITTER[1]} um in every unit (Nx=1)")
 
 
+def check_leg_body(leg, width, length):
+    """A kit rppd leg cell must hold exactly one resistor body of the drawn width and length."""
+    bodies = leg.get_polygons(layer=128, datatype=0)
+    if len(bodies) != 1:
+        raise SystemExit("the leg cell must hold one resistor body")
+    (x0, y0), (x1, y1) = bodies[0].bounding_box()
+    if abs(x1 - x0 - width) > 1e-6 or abs(y1 - y0 - length) > 1e-6:
+        raise SystemExit(f"leg body {x1 - x0:.3f} x {y1 - y0:.3f} um, not {width} x {length} um")
+
+
 def write(top, out_path):
     """Write the block and print its size and area, the figure its configuration judges."""
     library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
