@@ -182,20 +182,20 @@ The whole generator at typical, with the 16-state table:
     make states
 
 On a fresh machine this also installs the Python packages of requirements.txt, compiles the
-register and draws the blocks, because every bench of the whole generator simulates the extracted
-array, OTA and start-up. Another corner or bench: `make states CORNER=slow_cold`, `make bench
+register and draws the blocks, because every bench of the whole generator simulates the six
+extracted blocks. Another corner or bench: `make states CORNER=slow_cold`, `make bench
 BENCH=loop CORNER=fast_hot`. `make layout` writes each drawn block to build/gds/BLOCK.gds and
 prints the checks of its matching (the array's centroid offsets and ring, the core's npn centroid
-and finger order, the OTA's quad and mirror order, the start-up's device sizes).
+and finger order, the OTA's quad and mirror order, the start-up's device sizes, array_bias's PMOS
+row and divider centring, the drivers' row heights).
 
 The test command, which CI runs after building everything from source:
 
     make check
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/ (nenbias and
-sink_array, ptat_core, ota and startup), then prints signoff/pending. The whole of .ci/run took 946 s on an 8-core machine
-shared with other runs, in a fresh clone of commit 33f9fa7 on 2026-12-22, and gave the figures
-quoted above (every figure of its whole nenbias run equals that of a11b0ac).
+the six blocks' own: sink_array, ptat_core, ota, startup, array_bias and seg_drivers), then prints
+signoff/pending. CI_TIME_SENTENCE
 
 Longer runs are kept out of CI, and their results are recorded in doc/:
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
@@ -214,9 +214,11 @@ Longer runs are kept out of CI, and their results are recorded in doc/:
   draws to the model (nenbias/yield.py), splits the phase error by effect and sweeps full scale in
   1 C steps. Its results are recorded in doc/datasheet.rst.
 
-Every one of these was last run before power-down was added and before the core's resistor, the
-OTA's bias branch and the drawn OTA and start-up came in, so their recorded figures belong to that
-earlier tree and have not been re-run since.
+`make crossings`, `make noise` and `make tempco-mismatch` were run again on 2026-12-23 with every
+block extracted (the commits are named where their figures are given). `make mismatch-corners`,
+`make model-corners`, `make mismatch-long` and `make yield` were not: their recorded figures belong
+to the tree before power-down, with the schematic core, OTA, start-up and array_bias, and are kept
+with that date.
 
 `make model` compiles the Verilog-A model into build/model/, and `make flow` takes the register
 through the OpenROAD flow alone.
@@ -274,8 +276,9 @@ the 2.6 MOhm that one finger would need. Its Miller cap is a 25 um by 25 um cap_
 nulling resistor. Every PMOS on vbp
 (two in the core, two for the array reference, one for the vcas generator, two for the vr diode,
 and the start-up sense) is W 4 um, L 8 um with no cascode, so a supply step moves their drains
-alike. The segment drivers pull up fast and down slowly, so the steering switch that turns on
-conducts before the other lets go.
+alike. The segment drivers (seg_drivers) raise each switch gate at once and lower it late, so the
+steering switch that turns on conducts before the other lets go, and in power-down they steer every
+segment to the dump.
 
 ### Output stack
 
@@ -291,8 +294,9 @@ The sinks' drain voltage vr must then sit near 0.2 V at both temperature ends. A
 too low cold and too high hot, so vr takes a VBE share as well:
 vr = Rp (Icas + VBE/R2), with Rp = R1 || R2, where Icas is the 0.8 uA PTAT copy through two
 cascode replicas and VBE comes from an npn13G2 diode on two more copies. The two slopes cancel,
-and vr rises only from 0.184 to 0.199 V between -40 and 85 C at typical. Both terms are ratios of
-rppd, so the sheet-resistance corner drops out. vcas is one replica cascode VGS above vr.
+and vr rises only from 0.185 to 0.200 V between -40 and 85 C at typical. Both terms are ratios of
+rppd, so the sheet-resistance corner drops out: R1 and R2 are 3 and 16 legs of one 85.9 um leg,
+interleaved with R1 at the row's centre. vcas is one replica cascode VGS above vr.
 
 In weak inversion the sink needs only 0.13 V of VGS at fast_hot, so vbn lies below vr and the
 reference stack can no longer be diode-connected through its own cascode. The reference is fed at
@@ -316,7 +320,7 @@ within 60 mV of vdd and the injector leaks under 12 pA into va.
 
 The release bench holds the generator in that state with the supply up (vbp at vdd, va, vb and the
 OTA's first-stage output at 0 V) and lets go. It starts within 8.6 us at every corner at -40
-and 85 C, and within 8.0 us at every crossing (doc/crossings.rst), where the first cut never
+and 85 C, and within 8.1 us at every crossing (doc/crossings.rst), where the first cut never
 started at -40 C. A DC operating point from that state gives no figure: with source stepping and the
 transient operating point turned off, which ramp the supplies, ngspice finds no solution from that
 nodeset, so that point stays on signoff/pending.
@@ -351,6 +355,15 @@ cover the sink and cascode gates, and a vss Metal2 cover lies over every vbn lin
 above it, because the next row's lowest track otherwise saw vcas and vbn across 3 um. The buses of
 vss, vcas, vbn and the reference tail, the reference switch replica and the iref pin are on the
 left, where nothing moves. The tail buses, the steering pairs, the outputs and vdd are on the right.
+Under every row a Metal1 rail, vsrc, takes the unit sources beside a narrow substrate tap for the
+bodies, and a vsrc bus on the left joins the rails to the footer, which sits in the free corner
+below the reference's switch replica.
+
+seg_drivers is a strip of eight driver rows beside the steering pairs, each row at the height of
+the pair it drives and in the same order, so each switch line runs straight across. array_bias
+puts the five vbp copies in one row in the core PMOS's orientation between dummies, the two cascode
+replicas side by side, vr's 19 legs in one row with a dummy at each end, and the vr diode as the
+kit's own npn13G2 cell.
 
 ### Mismatch
 
@@ -421,5 +434,5 @@ in 30 misses the 1.5% stretch while the 3% limit holds.
 | flow/ | the register's configuration, constraints and hooks for the OpenROAD flow |
 | nenbias/ | phase.py (phase and amplitude from delivered currents), coupling.py (coupling of the moving nets onto vbn and vcas in the extracted array), model.py (the model bench), yield.py (the model's yield and temperature sweeps), logic.py and flow.py (the register's command benches), gmid.py and plots.py |
 | tests/ | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the configurations of the whole generator and of each block, and the pending list |
 | extra/ | configurations for the long runs outside CI |
