@@ -39,7 +39,7 @@ xload_q load_q vload vcopy vcopy_drain vga_load
 .control
 save i(vmeas_i) i(vmeas_q)
 * At slow_cold the operating point is the ramped start-up of the configuration's optran.
-tran 2n 6u
+tran 2n 6u 0 20n
 echo "k i_ua q_ua neg_i neg_q" > mismatch.dat
 let k = 0
 while k < 4

@@ -128,7 +128,7 @@ end
 * change, once vbn and vcas have settled. tw again, as the control language cannot read .param.
 option reltol=1e-4
 alter vhold_on dc = 1
-tran 2n 26.4u
+tran 2n 26.4u 0 20n
 let tw = 3.3u
 echo "window i_ua q_ua v_i v_q" > windows.dat
 let window = 0

@@ -51,7 +51,7 @@ xload_q load_q vload vcopy vcopy_drain vga_load
 .control
 save i(vsupply) i(vmeas_i) i(vmeas_q) v(neg_i) v(neg_q)
 * At slow_cold the operating point is the ramped start-up of the configuration's optran.
-tran 2n 19u
+tran 2n 19u 0 20n
 * tfirst and tstate again, as the control language cannot read .param
 let tfirst = 3u
 let tstate = 1u
