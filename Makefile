@@ -106,11 +106,20 @@ plots: layout
 test: python model
 	$(PYTHON) -m pytest -q tests
 
+# The blocks' own configurations run beside the whole generator's, each into its own log, which
+# is printed once all have finished. Their DRC, LVS and extraction run on one thread, so they use
+# what the generator's benches leave idle.
+BLOCK_CONFIGS := $(filter-out signoff/nenbias.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl model layout
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; signoff run signoff/nenbias.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # the test command: pending rows are printed whatever the verdict
 check: test

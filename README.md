@@ -37,62 +37,61 @@ only the top's own wiring is still an estimate (cells/nenbias.spice) until the b
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of signoff/nenbias.toml in the run of .ci/run
-on commit a11b0ac (2026-12-22), and from the runs of the block configurations (signoff/sink_array.toml,
-ptat_core.toml, ota.toml and startup.toml) in the run of .ci/run on commit 33f9fa7 of the same day. sink_array, the OTA and the
-start-up are drawn, and every bench of the whole generator simulates their extracted netlists
-(capacitance only). The core is drawn but judged in its own configuration only, because
-with the kit's self-heating back in its extracted npn13G2 ngspice finds no DC operating point at
-slow_cold in two benches (see signoff/pending). The whole generator therefore keeps the schematic
-core and array_bias, and signoff marks these rows "met on the schematic".
-The worst value over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and
-fast_hot (ff, 1.32 V, 85 C, bcs) is given, with the corner where it occurred.
+Every figure below comes from the whole `signoff run` of signoff/nenbias.toml and of the six block
+configurations in the run of .ci/run on commit 7118f4b (2026-12-23, a clone with nothing beside it).
+Every block is drawn, and every bench of the whole generator simulates the six extracted netlists
+(capacitance only); only the top's own wiring is an estimate. The worst value over the corners
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs)
+is given, with the corner where it occurred. Every row is met, and signoff/pending holds one
+project item (release_op, below).
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| worst-state phase error, register and 16 words (function, function_typical) | at most 5.625 deg | 0.069 deg | fast_hot | array, OTA, start-up extracted | met |
-| RMS phase error over 16 states | at most 1.0 deg | 0.061 deg | fast_hot | array, OTA, start-up extracted | met |
+| worst-state phase error, register and 16 words (function, function_typical) | at most 5.625 deg | 0.069 deg | fast_hot | all six extracted | met |
+| RMS phase error over 16 states | at most 1.0 deg | 0.061 deg | fast_hot | all six extracted | met |
 | RMS phase error of the drawn array alone | at most 1.0 deg | 0.061 deg | fast_hot | extracted | met |
-| worst-state phase error, mean + 3 sigma of 30 fixed-seed samples | at most 2.0 deg (stretch 1.0) | 0.38 deg | typical | array, OTA, start-up extracted | met |
-| peak-to-peak vector amplitude | at most 0.5 dB | 0.087 dB | slow_cold | array, OTA, start-up extracted | met |
-| full scale against T/300, -40 to 85 C | at most 3% (stretch 1.5%) | 0.32% | fast_hot | array, OTA, start-up extracted | met |
-| full-scale shift, 1.08 to 1.32 V | at most 2% | 0.31% | typical | array, OTA, start-up extracted | met |
-| full-scale shift, outputs 0.4 to 0.9 V (max minus min) | at most 1% | 0.61% | fast_hot | array, OTA, start-up extracted | met |
-| sink and cascode VDS over VDSAT, output at 0.4 V (project rows) | at least 50 mV each | 61 mV, 61 mV | fast_hot | array, OTA, start-up extracted | met |
-| settling to 1% after a strobe | at most 500 ns | 145 ns | typical | array, OTA, start-up extracted | met |
-| supply current, delivered currents included | at most 40 uA | 31.5 uA | typical | array, OTA, start-up extracted | met |
-| start-up from zero under a 10 us ramp, -40 and 85 C | at most 50 us | 10.9 us | typical, -40 C | array, OTA, start-up extracted | met |
-| start-up released from the zero-current state at full supply, -40 and 85 C (project rows) | at most 50 us, started | 8.6 us | slow_cold, 85 C | array, OTA, start-up extracted | met |
-| OTA loop phase margin | at least 45 deg | 70 deg | fast_hot | array, OTA, start-up extracted | met |
-| OTA loop phase margin, beside the locked row (project row) | at least 60 deg | 70 deg | fast_hot | array, OTA, start-up extracted | met |
-| reference loop, 1% step of the reference current at iref: overshoot (project row) | at most 20% | 8.8% | typical | array, OTA, start-up extracted | met |
-| the same, settled within 1% of the step (project row) | at most 5 us | 1.5 us | typical | array, OTA, start-up extracted | met |
-| I and Q full scale at 27 C (project rows) | 9.5 to 10.5 uA at typical, 7 to 13 uA at every corner | 9.86 uA | typical | array, OTA, start-up extracted | met |
-| power-down supply current, vdd pin and delivered, -40 and 85 C (project rows) | at most 100 nA | 257 nA | fast_hot, 85 C | array, OTA, start-up extracted | missed hot at fast_hot, pending |
-| each delivered current in power-down, -40 and 85 C (project row) | at most 1 nA | 22.6 nA | fast_hot, 85 C | array, OTA, start-up extracted | missed hot at typical and fast_hot, pending |
-| sleep, pd rising to both currents under 1% of full scale (project row) | at most 2 us | 0.021 us | slow_cold, 85 C | array, OTA, start-up extracted | met |
-| wake after a supply ramp, a 200 ns pulse and 24 us of power-down (project rows) | at most 20 us, awake | 2.5 us | slow_cold, 85 C | array, OTA, start-up extracted | met |
-| overshoot while waking (project row) | at most 10% | 2.7% | typical, 85 C | array, OTA, start-up extracted | met |
-| coupling from every moving net onto vbn, worst code change (project row) | at most 10 fF | 0.44 fF | | extracted | met |
-| coupling from every moving net onto vcas, worst code change (project row) | at most 10 fF | 1.58 fF | | extracted | met |
-| DRC and LVS of sink_array | zero errors, match | 0 errors, 173 devices match | | drawn | met |
-| DRC and LVS of ptat_core, ota and startup (their own configurations) | zero errors, match | 0 errors, match | | drawn | met |
+| worst-state phase error, mean + 3 sigma of 30 fixed-seed samples | at most 2.0 deg (stretch 1.0) | 0.38 deg | typical | all six extracted | met |
+| peak-to-peak vector amplitude | at most 0.5 dB | 0.087 dB | slow_cold | all six extracted | met |
+| full scale against T/300, -40 to 85 C | at most 3% (stretch 1.5%) | 0.36% | fast_hot | all six extracted | met |
+| full-scale shift, 1.08 to 1.32 V | at most 2% | 0.37% | typical | all six extracted | met |
+| full-scale shift, outputs 0.4 to 0.9 V (max minus min) | at most 1% | 0.62% | fast_hot | all six extracted | met |
+| sink and cascode VDS over VDSAT, output at 0.4 V (project rows) | at least 50 mV each | 58.5 mV, 59.8 mV | fast_hot | all six extracted | met |
+| settling to 1% after a strobe | at most 500 ns | 143 ns | typical | all six extracted | met |
+| supply current, delivered currents included | at most 40 uA | 31.5 uA | typical | all six extracted | met |
+| start-up from zero under a 10 us ramp, -40 and 85 C | at most 50 us | 10.9 us | typical, -40 C | all six extracted | met |
+| start-up released from the zero-current state at full supply, -40 and 85 C (project rows) | at most 50 us, started | 8.5 us | slow_cold, 85 C | all six extracted | met |
+| OTA loop phase margin | at least 45 deg | 69.6 deg | fast_hot | all six extracted | met |
+| OTA loop phase margin, beside the locked row (project row) | at least 60 deg | 69.6 deg | fast_hot | all six extracted | met |
+| reference loop, 1% step of the reference current at iref: overshoot (project row) | at most 20% | 9.2% | typical | all six extracted | met |
+| the same, settled within 1% of the step (project row) | at most 5 us | 1.56 us | typical | all six extracted | met |
+| I and Q full scale at 27 C (project rows) | 9.5 to 10.5 uA at typical, 7 to 13 uA at every corner | 9.84 uA | typical | all six extracted | met |
+| power-down supply current, vdd pin and delivered, -40 and 85 C (project rows) | at most 100 nA | 39.8 nA | fast_hot, 85 C | all six extracted | met |
+| each delivered current in power-down, -40 and 85 C (project row) | at most 1 nA | 0.098 nA | fast_hot, 85 C | all six extracted | met |
+| sleep, pd rising to both currents under 1% of full scale (project row) | at most 2 us | 0.015 us | slow_cold, -40 C | all six extracted | met |
+| wake after a supply ramp, a 200 ns pulse and 24 us of power-down (project rows) | at most 20 us, awake | 2.55 us | slow_cold, 85 C | all six extracted | met |
+| overshoot while waking, from pd falling, worst of three wakes (project row) | at most 10% | 5.3% | typical, 85 C | all six extracted | met |
+| peak from vdd and both outputs while waking, from pd falling (project row) | at most 300 uA | 227 uA | fast_hot, 85 C | all six extracted | met |
+| arrays and footer alone in power-down (project row of sink_array) | at most 10 nA | 6.5 nA | fast_hot | extracted | met |
+| coupling from every moving net onto vbn, worst code change (project row) | at most 10 fF | 0.44 fF |  | extracted | met |
+| coupling from every moving net onto vcas, worst code change (project row) | at most 10 fF | 1.58 fF |  | extracted | met |
+| DRC and LVS of the six blocks, and their areas (their own configurations) | zero errors, match, each block's line | 0 errors, match, 12,913 um2 in all |  | drawn | met |
 | core branch current against I(27 C) x T/300, the core alone under an ideal amplifier (project row) | at most 3% | 0.29% | fast_hot | extracted | met |
-| OTA loop phase margin, the OTA alone around the schematic core (project row) | at least 60 deg | 70 deg | fast_hot | extracted | met |
+| OTA loop phase margin, the OTA alone around the schematic core (project row) | at least 60 deg | 69.9 deg | fast_hot | extracted | met |
+| sink and cascode margin, array_bias alone (project row) | at least 50 mV | 57.9 mV | fast_hot | extracted | met |
+| segment drivers alone: make-before-break overlap, leakage, power-down to the dump (project rows) | at least 0.2 ns, at most 20 nA, 1 | 0.54 ns, 15.1 nA, 1 | fast_hot | extracted | met |
 | start-up alone released from the zero-current state, -40 and 85 C (project rows) | at most 50 us, started | 8.4 us | slow_cold, 85 C | extracted | met |
-| areas of ptat_core, ota and startup (project rows) | at most 1,400, 2,000 and 250 um2 | 930, 1,901 and 213 um2 | | drawn | met |
 | Verilog-A model against transistors on RMS phase error, predicted | within 0.3 deg | 0.0040 deg | fast_hot | model | met |
-| the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0034 deg | typical | model | met |
-| model against transistors, worst state, signed (project row) | within 0.05 deg | 0.011 deg | fast_hot | model | met |
-| model's full scale at the corner's temperature against the transistors' (project row) | within 1% | 0.19% | fast_hot | model | met |
-| model's full scale at 0 and 60 C against the transistors' (project row) | within 1% | 0.16% | fast_hot | model | met |
+| the same, every one of 30 fixed-seed samples (project row) | within 0.3 deg | 0.0037 deg | typical | model | met |
+| model against transistors, worst state, signed (project row) | within 0.05 deg | 0.012 deg | fast_hot | model | met |
+| model's full scale at the corner's temperature against the transistors' (project row) | within 1% | 0.20% | fast_hot | model | met |
+| model's full scale at 0 and 60 C against the transistors' (project row) | within 1% | 0.17% | fast_hot | model | met |
 | model's own RMS phase error (project row) | at most 1.0 deg | 0.065 deg | fast_hot | model | met |
-| register testbench and reset test in Icarus | 0 failures | 0 of 2193 checks | | RTL | met |
-| register setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 12.57 ns, 0.30 ns | | routed | met |
-| register route violations, and segment bits against array_bias (project row) | 0 | 0, 0 | | routed | met |
+| register testbench and reset test in Icarus | 0 failures | 0 |  | RTL | met |
+| register setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 12.57 ns, 0.30 ns |  | routed | met |
+| register route violations, and segment bits against seg_drivers (project row) | 0 | 0, 0 |  | routed | met |
 
 The settling figure contains a 100 ns budget for the register's own gate delay, which the RTL
-does not model. Measured from the strobe edge, the delivered currents settle in 45 ns.
+does not model. Measured from the strobe edge, the delivered currents settle in 43 ns.
 Supply current does not depend on the state (the spread over the 16 words is under 0.003 uA),
 because the sinks steer to a dump at vdd and never turn off. The quantisation of the unit counts
 alone gives 0.060 deg and 0.088 dB, so the transistor figures above sit at that floor.
@@ -101,13 +100,13 @@ The model bench fits the Verilog-A model with both outputs of one instance held 
 level pairs, each read 3 us after its code change, full scale at -40, 27 and 85 C, and full scale at
 0.5 and 0.8 V for the output resistance. In the same deck and mismatch draw it then judges the model
 on what the fit never sees: the 16 words into the VGA loads, where each output sits at its own
-voltage, and full scale into the loads at 0 and 60 C. The model predicts every state within 0.011
-deg and full scale within 0.19% at every corner, and over the 30 samples at every corner within 0.013
-deg and 0.30% (`make model-corners`, 2026-12-22, for slow_cold and fast_hot, on the tree before
-power-down was added). A slip in array_bias
-that feeds I segment 1's driver from seg_i2 moves the model's own RMS phase error to 10.1 deg or more,
-and a slip in the model that refers its PTAT law to 0 C moves its full scale at 0 and 60 C by 9.8%,
-each at every corner (the fault check of the same whole run). The 1000-draw yield and the split of
+voltage, and full scale into the loads at 0 and 60 C. The model predicts every state within 0.012
+deg and full scale within 0.20% at every corner. Over 30 samples at slow_cold and fast_hot it last
+predicted within 0.013 deg and 0.30% (`make model-corners`, 2026-12-22, on the tree before
+power-down, not run again since). A slip in seg_drivers that feeds I segment 1's driver from seg_i2
+moves the model's own RMS phase error to 10.1 deg or more, and a slip in the model that refers its
+PTAT law to 0 C moves its full scale at 0 and 60 C by 9.8 to 9.9%, each at every corner (the fault
+check of the same whole run). The 1000-draw yield and the split of
 phase error by effect are in doc/datasheet.rst.
 
 The compliance bench prints the saturation margins (VDS minus VDSAT) of the output stack with the
@@ -117,12 +116,15 @@ and the cascode 23 mV at fast_hot. Now they keep:
 
 | Corner | sink | cascode | switch drop | vr |
 |---|---|---|---|---|
-| typical | 76.5 mV | 90.9 mV | 2.1 mV | 192.5 mV |
-| slow_cold | 92.9 mV | 122.9 mV | 5.1 mV | 184.8 mV |
-| fast_hot | 61.2 mV | 60.0 mV | 1.8 mV | 198.7 mV |
+| typical | 75.2 mV | 90.0 mV | 2.1 mV | 193.4 mV |
+| slow_cold | 92.1 mV | 121.8 mV | 5.1 mV | 185.8 mV |
+| fast_hot | 58.5 mV | 59.8 mV | 1.8 mV | 199.0 mV |
 
-A slip that draws vr's lower resistor one leg short (three of its four legs) drops vr to 0.15 V and
-leaves the sink 18.7 mV at fast_hot, while every locked row still passes. margin_sink catches it in
+The replica's source sits on the footer's rail as the units' do, so these margins carry the
+footer's drop (2.3, 1.9 and 3.0 mV).
+
+A slip that straps one of the three legs of vr's lower resistor in array_bias, netlist and floor
+plan alike, leaves the sink 1.0 to 38 mV over the corners, while every locked row still passes. margin_sink catches it in
 the fault check of the same whole run. Likewise the layout slip that puts tail_q1's track beside
 vcas raises the vcas coupling to 54.8 fF, which only vcas_coupling catches (fault check of the
 sink_array run).
