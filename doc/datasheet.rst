@@ -111,84 +111,52 @@ Results
 -------
 
 Every figure below comes from the whole ``signoff run`` of signoff/nenbias.toml in the run of
-.ci/run on commit a11b0ac (2026-12-22), with signoff/sink_array.toml for the array alone. In that
-run every bench of the whole generator simulates sink_array, the OTA and the start-up as extracted
-from their layouts (capacitance only), and the core and array_bias from their schematics. signoff
-labels such rows "met on the schematic", because not every block is drawn into the whole generator.
-The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars)
-and fast_hot (ff, 1.32 V, 85 C, bcs).
+.ci/run on commit 7118f4b (2026-12-23), with the six block configurations for the blocks alone.
+In that run every bench of the whole generator simulates all six blocks as extracted from their
+layouts (capacitance only), and only the top's own wiring is an estimate. The corners are typical
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot (ff,
+1.32 V, 85 C, bcs). The supply-current row is judged at typical alone, as the specification sets
+it.
 
 =========================================  ==========  =========  =========  =========  ============
 Figure                                     Limit       typical    slow_cold  fast_hot   Source
 =========================================  ==========  =========  =========  =========  ============
-RMS phase error, 16 states                 1.0 deg     0.061      0.061      0.061      array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-worst-state phase error, register          5.625 deg   0.068      0.065      0.069      array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-peak-to-peak amplitude                     0.5 dB      0.087      0.087      0.087      array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-full scale at 27 C (uA)                    7 to 13     9.86       8.96       10.93      array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-full scale against T/300, -40 to 85 C      3% (1.5%)   0.26%      0.29%      0.32%      array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-full-scale shift, 1.08 to 1.32 V           2%          0.31%      0.18%      0.30%      array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-full-scale shift, outputs 0.4 to 0.9 V     1%          0.48%      0.24%      0.61%      array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-sink VDS over VDSAT, output at 0.4 V       50 mV       76.5 mV    92.9 mV    60.7 mV    array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-cascode VDS over VDSAT, output at 0.4 V    50 mV       90.9 mV    122.8 mV   60.6 mV    array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-settling to 1% after a strobe              500 ns      145 ns     145 ns     142 ns     array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-supply current, delivered included         40 uA       31.5 uA                          array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-OTA loop phase margin                      45 deg      74 deg     78 deg     70 deg     array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-reference step at iref, overshoot          20%         8.8%       0.5%       5.3%       array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-reference step at iref, settled to 1%      5 us        1.5 us     0.9 us     1.5 us     array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-start-up, 10 us ramp, worst of -40, 85 C   50 us       10.9 us    10.8 us    10.3 us    array, OTA,
-                                                                                        start-up
-                                                                                        extracted
-release from zero current, -40, 85 C       50 us       6.8 us     8.6 us     5.7 us     array, OTA,
-                                                                                        start-up
-                                                                                        extracted
+RMS phase error, 16 states                 1.0 deg     0.061      0.061      0.061      extracted
+worst-state phase error, register          5.625 deg   0.068      0.065      0.069      extracted
+peak-to-peak amplitude                     0.5 dB      0.087      0.087      0.087      extracted
+full scale at 27 C (uA)                    7 to 13     9.84       8.95       10.91      extracted
+full scale against T/300, -40 to 85 C      3% (1.5%)   0.30%      0.33%      0.36%      extracted
+full-scale shift, 1.08 to 1.32 V           2%          0.37%      0.22%      0.36%      extracted
+full-scale shift, outputs 0.4 to 0.9 V     1%          0.48%      0.24%      0.62%      extracted
+sink VDS over VDSAT, output at 0.4 V       50 mV       75.2 mV    92.1 mV    58.5 mV    extracted
+cascode VDS over VDSAT, output at 0.4 V    50 mV       90.0 mV    121.8 mV   59.8 mV    extracted
+settling to 1% after a strobe              500 ns      143 ns     142 ns     141 ns     extracted
+supply current, delivered included         40 uA       31.5 uA    22.5 uA    41.4 uA    extracted
+OTA loop phase margin                      45 deg      74 deg     77 deg     70 deg     extracted
+reference step at iref, overshoot          20%         9.2%       1.6%       5.6%       extracted
+reference step at iref, settled to 1%      5 us        1.6 us     1.1 us     1.5 us     extracted
+start-up, 10 us ramp, worst of -40, 85 C   50 us       10.9 us    10.8 us    10.3 us    extracted
+release from zero current, -40, 85 C       50 us       6.9 us     8.5 us     5.8 us     extracted
 model against transistors, RMS             0.3 deg     0.0017     0.0001     0.0040     model
-model minus transistors, worst state       0.05 deg    0.0052     0.0016     0.0115     model
-model full scale, corner's temperature     1%          0.00%      0.11%      0.19%      model
-model full scale, 0 and 60 C               1%          0.04%      0.09%      0.16%      model
+model minus transistors, worst state       0.05 deg    0.0053     0.0023     0.0116     model
+model full scale, corner's temperature     1%          0.00%      0.13%      0.20%      model
+model full scale, 0 and 60 C               1%          0.04%      0.10%      0.17%      model
 model's own RMS phase error                1.0 deg     0.063      0.061      0.065      model
 =========================================  ==========  =========  =========  =========  ============
 
 The settling figure contains a 100 ns budget for the register's gate delay, which the RTL does
-not model. From the strobe edge, the delivered currents settle in 45 ns. Supply current does not
+not model. From the strobe edge, the delivered currents settle in 43 ns. Supply current does not
 depend on the state (under 0.003 uA over the 16 words), because the sinks steer and never turn off.
 The margins come from the compliance bench's replica of I segment 1 on the generator's own vbn and
-vcas. The steering switch drops 2.1, 5.1 and 1.8 mV there. The tempco bench prints vr at both
-temperature ends:
+vcas, whose source sits on the footer's rail. The steering switch drops 2.1, 5.1 and 1.8 mV there.
+The tempco bench prints vr at both temperature ends:
 
 ==========  ==========  ==========  ==========
 vr (mV)     -40 C       27 C        85 C
 ==========  ==========  ==========  ==========
-typical     184.1       192.5       199.3
-slow_cold   184.8       193.3       200.2
-fast_hot    183.7       192.0       198.7
+typical     185.1       193.4       200.0
+slow_cold   185.8       194.3       201.2
+fast_hot    184.5       192.7       199.0
 ==========  ==========  ==========  ==========
 
 Figures that one corner carries:
@@ -196,9 +164,9 @@ Figures that one corner carries:
 ============================================  =============  ==========  ======================
 Figure                                        Limit          Value       Source
 ============================================  =============  ==========  ======================
-worst-state phase error, mean + 3 sigma,      2.0 deg        0.35 deg    array extracted,
+worst-state phase error, mean + 3 sigma,      2.0 deg        0.38 deg    extracted,
 30 fixed-seed samples at typical              (stretch 1.0)              30 samples
-model against transistors, every sample       0.3 deg        0.0035 deg  model, 30 samples
+model against transistors, every sample       0.3 deg        0.0037 deg  model, 30 samples
 drawn array alone, RMS phase error            1.0 deg        0.061 deg   extracted
 coupling of the moving nets onto vbn          10 fF          0.44 fF     extracted
 coupling of the moving nets onto vcas         10 fF          1.58 fF     extracted
@@ -226,11 +194,12 @@ from zero at -40 and 85 C, and the release bench holds the generator in the zero
 with the supply up (vbp at vdd, va, vb and the OTA's first-stage output at 0 V) and lets go. Both
 must reach full scale within 1% in 50 us, and both print started = 1 only when full scale ends
 within 0.8 to 1.2 of 10 uA x T/300 and flat. At every corner the ramp takes at most 10.9 us (typical,
--40 C) and the release at most 8.6 us (slow_cold, 85 C). A DC operating point from the zero-current state
+-40 C) and the release at most 8.5 us (slow_cold, 85 C). A DC operating point from the zero-current state
 gives no figure in ngspice (see signoff/pending), so start-up rests on these transient runs.
 
 The OTA loop is broken by Tian's probe at the OTA output, ahead of every load on vbp. The phase
-margin is at least 70 deg (fast_hot). The Miller cap is a 25 um by 25 um cap_cmim with an rppd
+margin is at least 69.6 deg (fast_hot). The loop bench reaches its operating point from the settled
+start-up (nenbias.settled), so at slow_cold too its AC runs linearise the running loop. The Miller cap is a 25 um by 25 um cap_cmim with an rppd
 nulling resistor.
 
 Supply current
@@ -268,7 +237,7 @@ with straight tracks. The scripts share only layout/shapes.py (layers, boxes, vi
 loading of the kit devices) and layout/kit_devices.py, which writes each block's kit PCells, and the
 kit's own npn13G2 cell, as plain cells. ``make layout`` draws them into build/gds, and each has a
 configuration of its own with DRC, LVS, extraction, one row on the block alone and its area
-(the lvs figures of the block configurations in the run of .ci/run on commit 33f9fa7):
+(the lvs figures of the block configurations in the run of .ci/run on commit 7118f4b):
 
 ==========  ==========  ==========  ===========================================================
 Block       Area        Budget      Matching
@@ -279,7 +248,11 @@ ptat_core   930 um2     1,400 um2   1x npn at the centre of a 3 x 3 array, eight
 ota         1,901 um2   2,000 um2   input pair A B B A and mirror M L L M between dummies, Miller
                                     cap's bottom plate on out
 startup     213 um2     250 um2     sense PMOS drawn as the core PMOS, unrotated
-drawn       10,313 um2  10,919 um2
+array_bias  2,045 um2   2,300 um2   five vbp copies in one row between dummies, the two cascode
+                                    replicas side by side, R1 and R2 as 3 and 16 legs of one
+                                    85.9 um leg interleaved with end dummies, vr diode as a core npn
+seg_drivers 555 um2     600 um2     one row a driver, at the height of the steering pair it drives
+all         12,913 um2  13,819 um2
 ==========  ==========  ==========  ===========================================================
 
 The core's PTAT resistor is now drawn at 0.5 um, the width of vr's divider, so that the ratio that
@@ -300,16 +273,18 @@ T/300 from 0.35% to 0.26% (tempco bench, ``signoff sim`` of 2026-12-22, schemati
 core alone the tracking row reads 0.28%, 0.27% and 0.29% at typical, slow_cold and fast_hot (its
 own configuration in the run of .ci/run on commit 33f9fa7).
 
-The whole budget is 15,000 um2 (goal 12,000), with 2,300 um2 for array_bias, 600 um2 for the taper
-and 1,100 um2 for the assembly's wiring still to draw. The core's branch PMOS are one W 4 um finger
+The whole budget is 15,000 um2 (goal 12,000), with 600 um2 for the taper and 1,100 um2 for the
+assembly's wiring still to draw. The core's branch PMOS are one W 4 um finger
 each between off dummies, not a common-centroid pair: two W 2 um fingers carry 5.1% more than one
 W 4 um finger (PSP's narrow-width effect), and every copy on vbp is one W 4 um finger.
 
-Every bench of the whole generator simulates the drawn array, OTA and start-up as extracted. The
-drawn core is judged in its own configuration only. Extraction gives each npn13G2 back the kit's
-self-heating (selft=1), and with it ngspice finds no DC operating point at slow_cold in the tempco
-and model benches, while the start-up, release and wake run on the extracted core at
-every corner. Until that is solved the whole generator keeps the schematic core (signoff/pending).
+Every bench of the whole generator simulates all six blocks as extracted. Extraction gives each
+npn13G2 back the kit's self-heating (selft=1), and with it Newton finds no DC operating point at
+slow_cold. Such a bench reaches its point through ngspice's transient operating point, with the
+supplies ramped over 20 us and 200 us run, and the benches that sweep or linearise (tempco,
+compliance, loop, noise and the model) load that settled state's node voltages as .nodeset
+(nenbias.settled), because a sweep's first point, solved afresh, otherwise lands on the loop's
+zero-current state.
 
 Power-down
 ----------
@@ -326,8 +301,8 @@ falls is the one that comes back. Waking is the release of the zero-current stat
 start-up handles. On the falling pd edge a cap_cmim of about 1.1 pF from pdb lifts the OTA's bias
 line. pdb's pull-up is W 0.3 um, because pdb's rise is the wake's largest draw from vdd.
 
-Running, the footer carries every unit's current, 21.6 uA at 27 C, and drops at most 3.8 mV (ff,
-1.08 V, 85 C). The headroom rows count that drop, because the compliance bench's replica sits on
+Running, the footer carries every unit's current, 21.6 uA at 27 C, and drops at most 4.2 mV (ss,
+1.08 V, 85 C, bcs, the ss_bcs_hot crossing). The headroom rows count that drop, because the compliance bench's replica sits on
 the same rail.
 
 The powerdown bench runs the generator through three wakes at -40 and 85 C: after a 10 us supply
