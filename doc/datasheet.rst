@@ -482,24 +482,24 @@ with both channels at full scale. Against T/300 it tracks within 0.40%, worst at
 tempco bench gives 0.32% at typical. The model's law is linear in T, so the sweep shows the slope's
 error only, and the tempco bench at each corner remains the figure for tracking.
 
-Tracking is not judged under mismatch in CI. ``make tempco-mismatch`` of 2026-12-22 ran the tempco
-bench over the same 30 samples at typical:
+Tracking is not judged under mismatch in CI. ``make tempco-mismatch`` of 2026-12-23 on commit
+d841c33, with all six blocks extracted, ran the tempco bench over the same 30 samples at typical:
 
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
 tracking against T/300, lowest         0.19%
-tracking, mean                         0.58%
-tracking, sigma                        0.36%
-tracking, mean + 3 sigma               1.66%
-tracking, largest sample               1.53%
-samples over the 1.5% stretch          1 of 30
+tracking, mean                         0.53%
+tracking, sigma                        0.26%
+tracking, mean + 3 sigma               1.31%
+tracking, largest sample               1.47%
+samples over the 1.5% stretch          0 of 30
 =====================================  ==========
 
-Every sample above 0.39% is worst at -40 C, where the signed error has a mean of +0.25% and a sigma
-of 0.59%. The design review expected about 1.7% at -40 C from a 3-sigma offset of the OTA, which the
-run agrees with, but the run does not split the tracking error by cause. The 3% limit holds with a
-wide margin, and the 1.5% stretch is missed by one sample in 30.
+The design review expected about 1.7% at -40 C from a 3-sigma offset of the OTA. The run does not
+split the tracking error by cause. The 3% limit holds with a wide margin, and every sample meets the
+1.5% stretch, the largest by 0.03%. The run of 2026-12-22, on the schematic core and array_bias,
+gave 1.66% mean + 3 sigma with one sample over the stretch.
 
 Phase error by effect
 ---------------------

@@ -384,7 +384,7 @@ stands now:
      - The noise bench (``make noise``), in the datasheet (Noise).
    * - A 3-sigma OTA offset would take tracking past the 1.5% stretch at -40 C, and tracking is not run
        under mismatch.
-     - ``make tempco-mismatch``: 1.66% mean + 3 sigma, one sample of 30 over the stretch, in the
+     - ``make tempco-mismatch``: 1.31% mean + 3 sigma, no sample of 30 over the stretch, in the
        datasheet (Yield and temperature).
    * - The settle bench left out the change between words 1 and 2.
      - It now runs every change among words 0 to 3 in both directions.
