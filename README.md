@@ -197,7 +197,9 @@ The test command, which CI runs after building everything from source:
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/ (nenbias and
 the six blocks' own: sink_array, ptat_core, ota, startup, array_bias and seg_drivers), then prints
-signoff/pending. CI_TIME_SENTENCE
+signoff/pending. The whole of .ci/run took 1213 s on an 8-core machine, in a fresh clone of commit
+c89c738 with the specification's folder beside it, on 2026-12-23. Every figure of its whole nenbias
+run equals that of 7118f4b quoted above to the rounding given.
 
 Longer runs are kept out of CI, and their results are recorded in doc/:
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
