@@ -78,7 +78,8 @@ def tempco_plot(run, out):
         data = np.loadtxt(folder / "tempco.dat", skiprows=1)
         temp, error = tracking_curve(data[:, 0], data[:, 1])
         # The curve must agree with the bench's own figure, or the picture shows something else.
-        bench = printed_figure(folder / "run.log", "tracking_i_pct")
+        # The bench runs through nenbias.settled, whose second pass logs to bench.log.
+        bench = printed_figure(folder / "bench.log", "tracking_i_pct")
         if abs(np.max(np.abs(error)) - bench) > 0.005:
             raise ValueError(f"{corner}: the plotted tracking peaks at {np.max(np.abs(error)):.4f}%, "
                              f"the bench printed {bench}%")

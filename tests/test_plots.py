@@ -36,7 +36,7 @@ def write_run(folder, descending, printed):
     temp, current = bowed_sweep(descending)
     rows = "\n".join(f"{t:.1f} {i:.12e} {t:.1f} {i:.12e}" for t, i in zip(temp, current))
     (corner / "tempco.dat").write_text("temp-sweep i(vmeas_i) temp-sweep i(vmeas_q)\n" + rows + "\n")
-    (corner / "run.log").write_text(f"tracking_i = 4.489 at= -40\ntracking_i_pct = {printed}\n")
+    (corner / "bench.log").write_text(f"tracking_i = 4.489 at= -40\ntracking_i_pct = {printed}\n")
 
 
 def test_plot_agrees_with_the_bench(tmp_path, monkeypatch):

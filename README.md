@@ -133,7 +133,8 @@ sink_array run).
 
 ![tracking](doc/plots/tempco.png)
 
-The two plots are made by `make plots` (nenbias/plots.py) from the whole nenbias run: the 16
+The two plots are made by `make plots` (nenbias/plots.py) from the whole nenbias run, here the one
+of .ci/run on commit c89c738: the 16
 delivered I/Q vectors with their phase errors at the three corners, and the I full scale against
 T/300. It also draws the settling waveform of doc/datasheet.rst, and `make yield` its histogram.
 
