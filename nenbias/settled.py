@@ -82,9 +82,7 @@ def main(argv):
     try:
         spice.prepare(folder)
         nodeset = settle(template, folder, includes)
-        title = template.read_text().splitlines()[0]
-        spice.write_deck(folder, "bench", title, includes + (nodeset,), spice.deck_lines(template))
-        log = spice.ngspice(folder, "bench")
+        log = spice.run_deck(template, folder, "bench", includes + (nodeset,))
     except (RuntimeError, OSError, KeyError) as error:
         print(f"settled: {error}", file=sys.stderr)
         return 1

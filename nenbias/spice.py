@@ -30,7 +30,7 @@ def run_deck(template, folder, name, includes):
     """A bench deck with the corner's header and netlist after its title, run by ngspice."""
     title = template.read_text().splitlines()[0]
     write_deck(folder, name, title, includes, deck_lines(template))
-    ngspice(folder, name)
+    return ngspice(folder, name)
 
 
 def ngspice(folder, name):
