@@ -233,8 +233,9 @@ Layout
 ------
 
 Each drawn block is one floor-plan script under layout/ that places the kit's devices and wires them
-with straight tracks. The scripts share only layout/shapes.py (layers, boxes, vias, pins and the
-loading of the kit devices) and layout/kit_devices.py, which writes each block's kit PCells, and the
+with straight tracks. The scripts share only layout/shapes.py (layers, boxes, vias, pins, the
+loading of the kit devices, and the check before writing that every part of the N+ Activ outside
+NWell lies within 20 um of a substrate tie, as latch-up rule LU.b asks) and layout/kit_devices.py, which writes each block's kit PCells, and the
 kit's own npn13G2 cell, as plain cells. ``make layout`` draws them into build/gds, and each has a
 configuration of its own with DRC, LVS, extraction, one row on the block alone and its area
 (the lvs figures of the block configurations in the run of .ci/run on commit 7118f4b):
@@ -247,12 +248,13 @@ ptat_core   930 um2     1,400 um2   1x npn at the centre of a 3 x 3 array, eight
                                     with a dummy leg at each end, branch PMOS with end dummies
 ota         1,901 um2   2,000 um2   input pair A B B A and mirror M L L M between dummies, Miller
                                     cap's bottom plate on out
-startup     213 um2     250 um2     sense PMOS drawn as the core PMOS, unrotated
+startup     217 um2     250 um2     sense PMOS drawn as the core PMOS, unrotated; a substrate tie
+                                    at each end of the leaker rows
 array_bias  2,045 um2   2,300 um2   five vbp copies in one row between dummies, the two cascode
                                     replicas side by side, R1 and R2 as 3 and 16 legs of one
                                     85.9 um leg interleaved with end dummies, vr diode as a core npn
 seg_drivers 555 um2     600 um2     one row a driver, at the height of the steering pair it drives
-all         12,913 um2  13,819 um2
+all         12,917 um2  13,819 um2
 ==========  ==========  ==========  ===========================================================
 
 The core's PTAT resistor is now drawn at 0.5 um, the width of vr's divider, so that the ratio that

@@ -356,3 +356,9 @@ Each failure met while building nenbias, with its cause and the fix. The newest 
        fallback runs the sources' waveforms, which open the hold and change the code at 13.2 us.
      - Each held voltage is a sweep of a single point, solved afresh from the settled start-up's
        node voltages, which converges without the fallback.
+   * - The start-up's four leaker rows (N+ Activ 30.74 um long) reached 21 um from the cell's only
+       substrate tie, against the 20 um of LU.b, though the block's DRC passed.
+     - The tie sat beside the NWell, near the rows' right ends. The kit's deck, which signoff runs,
+       passes a diffusion of which any part lies within 20 um of a tie; the rule asks it of every part.
+     - A second tie runs along the rows' left ends on vss, and the cell is 217 um2. Every floor plan
+       checks, before it is written, that each part of its N+ Activ lies within 20 um of a tie.

@@ -8,6 +8,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
+NSD_BLOCK = (7, 21)
 NWELL = (31, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
@@ -23,6 +24,10 @@ TOPMETAL1 = (126, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 LINE = 0.3
+
+# Latch-up (LU.b): every part of N+ Activ outside NWell lies within this distance of a substrate
+# tie, P+ Activ outside NWell.
+TIE_REACH = 20.0
 
 # emitter window of the kit's npn13G2 cell with Nx=1
 NPN_EMITTER = (0.07, 0.90)
@@ -121,8 +126,30 @@ def check_leg_body(leg, width, length):
         raise SystemExit(f"leg body {x1 - x0:.3f} x {y1 - y0:.3f} um, not {width} x {length} um")
 
 
+def far_from_ties(top):
+    """The parts of the block's N+ Activ outside NWell that lie farther than TIE_REACH from every
+    substrate tie, as bounding boxes. The reach is an offset of the ties with round corners, whose
+    edges keep within 1 nm of the true distance."""
+    polygons = top.get_polygons()
+
+    def layer(key):
+        return [p for p in polygons if (p.layer, p.datatype) == key]
+
+    n_active = gdstk.boolean(layer(ACTIV), layer(PSD) + layer(NSD_BLOCK) + layer(NWELL), "not")
+    ties = gdstk.boolean(gdstk.boolean(layer(ACTIV), layer(PSD), "and"), layer(NWELL), "not")
+    reach = gdstk.offset(ties, TIE_REACH, join="round", tolerance=0.005)
+    return [p.bounding_box() for p in gdstk.boolean(n_active, reach, "not")]
+
+
 def write(top, out_path):
-    """Write the block and print its size and area, the figure its configuration judges."""
+    """Write the block and print its size and area, the figure its configuration judges. A block
+    with N+ Activ beyond TIE_REACH of every substrate tie is not written."""
+    far = far_from_ties(top)
+    if far:
+        places = ", ".join(f"({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f})"
+                           for (x0, y0), (x1, y1) in far)
+        raise SystemExit(f"{top.name}: N+ Activ farther than {TIE_REACH} um from every substrate "
+                         f"tie (LU.b): {places}")
     library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     library.write_gds(out_path)

@@ -1,4 +1,5 @@
-"""Layout of startup: the sense PMOS, hold and injector in one NWell band over the leaker chain."""
+"""Layout of startup: the sense PMOS, hold and injector in one NWell band over the leaker chain,
+with a substrate tie at each end of the leaker rows."""
 
 import sys
 
@@ -47,7 +48,11 @@ SHEET_X = TAP_X - 0.1
 SHEET_VIA_Y = LEAKER_TOP - 0.13
 PDB_X = SIDE_X + 2.25
 
+# Substrate ties on vss at both ends of the leaker rows, whose 30.74 um of N+ Activ is more than
+# one tie reaches under LU.b (20 um): one beside the NWell, near the rows' right ends, and one
+# left of the rows, whose pSD keeps 0.22 um from their diffusion (pSD.d 0.18 um).
 SUBSTRATE_TAP_X = WELL_RIGHT + 0.4
+LEFT_TAP_X = -0.55
 
 
 def gate_boxes(cell, origin):
@@ -95,6 +100,18 @@ def check_leaker_chain():
     print("leaker chain, top row first: " + " - ".join(path))
     if net != "vss":
         raise SystemExit(f"the leaker chain ends at {net}, not vss")
+
+
+def substrate_tap(cell, x, y0, y1):
+    """A substrate tie 0.3 um wide from y0 to y1: diffusion under pSD, a contact every 0.5 um
+    and Metal1 over it."""
+    box(cell, ACTIV, x, y0, x + 0.3, y1)
+    box(cell, PSD, x - 0.03, y0 - 0.03, x + 0.33, y1 + 0.03)
+    y = y0 + 0.25
+    while y + 0.08 <= y1 - 0.07:
+        square(cell, CONT, x + 0.15, y, 0.16)
+        y += 0.5
+    box(cell, METAL1, x, y0 + 0.05, x + 0.3, y1 - 0.05)
 
 
 def build(devices_path, out_path):
@@ -195,14 +212,13 @@ def build(devices_path, out_path):
     pin(top, METAL2, "va", drain_x - 0.15, GATE_CONTACT_Y - 0.15, drain_x + 0.15,
         GATE_CONTACT_Y + 0.15)
 
-    # substrate tap beside the NWell, and vss from the bottom leaker row's left end
+    # substrate ties: one beside the NWell, one along the leaker rows' left ends joined to the
+    # bottom row's left end on Metal1; vss from that end
     tap_x = SUBSTRATE_TAP_X
-    box(top, ACTIV, tap_x, SENSE_Y, tap_x + 0.3, SENSE_Y + 1.0)
-    box(top, PSD, tap_x - 0.18, SENSE_Y - 0.18, tap_x + 0.48, SENSE_Y + 1.18)
-    contacts(top, [tap_x + 0.15], SENSE_Y + 0.25)
-    contacts(top, [tap_x + 0.15], SENSE_Y + 0.75)
-    box(top, METAL1, tap_x, SENSE_Y + 0.05, tap_x + 0.3, SENSE_Y + 0.95)
+    substrate_tap(top, tap_x, SENSE_Y, SENSE_Y + 1.0)
     via1(top, tap_x + 0.15, SENSE_Y + 0.5)
+    substrate_tap(top, LEFT_TAP_X, 0, LEAKER_TOP + 0.3)
+    box(top, METAL1, LEFT_TAP_X + 0.3, 0.05, 0.005, 0.305)
     box(top, METAL1, 0.005, 0.005, 0.32, 0.305)
     via1(top, 0.15, 0.15)
     box(top, METAL2, 0.005, 0, tap_x + 0.3, 0.3)

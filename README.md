@@ -74,7 +74,7 @@ project item (release_op, below).
 | arrays and footer alone in power-down (project row of sink_array) | at most 10 nA | 6.5 nA | fast_hot | extracted | met |
 | coupling from every moving net onto vbn, worst code change (project row) | at most 10 fF | 0.44 fF |  | extracted | met |
 | coupling from every moving net onto vcas, worst code change (project row) | at most 10 fF | 1.58 fF |  | extracted | met |
-| DRC and LVS of the six blocks, and their areas (their own configurations) | zero errors, match, each block's line | 0 errors, match, 12,913 um2 in all |  | drawn | met |
+| DRC and LVS of the six blocks, and their areas (their own configurations) | zero errors, match, each block's line | 0 errors, match, 12,917 um2 in all |  | drawn | met |
 | core branch current against I(27 C) x T/300, the core alone under an ideal amplifier (project row) | at most 3% | 0.29% | fast_hot | extracted | met |
 | OTA loop phase margin, the OTA alone around the schematic core (project row) | at least 60 deg | 69.9 deg | fast_hot | extracted | met |
 | sink and cascode margin, array_bias alone (project row) | at least 50 mV | 57.9 mV | fast_hot | extracted | met |
@@ -153,19 +153,23 @@ that leaves the start-up's leaker gated on vdd is caught by powerdown_supply_col
 ### Layout
 
 All six blocks are drawn, each by one floor-plan script under layout/ that shares only the layers,
-boxes, vias and kit-device loading of layout/shapes.py and layout/kit_devices.py. Each has its own
-configuration with DRC, LVS, extraction, one row on the block alone and its area (the lvs figure
-BLOCK.area_um2 of each configuration in the run of .ci/run named under Results):
+boxes, vias, kit-device loading and the check made before writing, of layout/shapes.py and
+layout/kit_devices.py. Each has its own configuration with DRC, LVS, extraction, one row on the
+block alone and its area (the lvs figure BLOCK.area_um2 of each configuration in the run of .ci/run
+named under Results). Before a block is written, layout/shapes.py checks that every part of its N+
+Activ outside NWell lies within 20 um of a substrate tie (latch-up rule LU.b): the kit's deck, which
+signoff runs, passes a diffusion of which any part is that near. The start-up's leaker rows, 30.74
+um of N+ Activ each, have a tie along each end.
 
 | Block | Area | Budget | Configuration |
 |---|---|---|---|
 | sink_array | 7,269 um2 | 7,269 um2 | signoff/sink_array.toml |
 | ptat_core | 930 um2 | 1,400 um2 | signoff/ptat_core.toml |
 | ota | 1,901 um2 | 2,000 um2 | signoff/ota.toml |
-| startup | 213 um2 | 250 um2 | signoff/startup.toml |
+| startup | 217 um2 | 250 um2 | signoff/startup.toml |
 | array_bias | 2,045 um2 | 2,300 um2 | signoff/array_bias.toml |
 | seg_drivers | 555 um2 | 600 um2 | signoff/seg_drivers.toml |
-| all blocks | 12,913 um2 | 13,819 um2 | |
+| all blocks | 12,917 um2 | 13,819 um2 | |
 
 The assembly's wiring (1,100 um2) and the taper's 600 um2 are still to come, within 15,000 um2 in
 all. `make layout` draws the blocks and `make plots` these pictures (layout/plot.py).
