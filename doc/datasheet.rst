@@ -235,10 +235,11 @@ Layout
 Each drawn block is one floor-plan script under layout/ that places the kit's devices and wires them
 with straight tracks. The scripts share only layout/shapes.py (layers, boxes, vias, pins, the
 loading of the kit devices, and the check before writing that every part of the N+ Activ outside
-NWell lies within 20 um of a substrate tie, as latch-up rule LU.b asks) and layout/kit_devices.py, which writes each block's kit PCells, and the
-kit's own npn13G2 cell, as plain cells. ``make layout`` draws them into build/gds, and each has a
-configuration of its own with DRC, LVS, extraction, one row on the block alone and its area
-(the lvs figures of the block configurations in the run of .ci/run on commit 7118f4b):
+NWell lies within 20 um of a substrate tie, as latch-up rule LU.b asks) and layout/kit_devices.py,
+which writes each block's kit PCells, and the kit's own npn13G2 cell, as plain cells.
+``make layout`` draws them into build/gds, and each has a configuration of its own with DRC, LVS,
+extraction, one row on the block alone and its area (the lvs figures of the block configurations in
+the run of .ci/run on commit a0a8336, 2026-12-24):
 
 ==========  ==========  ==========  ===========================================================
 Block       Area        Budget      Matching

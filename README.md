@@ -74,7 +74,7 @@ project item (release_op, below).
 | arrays and footer alone in power-down (project row of sink_array) | at most 10 nA | 6.5 nA | fast_hot | extracted | met |
 | coupling from every moving net onto vbn, worst code change (project row) | at most 10 fF | 0.44 fF |  | extracted | met |
 | coupling from every moving net onto vcas, worst code change (project row) | at most 10 fF | 1.58 fF |  | extracted | met |
-| DRC and LVS of the six blocks, and their areas (their own configurations) | zero errors, match, each block's line | 0 errors, match, 12,917 um2 in all |  | drawn | met |
+| DRC and LVS of the six blocks, and their areas (their own configurations) | zero errors, match, each block's line | 0 errors, match, 12,917 um2 in all (run of a0a8336, under Layout) |  | drawn | met |
 | core branch current against I(27 C) x T/300, the core alone under an ideal amplifier (project row) | at most 3% | 0.29% | fast_hot | extracted | met |
 | OTA loop phase margin, the OTA alone around the schematic core (project row) | at least 60 deg | 69.9 deg | fast_hot | extracted | met |
 | sink and cascode margin, array_bias alone (project row) | at least 50 mV | 57.9 mV | fast_hot | extracted | met |
@@ -156,10 +156,11 @@ All six blocks are drawn, each by one floor-plan script under layout/ that share
 boxes, vias, kit-device loading and the check made before writing, of layout/shapes.py and
 layout/kit_devices.py. Each has its own configuration with DRC, LVS, extraction, one row on the
 block alone and its area (the lvs figure BLOCK.area_um2 of each configuration in the run of .ci/run
-named under Results). Before a block is written, layout/shapes.py checks that every part of its N+
-Activ outside NWell lies within 20 um of a substrate tie (latch-up rule LU.b): the kit's deck, which
-signoff runs, passes a diffusion of which any part is that near. The start-up's leaker rows, 30.74
-um of N+ Activ each, have a tie along each end.
+on commit a0a8336, 2026-12-24, in a fresh clone with the specification's folder beside it). Before a
+block is written, layout/shapes.py checks that every part of its N+ Activ outside NWell lies within
+20 um of a substrate tie (latch-up rule LU.b): the kit's deck, which signoff runs, passes a
+diffusion of which any part is that near. The start-up's leaker rows, 30.74 um of N+ Activ each,
+have a tie along each end.
 
 | Block | Area | Budget | Configuration |
 |---|---|---|---|
@@ -202,9 +203,11 @@ The test command, which CI runs after building everything from source:
 
 It runs the pytest suite, then `signoff run` on each configuration in signoff/ (nenbias and
 the six blocks' own: sink_array, ptat_core, ota, startup, array_bias and seg_drivers), then prints
-signoff/pending. The whole of .ci/run took 1213 s on an 8-core machine, in a fresh clone of commit
-c89c738 with the specification's folder beside it, on 2026-12-23. Every figure of its whole nenbias
-run equals that of 7118f4b quoted above to the rounding given.
+signoff/pending. The whole of .ci/run took 895 s on an 8-core machine, in a fresh clone of commit
+a0a8336 with the specification's folder beside it, on 2026-12-24. Every figure of its whole nenbias
+run equals that of 7118f4b quoted above to the rounding given, but two of the model's rows at
+fast_hot: the model against transistors on RMS phase error, 0.0039 deg, and the model's full scale
+at 0 and 60 C against the transistors', 0.16%.
 
 Longer runs are kept out of CI, and their results are recorded in doc/:
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
